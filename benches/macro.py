@@ -1,0 +1,169 @@
+"""Deck writing and ngspice runs for the whole-macro command benches."""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TRIM_RECORD = ROOT / "benches" / "trim_codes.csv"
+
+PERIOD = 25e-9
+EDGE = 100e-12
+FIRST_RISE = 10e-9
+RELEASE = 2e-9
+ADC_HOLD = 0.5e-9
+VCMI = 0.20
+SOURCE_OHMS = 50
+
+
+class BenchError(RuntimeError):
+    """A run that can't give its figures."""
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    seed: str
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def corner():
+    """The corner that signoff hands to a command bench."""
+    try:
+        return Corner(
+            name=os.environ["SIGNOFF_CORNER"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+            seed=os.environ.get("SIGNOFF_SEED", ""),
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+        )
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"not run by signoff: {error}") from None
+
+
+def recorded_code(corner_name):
+    """The trim code chosen for a corner by the settling search."""
+    if not TRIM_RECORD.is_file():
+        raise BenchError(f"{TRIM_RECORD} is missing")
+    with TRIM_RECORD.open() as handle:
+        rows = {row["corner"]: row["code"] for row in csv.DictReader(handle)}
+    if corner_name not in rows:
+        raise BenchError(f"no trim code recorded for corner {corner_name}")
+    code = int(rows[corner_name])
+    if not 0 <= code <= 7:
+        raise BenchError(f"recorded trim code {code} for {corner_name} is out of range")
+    return code
+
+
+def clock_rise(edge):
+    """Time of the clk rising edge numbered from 1 after the release."""
+    return FIRST_RISE + (edge - 1) * PERIOD
+
+
+def clock_fall(edge):
+    """Start of the hold phase that ends at rising edge `edge`."""
+    return clock_rise(edge) - PERIOD / 2
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.4e} {value:.5g}" for time, value in points) + ")"
+
+
+def input_steps(levels, vdd):
+    """Differential input levels, one for each track phase, changed early in track.
+
+    levels[k] is the input sampled at the clk falling edge before rising edge k + 1.
+    """
+    positive, negative = [(0.0, VCMI + levels[0] / 2)], [(0.0, VCMI - levels[0] / 2)]
+    for k in range(1, len(levels)):
+        change = clock_rise(k) + 1e-9
+        positive += [(change, VCMI + levels[k - 1] / 2), (change + EDGE, VCMI + levels[k] / 2)]
+        negative += [(change, VCMI - levels[k - 1] / 2), (change + EDGE, VCMI - levels[k] / 2)]
+    return pwl(positive), pwl(negative)
+
+
+def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0.0,), options="", clock_running=True):
+    """A deck with the macro, its sources, the ADC load and the given control lines."""
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    positive, negative = input_steps(list(levels), corner.vdd)
+    clock = (f"pulse(0 {{supply}} {FIRST_RISE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"
+             if clock_running else "dc 0")
+    lines = [
+        f"* track_hold at {corner.name}, trim code {code}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'cells' / 'track_hold.spice'}",
+        f".param supply={corner.vdd}",
+        "Vdd vdd 0 {supply}",
+        "",
+        "* clock, power-down, trim and input through 50 ohm",
+        f"Vclk clk_source 0 {clock}",
+        f"Rclk clk_source clk {SOURCE_OHMS}",
+        f"Vpd pd_source 0 pwl(0 {{supply}} {pd_release:.4e} {{supply}} {pd_release + EDGE:.4e} 0)",
+        f"Rpd pd_source pd {SOURCE_OHMS}",
+        *[f"Vtrim{bit} trim{bit}_source 0 {{supply * {value}}}\nRtrim{bit} trim{bit}_source trim{bit} {SOURCE_OHMS}" for bit, value in enumerate(bits)],
+        f"Vinp inp_source 0 {positive}",
+        f"Vinn inn_source 0 {negative}",
+        f"Rinp inp_source inp {SOURCE_OHMS}",
+        f"Rinn inn_source inn {SOURCE_OHMS}",
+        "Xdut inp inn outp outn clk pd trim0 trim1 trim2 ready vdd 0 track_hold",
+        "",
+        "* ADC load: its switch is bootstrapped by the ADC and opens 0.5 ns after clk rises",
+        f"Vadc adc_on 0 pulse({{supply}} 0 {FIRST_RISE + ADC_HOLD - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        "Vadd adc_supply 0 {supply}",
+        "Bgatep adc_gatep 0 v=(v(outp) + v(adc_supply)) * v(adc_on) / v(adc_supply)",
+        "Bgaten adc_gaten 0 v=(v(outn) + v(adc_supply)) * v(adc_on) / v(adc_supply)",
+        "XMadcp outp adc_gatep adcp 0 sg13_lv_nmos w=10u l=0.13u",
+        "XMadcn outn adc_gaten adcn 0 sg13_lv_nmos w=10u l=0.13u",
+        "XCadcp adcp 0 cap_cmim w=18.2u l=18.2u",
+        "XCadcn adcn 0 cap_cmim w=18.2u l=18.2u",
+        "",
+        *body,
+        f".option {options}" if options else "",
+        ".control",
+        "set num_threads=1",
+        *analysis,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def run_ngspice(deck_text, path):
+    """Run one deck in batch mode and return its log; any error fails the bench."""
+    path = Path(path)
+    path.write_text(deck_text)
+    log = path.with_suffix(".log")
+    with log.open("w") as handle:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    problems = [line for line in text.splitlines() if re.match(r"\s*(Error|.*timestep too small|.*singular matrix)", line, re.I)]
+    if done.returncode != 0 or problems:
+        raise BenchError(f"ngspice failed on {path.name}: {problems[:3] or done.returncode}")
+    if "Transient op finished" in text:
+        raise BenchError(f"{path.name}: the operating point converged only by the transient fallback")
+    return text
+
+
+def measured(text, name):
+    """A .meas result from a log, which must be present and numeric."""
+    match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+    if not match:
+        raise BenchError(f"measure {name} is missing from the log")
+    return float(match.group(1))
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)

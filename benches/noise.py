@@ -1,0 +1,121 @@
+#!/usr/bin/env python3
+"""Sampled differential output noise, an estimate from .noise in track and in hold."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.macro import VCMI, BenchError, corner, fail, measured, recorded_code, run_ngspice
+
+BETA = 0.85
+SHARES = 8
+
+COMMON = """
+.param supply={vdd}
+Vdd vdd 0 {{supply}}
+Vpd pd 0 0
+Vpdb pdb 0 {{supply}}
+{trim}
+Xbias trim0 trim1 trim2 pd pdb vbp vbpc vbp vbn vbnc vcmo vdd 0 bias
+
+* The CMFB node reaches DC only through capacitors. In steady state the
+* refresh keeps it at vbn plus the output common-mode error, and the
+* inductor gives it that level at DC only.
+Bcm cmdc 0 v=v(vbn) + 0.5*(v(outp)+v(outn)) - v(vcmo)
+Lcm cmdc cmfb 1e9
+"""
+
+TRACK = """
+* track: S1 and S2 on, outputs shorted
+Vp1 p1 0 {{supply}}
+Vp1e p1e 0 {{supply}}
+Vp2 p2 0 0
+Vp2b p2b 0 {{supply}}
+Vprech prech 0 0
+Vinp inp_source 0 {vcmi}
+Vinn inn_source 0 {vcmi}
+Rinp inp_source inp 50
+Rinn inn_source inn 50
+Xsampler inp inn outp outn tp tn p1 p1e p2 p2b vdd 0 sampler
+Xota tn tp outp outn cmfb cmfb vcmo vbp vbpc vbn vbnc p1 p2 prech pd pdb vdd 0 ota
+
+* Charge left on each top plate when S2 opens, referred to the held output:
+* the bottom-to-top voltage plus the share that Cp holds, (1/beta - 1) v(top).
+Bsampled sampled 0 v=(v(xsampler.botp)-v(tp)-{cp_ratio}*v(tp)) - (v(xsampler.botn)-v(tn)-{cp_ratio}*v(tn))
+Rsampled sampled 0 1g
+"""
+
+HOLD = """
+* hold: Cs flipped around the OTA with the ADC load. Inductors give the
+* inputs their hold common mode and null the output at DC only. S3 is
+* left out because its bootstrapped gate has no DC operating point.
+Vp1 p1 0 0
+Vp2 p2 0 {{supply}}
+Vprech prech 0 0
+Xota tn tp outp outn cmfb cmfb vcmo vbp vbpc vbn vbnc p1 p2 prech pd pdb vdd 0 ota
+XCsp outp tp cap_cmim w=32.6u l=32.6u
+XCsn outn tn cap_cmim w=32.6u l=32.6u
+Bicm icm 0 v={beta}*(v(vcmo)-{vcmi})
+Bservop servop 0 v=v(icm) + 0.5*(v(outp)-v(outn))
+Bservon servon 0 v=v(icm) - 0.5*(v(outp)-v(outn))
+Lp servop tp 1e9
+Ln servon tn 1e9
+Vadc adc_supply 0 {{supply}}
+Bgatep gatep 0 v=v(outp)+v(adc_supply)
+Bgaten gaten 0 v=v(outn)+v(adc_supply)
+XMadcp outp gatep adcp 0 sg13_lv_nmos w=10u l=0.13u
+XMadcn outn gaten adcn 0 sg13_lv_nmos w=10u l=0.13u
+XCadcp adcp 0 cap_cmim w=18.2u l=18.2u
+XCadcn adcn 0 cap_cmim w=18.2u l=18.2u
+"""
+
+ANALYSIS = [
+    "noise v({output}) Vdd dec 20 1k 100g",
+    "setplot noise2",
+    "print onoise_total",
+    "setplot noise2",
+    "print all > {name}_shares.txt",
+]
+
+
+def estimate(where, code, name, circuit, output):
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    trim = "\n".join(f"Vtrim{bit} trim{bit} 0 {{supply * {value}}}" for bit, value in enumerate(bits))
+    body = COMMON.format(vdd=where.vdd, trim=trim) + circuit.format(vcmi=VCMI, beta=BETA, cp_ratio=1 / BETA - 1)
+    lines = [f"* {name} noise at {where.name}, trim code {code}", f".include {where.header}",
+             f".include {where.netlist}", body, ".control", "set num_threads=1",
+             *[line.format(output=output, name=name) for line in ANALYSIS], ".endc", ".end", ""]
+    text = run_ngspice("\n".join(lines), where.folder / f"noise_{name}.sp")
+    total = measured(text, "onoise_total")
+
+    shares = {}
+    listing = (where.folder / f"{name}_shares.txt").read_text()
+    for device, value in re.findall(r"(?im)^\s*onoise_(\S+)\s*=\s*([-+0-9.eE]+)", listing):
+        if device != "total":
+            shares[device] = float(value) ** 2
+    if not shares:
+        raise BenchError(f"{name}: no device contributions in the noise listing")
+    for device, power in sorted(shares.items(), key=lambda item: -item[1])[:SHARES]:
+        print(f"# {name} {device}: {100 * power / total ** 2:.1f} %")
+    return total
+
+
+def main():
+    where = corner()
+    code = recorded_code(where.name)
+    track = estimate(where, code, "track", TRACK, "sampled")
+    hold = estimate(where, code, "hold", HOLD, "adcp,adcn")
+    print(f"trim_code = {code}")
+    print(f"noise_track_uvrms = {track * 1e6:.2f}")
+    print(f"noise_hold_uvrms = {hold * 1e6:.2f}")
+    print(f"noise_uvrms = {math.hypot(track, hold) * 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        fail(str(error))

@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""Hold settling of the whole macro, with the trim-code search of each corner."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.macro import (ADC_HOLD, BenchError, clock_fall, clock_rise, corner, fail, macro_deck,
+                           measured, recorded_code, run_ngspice)
+from walltrack.measure import MeasureError, read_wrdata, settling_time
+
+# Sample histories after ready: each entry is the differential input held in
+# the hold phase ending at that rising edge of clk.
+FIRST_EDGE = 7
+HISTORY = [0.0, 0.5, 0.0, -0.5, 0.5, -0.5, 0.0]
+BAND = 0.0005 * 0.5
+TARGET_NS = 8.0
+LIMIT_NS = 9.0
+REPEAT_NS = 0.05
+NORMAL = "reltol=1e-4 vntol=1e-6 abstol=1e-12"
+TIGHT = "reltol=1e-5 vntol=1e-7 abstol=1e-13"
+
+
+def levels():
+    """Input levels for every track phase, zero before the histories."""
+    before = [0.0] * (FIRST_EDGE - 1)
+    return before + HISTORY
+
+
+def histories():
+    """(name, edge) for each transition that the bench times."""
+    out = []
+    for k in range(1, len(HISTORY)):
+        name = f"{HISTORY[k - 1]:+.1f}_to_{HISTORY[k]:+.1f}".replace(".", "p")
+        out.append((name, FIRST_EDGE + k))
+    return out
+
+
+def simulate(where, code, tight=False):
+    """Times each history at one code and returns {name: ns} and the tail current."""
+    stop = clock_rise(FIRST_EDGE + len(HISTORY) - 1) + 1e-9
+    analysis = [
+        f"tran 10p {stop:.4e} 0 10p",
+        "let tail = i(vdd)",
+        "wrdata settle.txt v(adcp)-v(adcn) v(xdut.p2)",
+        f"meas tran supply_avg avg i(vdd) from={clock_rise(FIRST_EDGE):.4e} to={stop - 1e-9:.4e}",
+    ]
+    name = f"settle_code{code}{'_tight' if tight else ''}"
+    deck = macro_deck(where, code, [], analysis, stop, levels=levels(), options=TIGHT if tight else NORMAL)
+    text = run_ngspice(deck, where.folder / f"{name}.sp")
+    waveform = where.folder / "settle.txt"
+    renamed = where.folder / f"{name}.txt"
+    waveform.replace(renamed)
+    time, (difference, phase) = read_wrdata(renamed, 2)
+
+    times = {}
+    for label, edge in histories():
+        start = clock_fall(edge)
+        end = clock_rise(edge) + ADC_HOLD - 50e-12
+        times[label] = settling_time(time, difference, start, end, BAND) * 1e9
+    return times, -measured(text, "supply_avg")
+
+
+def report(code, times, current, prefix=""):
+    for label, value in times.items():
+        print(f"{prefix}settle_{label}_ns = {value:.3f}")
+    print(f"{prefix}supply_during_histories_ma = {current * 1e3:.3f}")
+
+
+def search(where):
+    """Lowest code within the target, by bisection; the fastest code if none is."""
+    results = {}
+
+    def worst(code):
+        if code not in results:
+            results[code] = simulate(where, code)
+            print(f"# code {code}: worst {max(results[code][0].values()):.3f} ns")
+        return max(results[code][0].values())
+
+    low, high = 0, 7
+    if worst(high) > TARGET_NS:
+        return high, results
+    while low < high:
+        middle = (low + high) // 2
+        if worst(middle) <= TARGET_NS:
+            high = middle
+        else:
+            low = middle + 1
+    worst(low)
+    return low, results
+
+
+def main():
+    where = corner()
+    if where.seed:
+        code = recorded_code(where.name)
+        times, current = simulate(where, code)
+    else:
+        code, results = search(where)
+        times, current = results[code]
+        recorded = recorded_code(where.name)
+        if recorded != code:
+            raise BenchError(f"the search picks code {code} at {where.name}, but code {recorded} is recorded")
+        tight, _ = simulate(where, code, tight=True)
+        moved = abs(max(tight.values()) - max(times.values()))
+        print(f"settle_tight_ns = {max(tight.values()):.3f}")
+        if moved >= REPEAT_NS:
+            raise BenchError(f"settle_ns moves by {moved:.3f} ns with tolerances ten times tighter")
+
+    report(code, times, current)
+    print(f"trim_code = {code}")
+    print(f"settle_ns = {max(times.values()):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError) as error:
+        fail(str(error))

@@ -1,0 +1,52 @@
+* sampler: input switches, Cs, top-plate reset, bootstrapped flip switches, output short
+.subckt sampler inp inn outp outn tp tn p1 p1e p2 p2b vdd vss
+
+* sampling capacitors, top plate to the OTA
+XCsp tp botp cap_cmim w=32.6u l=32.6u                   ; 1.6 pF, kT/C and beta
+XCsn tn botn cap_cmim w=32.6u l=32.6u
+
+* S1, input
+XS1p botp p1 inp vss sg13_lv_nmos w=16u l=0.3u ng=4      ; 330 ohm at 0.45 V in ss_cold, L 0.3 has the lowest Vth
+XS1n botn p1 inn vss sg13_lv_nmos w=16u l=0.3u ng=4
+
+* S2, top plates to vss, opened first by p1e
+XS2p tp p1e vss vss sg13_lv_nmos w=5u l=0.13u ng=2       ; 150 ohm in ss_cold
+XS2n tn p1e vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+
+* S3, flip
+XS3p outp botp p2 p2b vdd vss flipswitch
+XS3n outn botn p2 p2b vdd vss flipswitch
+
+* S4, output short in track
+XS4 outp p1 outn vss sg13_lv_nmos w=10u l=0.5u ng=2      ; 1.4 kohm at mid-supply in ss_cold
+
+* wire loads
+Ccw_tp tp vss 15f
+Ccw_tn tn vss 15f
+Ccw_botp botp vss 10f
+Ccw_botn botn vss 10f
+.ends sampler
+
+* Bootstrapped NMOS. The gate sits one vdd above the output in hold, which
+* no mid-supply transmission gate reaches at 1.08 V and -40 C.
+.subckt flipswitch out bot p2 p2b vdd vss
+XMs bot gate out vss sg13_lv_nmos w=8u l=0.13u ng=4      ; 180 ohm across the window in ss_cold, 16 fF of channel
+
+* boost capacitor, charged to vdd in track
+XCb top base cap_cmim w=11.5u l=11.5u                    ; 200 fF, 6x the gate node
+XMcb base p2b vss vss sg13_lv_nmos w=1u l=0.13u
+XMct vdd gate top top sg13_lv_pmos w=1u l=0.13u          ; well at the boosted node
+
+* gate drive in hold
+XMg top turn gate top sg13_lv_pmos w=2u l=0.13u
+XMturn top gate turn top sg13_lv_pmos w=0.5u l=0.13u
+XMx1 turn p2 base vss sg13_lv_nmos w=1u l=0.13u
+XMx2 turn gate base vss sg13_lv_nmos w=0.5u l=0.13u
+XMb base gate out vss sg13_lv_nmos w=2u l=0.13u
+
+* gate discharge, cascoded since the gate reaches twice vdd
+XMd1 gate vdd mid vss sg13_lv_nmos w=1u l=0.13u
+XMd2 mid p2b vss vss sg13_lv_nmos w=1u l=0.13u
+
+Ccw_gate gate vss 3f
+.ends flipswitch
