@@ -1,18 +1,18 @@
 * loop: OTA gain and the margins of the differential and common-mode loops, all trim codes
-.param supply=1.2 vcmi=0.2 beta=0.85
-Vdd vdd 0 {supply}
+.param vdd=1.2 vcmi=0.2 beta=0.85
+Vdd vdd 0 {vdd}
 
 * bias and trim
 Vpd pd 0 0
-Vpdb pdb 0 {supply}
+Vpdb pdb 0 {vdd}
 Vtrim0 trim0 0 0
-Vtrim1 trim1 0 {supply}
+Vtrim1 trim1 0 {vdd}
 Vtrim2 trim2 0 0
 Xbias trim0 trim1 trim2 pd pdb vbp vbpc vbp vbn vbnc vcmo vdd 0 bias
 
 * OTA in hold: p2 high, refresh capacitors off the sense node
 Vp1 p1 0 0
-Vp2 p2 0 {supply}
+Vp2 p2 0 {vdd}
 Vprech prech 0 0
 Xota inp inn outp outn cms cmg vcmo vbp vbpc vbn vbnc p1 p2 prech pd pdb vdd 0 ota
 
@@ -38,7 +38,7 @@ XMsense1 0 cms 0 0 sg13_lv_nmos w=24u l=1.5u ng=6
 XMsense2 0 cms 0 0 sg13_lv_nmos w=24u l=1.5u ng=6
 
 * hold load: ADC switch and capacitor, and Cs in series with the input side
-Vadc adc_supply 0 {supply}
+Vadc adc_supply 0 {vdd}
 Bgatep gatep 0 v=v(outp)+v(adc_supply)
 Bgaten gaten 0 v=v(outn)+v(adc_supply)
 XMadcp outp gatep adcp 0 sg13_lv_nmos w=10u l=0.13u

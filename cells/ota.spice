@@ -1,49 +1,50 @@
 * ota: PMOS-input folded cascode with switched-capacitor CMFB
-* Currents and the folding-node capacitance follow `python3 -m walltrack.sizing`:
-* 2I0 300 uA, I1 200 uA, gm1 2 mS, folding pole near 3x the loop's unity-gain frequency.
+* Currents and the damping follow `python3 -m walltrack.sizing`: 2I0 300 uA,
+* I1 200 uA, gm1 2 mS, folding pole near 3x the loop's unity-gain frequency.
 .subckt ota inp inn outp outn cms cmg vcmo vbp vbpc vbn vbnc p1 p2 prech pd pdb vdd vss
 
 * input pair and tail
-XM0 tail vbp vdd vdd sg13_lv_pmos w=240u l=1u ng=60   ; 2I0 = 300 uA, 7.5x the 40 uA diode
-XM1 fn inp tail tail sg13_lv_pmos w=60u l=0.3u ng=12  ; gm 2 mS near weak inversion, well tied to source for headroom
+XM0 tail vbp vdd vdd sg13_lv_pmos w=480u l=0.6u ng=120   ; 2I0 = 300 uA, 7.5x the diode
+XM1 fn inp tail tail sg13_lv_pmos w=60u l=0.3u ng=12     ; gm 2 mS near weak inversion, well on the source for headroom
 XM2 fp inn tail tail sg13_lv_pmos w=60u l=0.3u ng=12
 
 * folding sinks, fixed part and CMFB part
-XM3a fp vbn vss vss sg13_lv_nmos w=120u l=1.5u ng=30     ; I0 + I1 = 350 uA with M3b, Vdsat near 0.1 V
-XM3b fp cmg vss vss sg13_lv_nmos w=24u l=1.5u ng=6     ; CMFB share, 18% of the sink
-XM4a fn vbn vss vss sg13_lv_nmos w=120u l=1.5u ng=30
-XM4b fn cmg vss vss sg13_lv_nmos w=24u l=1.5u ng=6
+XM3a fp vbn vss vss sg13_lv_nmos w=204u l=1.5u ng=51     ; with M3b I0 + I1 = 350 uA, wide for 0.15 V of Vds at the low window edge
+XM3b fp cmg vss vss sg13_lv_nmos w=48u l=1.5u ng=12      ; CMFB share, 19% of the sink
+XM4a fn vbn vss vss sg13_lv_nmos w=204u l=1.5u ng=51
+XM4b fn cmg vss vss sg13_lv_nmos w=48u l=1.5u ng=12
 
 * NMOS cascodes
-XM5 outp vbnc fp vss sg13_lv_nmos w=120u l=0.75u ng=30  ; I1 = 200 uA, gm5 sets the folding pole
-XM6 outn vbnc fn vss sg13_lv_nmos w=120u l=0.75u ng=30
+XM5 outp vbnc fp vss sg13_lv_nmos w=160u l=0.5u ng=40    ; I1 = 200 uA
+XM6 outn vbnc fn vss sg13_lv_nmos w=160u l=0.5u ng=40
 
 * PMOS cascoded loads
-XM7 outp vbpc dp vdd sg13_lv_pmos w=96u l=0.3u ng=24
-XM8 outn vbpc dn vdd sg13_lv_pmos w=96u l=0.3u ng=24
-XM9 dp vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=40    ; I1 = 200 uA, same density as the tail
-XM10 dn vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=40
+XM7 outp vbpc dp vdd sg13_lv_pmos w=288u l=0.3u ng=72    ; wide, the upper stack has 0.29 V at the high window edge
+XM8 outn vbpc dn vdd sg13_lv_pmos w=288u l=0.3u ng=72
+XM9 dp vbp vdd vdd sg13_lv_pmos w=320u l=0.6u ng=80      ; I1 = 200 uA, 5x the diode
+XM10 dn vbp vdd vdd sg13_lv_pmos w=320u l=0.6u ng=80
 
 * folding-node capacitance
-* The device capacitance alone puts the folding pole near 9x the unity-gain frequency
-* (damping about 1.5), so MIM sets it and the loop settles underdamped.
-XC2p fp vss cap_cmim w=7u l=7u
-XC2n fn vss cap_cmim w=7u l=7u
+* MIM at each folding node brings the pole down to about 3x the loop's
+* unity-gain frequency, so the hold loop settles underdamped (damping 0.88
+* in unity feedback at tt).
+XC2p fp vss cap_cmim w=14u l=14u
+XC2n fn vss cap_cmim w=14u l=14u
 
 * bias network
-XMBP vbp vbp vdd vdd sg13_lv_pmos w=32u l=1u ng=8     ; 40 uA from two bias sinks
-XMBPC vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=0.5u         ; 20 uA, low W/L leaves Vds of M9 above Vdsat
-XMBN vbn vbn vss vss sg13_lv_nmos w=7.2u l=1.5u       ; 20 uA at the sinks' density
-XMBNC vbnc vbnc vss vss sg13_lv_nmos w=1u l=1u         ; 20 uA, leaves Vds of M3 above Vdsat
+XMBP vbp vbp vdd vdd sg13_lv_pmos w=64u l=0.6u ng=16     ; 40 uA from two bias sinks
+XMBPC vbpc vbpc vdd vdd sg13_lv_pmos w=5u l=0.5u         ; 20 uA, splits the upper stack between M9 and M7
+XMBN vbn vbn vss vss sg13_lv_nmos w=14.4u l=1.5u ng=4    ; 20 uA at the sinks' density
+XMBNC vbnc vbnc vss vss sg13_lv_nmos w=2u l=1u           ; 20 uA, splits the lower stack between M3 and M5
 
 * CMFB sense capacitors
-XCcp outp cms cap_cmim w=6.3u l=6.3u                   ; 60 fF, about twice the M3b/M4b gates
+XCcp outp cms cap_cmim w=6.3u l=6.3u                     ; 60 fF
 XCcn outn cms cap_cmim w=6.3u l=6.3u
 
 * CMFB refresh capacitors, charged to vcmo - vbn in hold, across Cc in track
-XCrp rop ros cap_cmim w=4.4u l=4.4u                    ; 30 fF, half of Cc
+XCrp rop ros cap_cmim w=4.4u l=4.4u                      ; 30 fF, half of Cc
 XCrn ron ros2 cap_cmim w=4.4u l=4.4u
-XSr1 rop p2 vcmo vss sg13_lv_nmos w=1u l=0.5u          ; long L conducts at mid-supply in ss_cold
+XSr1 rop p2 vcmo vss sg13_lv_nmos w=1u l=0.5u            ; long L conducts at mid-supply in ss_cold
 XSr2 ros p2 vbn vss sg13_lv_nmos w=1u l=0.13u
 XSr3 rop p1 outp vss sg13_lv_nmos w=1u l=0.5u
 XSr4 ros p1 cms vss sg13_lv_nmos w=1u l=0.13u
