@@ -1,13 +1,13 @@
 * loop: OTA gain and the margins of the differential and common-mode loops, all trim codes
-.param vdd=1.2 vcmi=0.2 beta=0.85
+.param vdd=1.2 vcmi=0.2 beta=0.85 bit0=0 bit1=1 bit2=0
 Vdd vdd 0 {vdd}
 
 * bias and trim
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 {vdd}
-Vtrim2 trim2 0 0
+Vtrim0 trim0 0 {vdd*bit0}
+Vtrim1 trim1 0 {vdd*bit1}
+Vtrim2 trim2 0 {vdd*bit2}
 Xbias trim0 trim1 trim2 pd pdb vbp vbpc vbp vbn vbnc vcmo vdd 0 bias
 
 * OTA in hold: p2 high, refresh capacitors off the sense node
@@ -32,10 +32,10 @@ Cacn acn inn 1
 * takes the level that the refresh capacitors give it in steady state.
 Bcm cmdc 0 v=v(vbn) + 0.5*(v(outp)+v(outn)) - v(vcmo)
 Lcm cmdc cmg 1e9
-Vaccm accm 0 dc 0 ac 0
+Vaccm accm 0 dc 0 ac 1
 Ccm accm cmg 1
-XMsense1 0 cms 0 0 sg13_lv_nmos w=24u l=1.5u ng=6
-XMsense2 0 cms 0 0 sg13_lv_nmos w=24u l=1.5u ng=6
+XMsense1 0 cms 0 0 sg13_lv_nmos w=76u l=1.5u ng=19
+XMsense2 0 cms 0 0 sg13_lv_nmos w=76u l=1.5u ng=19
 
 * hold load: ADC switch and capacitor, and Cs in series with the input side
 Vadc adc_supply 0 {vdd}
@@ -52,20 +52,29 @@ XCpn topn 0 cap_cmim w=11.5u l=11.5u
 Rtopp topp 0 1g
 Rtopn topn 0 1g
 
+* The servo loops make the operating point need more Newton steps at
+* ss_cold than the default, and a start near the hold point.
+.option itl1=2000
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(inp)={beta*(vdd/2-vcmi)} v(inn)={beta*(vdd/2-vcmi)} v(cmg)=0.4
+
 .control
 set num_threads=1
-foreach code 0 2 7
+op
+let supply = v(vdd)
+set supply = "$&supply"
+foreach code 0 1 2 3 4 5 6 7
   let bit0 = $code % 2
   let bit1 = floor($code / 2) % 2
   let bit2 = floor($code / 4) % 2
-  alter vtrim0 dc = $&bit0
-  alter vtrim1 dc = $&bit1
-  alter vtrim2 dc = $&bit2
+  let level0 = bit0 * $supply
+  let level1 = bit1 * $supply
+  let level2 = bit2 * $supply
+  alter vtrim0 dc = $&level0
+  alter vtrim1 dc = $&level1
+  alter vtrim2 dc = $&level2
 
-  * differential loop
-  alter vacp ac = 0.5
-  alter vacn ac = -0.5
-  alter vaccm ac = 0
+  * Both loops in one run: by symmetry the differential drive leaves the
+  * sense node still and the common-mode drive leaves the difference still.
   op
   let cm_error = 1000 * (0.5 * (v(outp) + v(outn)) - v(vcmo))
   echo "code = $code"
@@ -86,13 +95,6 @@ foreach code 0 2 7
   let wn = sqrt((1 + a0) * wp1 * wp2)
   let delta = (wp1 + wp2) / (2 * wn)
   echo "delta_unity = $&delta"
-  destroy all
-
-  * common-mode loop
-  alter vacp ac = 0
-  alter vacn ac = 0
-  alter vaccm ac = 1
-  ac dec 40 1k 20g
   let loop_cm = -v(cms) / v(cmg)
   let loop_cm_mag = db(loop_cm)
   let loop_cm_phase = 180 / pi * cph(loop_cm)

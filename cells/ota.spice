@@ -9,10 +9,10 @@ XM1 fn inp tail tail sg13_lv_pmos w=60u l=0.3u ng=12     ; gm 2 mS near weak inv
 XM2 fp inn tail tail sg13_lv_pmos w=60u l=0.3u ng=12
 
 * folding sinks, fixed part and CMFB part
-XM3a fp vbn vss vss sg13_lv_nmos w=204u l=1.5u ng=51     ; with M3b I0 + I1 = 350 uA, wide for 0.15 V of Vds at the low window edge
-XM3b fp cmg vss vss sg13_lv_nmos w=48u l=1.5u ng=12      ; CMFB share, 19% of the sink
-XM4a fn vbn vss vss sg13_lv_nmos w=204u l=1.5u ng=51
-XM4b fn cmg vss vss sg13_lv_nmos w=48u l=1.5u ng=12
+XM3a fp vbn vss vss sg13_lv_nmos w=176u l=1.5u ng=44     ; with M3b I0 + I1 = 350 uA, wide for 0.15 V of Vds at the low window edge
+XM3b fp cmg vss vss sg13_lv_nmos w=76u l=1.5u ng=19      ; CMFB share, 30% of the sink
+XM4a fn vbn vss vss sg13_lv_nmos w=176u l=1.5u ng=44
+XM4b fn cmg vss vss sg13_lv_nmos w=76u l=1.5u ng=19
 
 * NMOS cascodes
 XM5 outp vbnc fp vss sg13_lv_nmos w=160u l=0.5u ng=40    ; I1 = 200 uA
