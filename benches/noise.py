@@ -2,9 +2,10 @@
 """Sampled differential output noise, an estimate from .noise in track and in hold."""
 
 import math
-import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -15,7 +16,7 @@ SHARES = 8
 
 COMMON = """
 .param supply={vdd}
-Vdd vdd 0 {{supply}}
+Vdd vdd 0 dc {{supply}} ac 1
 Vpd pd 0 0
 Vpdb pdb 0 {{supply}}
 {trim}
@@ -73,15 +74,16 @@ XCadcn adcn 0 cap_cmim w=18.2u l=18.2u
 """
 
 ANALYSIS = [
-    "noise v({output}) Vdd dec 20 1k 100g",
+    "noise v({output}) Vdd dec 20 1k 100g 1",
+    "setplot noise1",
+    "set filetype=ascii",
+    "write {name}_spectra.raw",
     "setplot noise2",
     "print onoise_total",
-    "setplot noise2",
-    "print all > {name}_shares.txt",
 ]
 
 
-def estimate(where, code, name, circuit, output):
+def estimate(where, code, name, circuit, output, leave_out=()):
     bits = [(code >> bit) & 1 for bit in range(3)]
     trim = "\n".join(f"Vtrim{bit} trim{bit} 0 {{supply * {value}}}" for bit, value in enumerate(bits))
     body = COMMON.format(vdd=where.vdd, trim=trim) + circuit.format(vcmi=VCMI, beta=BETA, cp_ratio=1 / BETA - 1)
@@ -91,24 +93,54 @@ def estimate(where, code, name, circuit, output):
     text = run_ngspice("\n".join(lines), where.folder / f"noise_{name}.sp")
     total = measured(text, "onoise_total")
 
-    shares = {}
-    listing = (where.folder / f"{name}_shares.txt").read_text()
-    for device, value in re.findall(r"(?im)^\s*onoise_(\S+)\s*=\s*([-+0-9.eE]+)", listing):
-        if device != "total":
-            shares[device] = float(value) ** 2
-    if not shares:
-        raise BenchError(f"{name}: no device contributions in the noise listing")
+    shares = device_shares(where.folder / f"{name}_spectra.raw", total)
     for device, power in sorted(shares.items(), key=lambda item: -item[1])[:SHARES]:
         print(f"# {name} {device}: {100 * power / total ** 2:.1f} %")
-    return total
+    left = sum(power for device, power in shares.items() if device in leave_out)
+    return math.sqrt(total ** 2 - left), math.sqrt(left)
+
+
+def device_shares(path, total):
+    """Each device's noise power, integrated from its spectrum.
+
+    ngspice's integrated figures per device come out wrong for the kit's
+    OSDI models, so only its total is taken and the spectra are integrated
+    here. The sum must agree with the total, or the shares are not trusted.
+    """
+    lines = path.read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        values = [float(line.split()[-1]) for line in lines[lines.index("Values:") + 1:] if line.split()]
+        table = np.array(values).reshape(points, count)
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path.name}: unreadable noise spectra ({error})") from None
+
+    frequency = table[:, 0]
+    spectra = {name[len("onoise_"):]: table[:, k] for k, name in enumerate(names)
+               if name.startswith("onoise_") and name != "onoise_spectrum"}
+    devices = {name: float(np.trapezoid(density ** 2, frequency)) for name, density in spectra.items()
+               if not any(name.startswith(other + "_") for other in spectra if other != name)}
+    if not devices:
+        raise BenchError(f"{path.name}: no device spectra")
+    if abs(sum(devices.values()) - total ** 2) > 0.02 * total ** 2:
+        raise BenchError(f"{path.name}: device shares add up to {sum(devices.values()) ** 0.5:.3e} V, "
+                         f"not the total {total:.3e} V")
+    return devices
 
 
 def main():
     where = corner()
     code = recorded_code(where.name)
-    track = estimate(where, code, "track", TRACK, "sampled")
-    hold = estimate(where, code, "hold", HOLD, "adcp,adcn")
+    track, _ = estimate(where, code, "track", TRACK, "sampled")
+
+    # The ADC samples its own capacitor, so its switch's kT/C is its own and
+    # is listed apart from the macro's noise.
+    hold, adc = estimate(where, code, "hold", HOLD, "adcp,adcn", ("n.xmadcp.nsg13_lv_nmos", "n.xmadcn.nsg13_lv_nmos"))
     print(f"trim_code = {code}")
+    print(f"noise_adc_switch_uvrms = {adc * 1e6:.2f}")
     print(f"noise_track_uvrms = {track * 1e6:.2f}")
     print(f"noise_hold_uvrms = {hold * 1e6:.2f}")
     print(f"noise_uvrms = {math.hypot(track, hold) * 1e6:.2f}")
