@@ -1,0 +1,79 @@
+# Power-down sequencer
+
+The sequencer brings track_hold out of power-down on a fixed schedule of clk edges. It is written in SystemVerilog (`rtl/sequencer.sv`), synthesised by Yosys to sg13g2 standard cells and turned into the subcircuit `cells/sequencer.spice` by `scripts/sequencer_netlist.py`. The subcircuit is generated and must not be edited by hand.
+
+## Operation
+
+While pd is high every flop is held in reset and the root clock is held high by an OR of clk and pd, so nothing toggles. When pd falls, a two-flop synchroniser on the root clock shifts in a one. Its second flop is run, which rises on the second rising edge of clk after the release. run also enables the kit clock gate (sg13g2_lgcp_1) that clocks a four-flop unary count, and prech and ready are decoded from that count. The count fills with ones and then stays full, so it saturates by construction.
+
+| edge after release | event |
+|---|---|
+| 1 | first synchroniser flop sets |
+| 2 | run and prech rise |
+| 4 | prech falls, normal sampling begins |
+| 6 | ready rises, the sample ending at this edge is valid |
+
+All outputs change just after a rising edge of clk, in track. Asserting pd clears every flop at once, so run, prech and ready fall without waiting for the clock.
+
+A release can come at any time. If it comes less than a few hundred ps before a rising edge, that edge may be short or missing on the root clock, and the first flop may go metastable. The second flop only samples it a full period later. The schedule then counts from the next edge, so ready comes between five and six periods after the release (126 to 151 ns at 40 MHz).
+
+prech and ready are ANDed with run. A state left by a supply ramp with pd low (not allowed in use, since pd must be high while vdd ramps) therefore cannot raise prech or ready ahead of run, and every such state reaches the end state within six edges.
+
+## Clocking
+
+We tried the kit clock gate at the root first, with pd as its enable. Its own clock buffers toggle with clk even when the gate is closed, and that drew 0.47 uA at tt and 40 MHz, above the 0.3 uA power-down budget of the sequencer. The root clock is therefore stopped by an OR with pd ahead of the gate. It rests high, not low, because the release of pd can then only make a falling edge on it, which no flop reacts to.
+
+The synchroniser runs on the root clock, not on the gated one, because the gate's enable is the synchroniser's output: a synchroniser behind the gate would wait for a gate that waits for it. run changes just after a rising edge while the gate's latch is opaque, so the first gated edge (edge 3) is always whole.
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | sample clock, 40 MHz |
+| pd | in | power-down, active high, asynchronous |
+| run | out | enables clockgen |
+| prech | out | CMFB precharge, high from edge 2 to edge 4 |
+| ready | out | first valid sample from edge 6 |
+| vdd, vss | supply | |
+
+The SPICE port order is `clk pd run prech ready vdd vss`.
+
+## Synthesis
+
+`make sequencer` runs `scripts/synth_sequencer.tcl` into `build/logic/` (flat Verilog netlist, JSON netlist and cell statistics) and regenerates `cells/sequencer.spice` from the JSON. `make check-sequencer` repeats this in `build/logic/check/` and fails if the result differs from the committed subcircuit. The OR and the clock gate are instantiated as kit cells in the RTL so that synthesis keeps the clock path as written, and the reset net keeps its name (enable). Constants go through sg13g2_tiehi. The generator takes each cell's port order from the kit's `sg13g2_stdcell.spice`, stops on an unknown cell, an unconnected pin or a constant, and adds a wire load `Ccw_<net>` of 1 fF plus 0.5 fF per pin on every net.
+
+| cell | count |
+|---|---|
+| sg13g2_dfrbpq_1 | 6 |
+| sg13g2_lgcp_1 | 1 |
+| sg13g2_or2_1 | 1 |
+| sg13g2_and2_1 | 1 |
+| sg13g2_nor2b_1 | 1 |
+| sg13g2_inv_1 | 1 |
+| sg13g2_tiehi | 1 |
+| total | 12 cells, 361 um² |
+
+## Measured timing
+
+All figures are from ngspice transient runs of the schematic subcircuit (kit cells with their junction areas, plus the wire loads above), one run per corner. clk and pd come from sources through 50 Ω with 100 ps edges, clk at 40 MHz, and each output drives 10 fF. pd is released four times per run: 5 ns after a rising edge (clk high), 17.5 ns after it (clk low), 0.5 ns before a rising edge and 0.1 ns before one. Delays are from clk at 50% to the output at 50%. The power-down current is the average vdd current from 50 to 200 ns, with pd high and clk running.
+
+| run | clk to run | clk to prech rise | clk to prech fall | clk to ready | release to ready | pd current |
+|---|---|---|---|---|---|---|
+| sequencer release, tt | 0.35 ns | 0.52 ns | 0.52 ns | 0.56 ns | 126.1 to 150.7 ns | 0.005 uA |
+| sequencer release, ss_hot | 0.54 ns | 0.82 ns | 0.81 ns | 0.89 ns | 126.4 to 151.0 ns | 0.002 uA |
+| sequencer release, ss_cold | 0.54 ns | 0.82 ns | 0.82 ns | 0.89 ns | 126.4 to 151.0 ns | below 0.01 uA |
+| sequencer release, ff_hot | 0.25 ns | 0.36 ns | 0.36 ns | 0.40 ns | 125.9 to 150.5 ns | 0.16 uA |
+
+At every corner run and prech rose at edge 2, prech fell at edge 4 and ready rose at edge 6 for the releases in clk high, in clk low and 0.5 ns before an edge. For the release 0.1 ns before an edge, that edge did not reach the flops, and the events came one edge later counted from it (still edges 2, 4 and 6 counted from the first whole edge). All outputs were low 2 ns after pd rose again, and the root clock did not toggle while pd was high. At ss_cold the averaged current was slightly negative, which is integration noise around a leakage of a few nA.
+
+The RTL was also run once in Icarus with a short self-checking testbench: the three releases (5 ns after, 8 ns before and 1 ns before a rising edge) and all 64 start states of the six flops with pd low. It found no failure, and the synthesised netlist passed the three releases as well.
+
+## Design failures
+
+| case | cause | fix |
+|---|---|---|
+| 0.47 uA in power-down at tt with the clock gate at the root | the gate's internal clock buffers switch about 10 fF on every clk edge even when it is closed | OR with pd ahead of the gate, and the gate enabled by run. 0.005 uA at tt and 0.16 uA at ff_hot. |
+| run one edge early in RTL simulation for a release in clk high, with clk blocked low by an AND ahead of the gate | the AND opened mid-phase, and only a delay cell on the gate's enable kept that edge out, which a zero-delay simulation does not model | root clock held high instead, where the release cannot make a rising edge |
+| all flops unknown in the Icarus testbench | pd was set high in its declaration, so the asynchronous reset saw no edge at time zero | the testbench drives pd from unknown to high after time zero, and the logic bench must do the same |
+
+Icarus 13 cannot compile the specify blocks of the kit's Verilog models, so the kit cells are simulated with `-gno-specify` (zero delay).
