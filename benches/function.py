@@ -21,7 +21,7 @@ def main():
     levels = [0.0] * (READY_EDGE - 1) + LEVELS
     last_edge = READY_EDGE + len(LEVELS) - 1
     stop = clock_rise(last_edge) + 1e-9
-    analysis = [f"tran 10p {stop:.4e} 0 20p", "wrdata function.txt v(adcp)-v(adcn) v(ready)"]
+    analysis = [f"tran 20p {stop:.4e} 0 50p", "wrdata function.txt v(adcp)-v(adcn) v(ready)"]
     deck = macro_deck(where, code, [], analysis, stop, levels=levels)
     run_ngspice(deck, where.folder / "function.sp")
     time, (difference, ready) = read_wrdata(where.folder / "function.txt", 2)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Hold settling of the whole macro, with the trim-code search of each corner."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -8,14 +9,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.macro import (ADC_HOLD, BenchError, clock_fall, clock_rise, corner, fail, macro_deck,
                            measured, recorded_code, run_ngspice)
-from walltrack.measure import MeasureError, read_wrdata, settling_time
+from walltrack.measure import MeasureError, crossings, read_wrdata, settling_time
 
-# Sample histories after ready: each entry is the differential input held in
-# the hold phase ending at that rising edge of clk.
-FIRST_EDGE = 7
-HISTORY = [0.0, 0.5, 0.0, -0.5, 0.5, -0.5, 0.0]
+# Histories start once precharge has ended at edge 4. Entry k is the
+# differential input held in the hold phase that ends at edge FIRST_EDGE + k.
+FIRST_EDGE = 5
+HISTORY = [0.0, 0.5, 0.0, -0.5, 0.5, -0.5]
 BAND = 0.0005 * 0.5
-TARGET_NS = 8.0
+TARGET_NS = {"tt": 6.5}
+OTHER_TARGET_NS = 8.0
+S3_ON = 0.75
 LIMIT_NS = 9.0
 REPEAT_NS = 0.05
 NORMAL = "reltol=1e-4 vntol=1e-6 abstol=1e-12"
@@ -43,7 +46,7 @@ def simulate(where, code, tight=False):
     analysis = [
         f"tran 10p {stop:.4e} 0 10p",
         "let tail = i(vdd)",
-        "wrdata settle.txt v(adcp)-v(adcn) v(xdut.p2)",
+        "wrdata settle.txt v(adcp)-v(adcn) v(xdut.xsampler.xs3p.gate)-v(outp)",
         f"meas tran supply_avg avg i(vdd) from={clock_rise(FIRST_EDGE):.4e} to={stop - 1e-9:.4e}",
     ]
     name = f"settle_code{code}{'_tight' if tight else ''}"
@@ -52,7 +55,14 @@ def simulate(where, code, tight=False):
     waveform = where.folder / "settle.txt"
     renamed = where.folder / f"{name}.txt"
     waveform.replace(renamed)
-    time, (difference, phase) = read_wrdata(renamed, 2)
+    time, (difference, boost) = read_wrdata(renamed, 2)
+
+    # clk falling to the S3 gate one S3_ON share of vdd above the output
+    start = clock_fall(FIRST_EDGE + 1)
+    rises = [edge for edge in crossings(time, boost, S3_ON * where.vdd, rising=True) if edge > start]
+    if not rises:
+        raise BenchError("the S3 gate never rises in hold")
+    print(f"clock_to_s3_ns = {(rises[0] - start) * 1e9:.3f}")
 
     times = {}
     for label, edge in histories():
@@ -68,40 +78,68 @@ def report(code, times, current, prefix=""):
     print(f"{prefix}supply_during_histories_ma = {current * 1e3:.3f}")
 
 
-def search(where):
+class Codes(dict):
+    """Settling runs by trim code, each simulated once."""
+
+    def __init__(self, where):
+        super().__init__()
+        self.where = where
+
+    def worst(self, code):
+        if code not in self:
+            self[code] = simulate(self.where, code)
+            print(f"# code {code}: worst {max(self[code][0].values()):.3f} ns")
+        return max(self[code][0].values())
+
+
+def target(where):
+    return TARGET_NS.get(where.name, OTHER_TARGET_NS)
+
+
+def search(codes):
     """Lowest code within the target, by bisection; the fastest code if none is."""
-    results = {}
-
-    def worst(code):
-        if code not in results:
-            results[code] = simulate(where, code)
-            print(f"# code {code}: worst {max(results[code][0].values()):.3f} ns")
-        return max(results[code][0].values())
-
     low, high = 0, 7
-    if worst(high) > TARGET_NS:
-        return high, results
+    if codes.worst(high) > target(codes.where):
+        return high
     while low < high:
         middle = (low + high) // 2
-        if worst(middle) <= TARGET_NS:
+        if codes.worst(middle) <= target(codes.where):
             high = middle
         else:
             low = middle + 1
-    worst(low)
-    return low, results
+    codes.worst(low)
+    return low
+
+
+def confirm(codes, recorded):
+    """The recorded code is the one that the search would pick, checked on its neighbour.
+
+    This holds where settling falls as the code rises, which the full search
+    (TRIM_SEARCH=1, `make trim`) assumes too.
+    """
+    if codes.worst(recorded) > target(codes.where):
+        return search(codes) if recorded < 7 else recorded
+    if recorded > 0 and codes.worst(recorded - 1) <= target(codes.where):
+        return search(codes)
+    return recorded
 
 
 def main():
     where = corner()
+    codes = Codes(where)
+    if os.environ.get("TRIM_SEARCH") == "1":
+        code = search(codes)
+        print(f"trim_code = {code}")
+        return
+    recorded = recorded_code(where.name)
     if where.seed:
-        code = recorded_code(where.name)
+        code = recorded
         times, current = simulate(where, code)
     else:
-        code, results = search(where)
-        times, current = results[code]
-        recorded = recorded_code(where.name)
-        if recorded != code:
+        code = confirm(codes, recorded)
+        if code != recorded:
             raise BenchError(f"the search picks code {code} at {where.name}, but code {recorded} is recorded")
+        times, current = codes[code]
         tight, _ = simulate(where, code, tight=True)
         moved = abs(max(tight.values()) - max(times.values()))
         print(f"settle_tight_ns = {max(tight.values()):.3f}")

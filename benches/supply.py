@@ -17,7 +17,7 @@ def main():
     code = recorded_code(where.name)
     levels = [0.0] * (READY_EDGE - 1) + [0.5 * (-1) ** k for k in range(SAMPLES)]
     start, stop = clock_rise(READY_EDGE), clock_rise(READY_EDGE + SAMPLES - 1)
-    analysis = [f"tran 20p {stop + 1e-9:.4e} 0 20p",
+    analysis = [f"tran 20p {stop + 1e-9:.4e} 0 50p",
                 f"meas tran supply_avg avg i(vdd) from={start:.4e} to={stop:.4e}"]
     text = run_ngspice(macro_deck(where, code, [], analysis, stop, levels=levels), where.folder / "supply.sp")
     print(f"trim_code = {code}")

@@ -18,7 +18,7 @@ BAND = 0.0005
 
 def wake(where, code, label, release):
     stop = clock_rise(LAST_EDGE) + 1e-9
-    analysis = [f"tran 10p {stop:.4e} 0 20p", f"wrdata wakeup_{label}.txt v(adcp)-v(adcn) v(ready)"]
+    analysis = [f"tran 20p {stop:.4e} 0 50p", f"wrdata wakeup_{label}.txt v(adcp)-v(adcn) v(ready)"]
     deck = macro_deck(where, code, [], analysis, stop, pd_release=release, levels=[LEVEL])
     run_ngspice(deck, where.folder / f"wakeup_{label}.sp")
     time, (difference, ready) = read_wrdata(where.folder / f"wakeup_{label}.txt", 2)

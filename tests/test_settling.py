@@ -33,7 +33,7 @@ from walltrack import (
     step_response,
     underdamped_step_response,
 )
-from walltrack.sizing import SettlingPlan, format_report, size_ota, sizing_table
+from walltrack.sizing import SettlingBudget, format_report, size_ota, sizing_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -353,9 +353,9 @@ def test_settling_falls_with_trim_code():
     """Sizing corners: each higher trim code settles sooner."""
     from walltrack.sizing import corner_settling
 
-    plan = SettlingPlan()
-    targets = size_ota(plan)
-    times = [corner_settling(targets, plan, corner="ss", current_factor=0.6, code=c,
+    allotment = SettlingBudget()
+    targets = size_ota(allotment)
+    times = [corner_settling(targets, allotment, corner="ss", current_factor=0.6, code=c,
                              budget=None).settling.numerical for c in range(8)]
     assert all(b < a for a, b in zip(times, times[1:]))
 
@@ -416,8 +416,8 @@ def test_sizing_entry_point_runs():
 
 
 def test_sizing_meets_plan():
-    plan = SettlingPlan()
-    targets, rows = sizing_table(plan)
+    allotment = SettlingBudget()
+    targets, rows = sizing_table(allotment)
     p = targets.parameters
     assert 0.8 <= p.delta <= 0.9
     assert 2.5 <= targets.omega_p2 / targets.omega_u <= 3.5     # folding pole about 3 x f_u
@@ -425,11 +425,11 @@ def test_sizing_meets_plan():
     assert targets.I1 >= 1.25 * targets.I0
     tt = rows[0]
     assert tt.corner == "tt" and tt.code == 2
-    assert tt.total <= plan.total_budget_tt
-    assert tt.settling.slewing_time <= plan.slewing_budget
-    assert tt.settling.linear_time <= plan.linear_budget
+    assert tt.total <= allotment.total_budget_tt
+    assert tt.settling.slewing_time <= allotment.slewing_budget
+    assert tt.settling.linear_time <= allotment.linear_budget
     for row in rows:
         assert 0.8 <= row.parameters.delta <= 0.9
         if row.budget is not None:
             assert row.meets_budget, (row.corner, row.current_factor, row.code, row.total)
-    assert "C2" in format_report(plan)
+    assert "C2" in format_report(allotment)

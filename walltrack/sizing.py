@@ -1,15 +1,4 @@
-"""Size track_hold's OTA from the settling budget of the plan.
-
-Run as ``python3 -m walltrack.sizing``: it prints the OTA's targets (I0, I1,
-gm1, gm5, the folding-node capacitance C2 that gives the chosen damping) and a
-table of slewing, linear and total settling times at tt and at the ss corners
-before and after trim, against the plan's budgets.
-
-The settling times come from the model of walltrack.settling (H. Rezaee-Dehsorkh
-et al., "Modified Model for Settling Behavior of Operational Amplifiers in
-Nanoscale CMOS", IEEE TCAS-II, 2009, Sections II-IV).  The plan's figures are
-those of the architecture's sections Amplifier and Budgets.
-"""
+"""OTA sizing from the settling budget (``python3 -m walltrack.sizing``)."""
 
 from __future__ import annotations
 
@@ -18,14 +7,14 @@ from dataclasses import dataclass, field
 
 from .settling import AmplifierParameters, Settling, gain_from_decibels, settling_times
 
-__all__ = ["SettlingPlan", "OtaTargets", "CornerResult", "trim_factor",
+__all__ = ["SettlingBudget", "OtaTargets", "CornerResult", "trim_factor",
            "restoring_code", "size_ota", "corner_settling", "sizing_table",
            "format_report", "main"]
 
 
 @dataclass(frozen=True)
-class SettlingPlan:
-    """The plan's figures (architecture, sections Amplifier and Budgets), SI units."""
+class SettlingBudget:
+    """Budget of the track_hold architecture, sections Amplifier and Budgets, SI units."""
 
     CL: float = 0.8e-12                 # effective load per side
     feedback_factor: float = 0.85       # beta >= 0.85
@@ -36,7 +25,7 @@ class SettlingPlan:
     A0_db: float = 52.0                 # DC gain at vcmo
     output_step: float = 0.5            # differential output step, V
     relative_error: float = 0.0005      # 0.05% of the final value
-    # Assumed sg13_lv figures (the plan gives none): velocity-saturation voltage
+    # Assumed sg13_lv figures: velocity-saturation voltage
     # 0.1 V for M1 and M5 and a 0.15 V cascode overdrive, so that in eq. (2)
     # gm = beta * VDsat and gm5 = I1 / (Vov5 - VDsat5 / 2) = 10 I1 per volt.
     VDsat1: float = 0.10
@@ -84,26 +73,26 @@ class OtaTargets:
     parameters: AmplifierParameters = field(repr=False)
 
 
-def size_ota(plan: SettlingPlan = SettlingPlan()) -> OtaTargets:
-    """Turn the plan into I0, I1, gm1, gm5 and the C2 that sets the chosen delta."""
-    I0 = plan.tail_current / 2.0
-    I1 = plan.cascode_ratio * I0
-    omega_u = 2.0 * math.pi * plan.unity_gain_frequency
-    gm1 = omega_u * plan.CL / plan.feedback_factor   # omega_u = beta gm1 / CL
-    gm5 = I1 / (plan.overdrive5 - plan.VDsat5 / 2.0)
-    A0 = gain_from_decibels(plan.A0_db)
-    omega_p1 = gm1 / (A0 * plan.CL)                   # output pole, Rout = A0 / gm1
+def size_ota(allotment: SettlingBudget = SettlingBudget()) -> OtaTargets:
+    """From the budget: I0, I1, gm1, gm5 and the C2 that sets the chosen delta."""
+    I0 = allotment.tail_current / 2.0
+    I1 = allotment.cascode_ratio * I0
+    omega_u = 2.0 * math.pi * allotment.unity_gain_frequency
+    gm1 = omega_u * allotment.CL / allotment.feedback_factor   # omega_u = beta gm1 / CL
+    gm5 = I1 / (allotment.overdrive5 - allotment.VDsat5 / 2.0)
+    A0 = gain_from_decibels(allotment.A0_db)
+    omega_p1 = gm1 / (A0 * allotment.CL)                   # output pole, Rout = A0 / gm1
     # Eqs. (20), (21) solved for the folding-node pole omega_p2 at the chosen
     # delta: (p1 + p2)^2 = 4 delta^2 (1 + A0 beta) p1 p2, the larger root.
-    k = 4.0 * plan.delta ** 2 * (1.0 + A0 * plan.feedback_factor) * omega_p1
+    k = 4.0 * allotment.delta ** 2 * (1.0 + A0 * allotment.feedback_factor) * omega_p1
     b = 2.0 * omega_p1 - k
     omega_p2 = (-b + math.sqrt(b * b - 4.0 * omega_p1 ** 2)) / 2.0
     C2 = gm5 / omega_p2                               # folding node: pole gm5 / C2
     parameters = AmplifierParameters.from_poles(
         omega_p1=omega_p1, omega_p2=omega_p2,
-        I0=I0, I1=I1, beta1=gm1 / plan.VDsat1, VDsat1=plan.VDsat1,
-        beta5=gm5 / plan.VDsat5, VDsat5=plan.VDsat5, C2=C2, CL=plan.CL,
-        feedback_factor=plan.feedback_factor, A0=A0)
+        I0=I0, I1=I1, beta1=gm1 / allotment.VDsat1, VDsat1=allotment.VDsat1,
+        beta5=gm5 / allotment.VDsat5, VDsat5=allotment.VDsat5, C2=C2, CL=allotment.CL,
+        feedback_factor=allotment.feedback_factor, A0=A0)
     return OtaTargets(I0=I0, I1=I1, gm1=gm1, gm5=gm5, C2=C2, A0=A0,
                       omega_p1=omega_p1, omega_p2=omega_p2, omega_u=omega_u,
                       parameters=parameters)
@@ -136,11 +125,11 @@ class CornerResult:
         return ok
 
 
-def corner_settling(targets: OtaTargets, plan: SettlingPlan, *, corner: str,
+def corner_settling(targets: OtaTargets, allotment: SettlingBudget, *, corner: str,
                     current_factor: float, code: int, budget: float | None,
                     slewing_budget: float | None = None,
                     linear_budget: float | None = None) -> CornerResult:
-    """Settling of the plan's output step at a corner whose current is current_factor
+    """Settling of the allotment's output step at a corner whose current is current_factor
     of nominal before trim, with trim code `code`.
 
     Currents scale with current_factor * trim_factor(code).  The constant-gm
@@ -159,42 +148,42 @@ def corner_settling(targets: OtaTargets, plan: SettlingPlan, *, corner: str,
         beta5=gm5 / p0.VDsat5, VDsat5=p0.VDsat5,
         C2=p0.C2, CL=p0.CL, feedback_factor=p0.feedback_factor, A0=p0.A0)
     # The paper's V_step is the closed-loop input: beta times the ideal output step.
-    V_step = plan.feedback_factor * plan.output_step
-    settling = settling_times(parameters, V_step, relative_error=plan.relative_error)
-    total = plan.clock_to_switch + plan.common_mode_kick + settling.numerical
+    V_step = allotment.feedback_factor * allotment.output_step
+    settling = settling_times(parameters, V_step, relative_error=allotment.relative_error)
+    total = allotment.clock_to_switch + allotment.common_mode_kick + settling.numerical
     return CornerResult(corner=corner, current_factor=current_factor, code=code,
                         parameters=parameters, settling=settling, total=total,
                         budget=budget, slewing_budget=slewing_budget,
                         linear_budget=linear_budget)
 
 
-def sizing_table(plan: SettlingPlan = SettlingPlan()) -> tuple[OtaTargets, list[CornerResult]]:
+def sizing_table(allotment: SettlingBudget = SettlingBudget()) -> tuple[OtaTargets, list[CornerResult]]:
     """Targets and the settling at tt (code 2) and at each ss current factor,
     before trim (code 2, no budget) and at the code that restores the current."""
-    targets = size_ota(plan)
-    rows = [corner_settling(targets, plan, corner="tt", current_factor=1.0, code=2,
-                            budget=plan.total_budget_tt,
-                            slewing_budget=plan.slewing_budget,
-                            linear_budget=plan.linear_budget)]
-    for factor in plan.ss_current_factors:
-        rows.append(corner_settling(targets, plan, corner="ss", current_factor=factor,
+    targets = size_ota(allotment)
+    rows = [corner_settling(targets, allotment, corner="tt", current_factor=1.0, code=2,
+                            budget=allotment.total_budget_tt,
+                            slewing_budget=allotment.slewing_budget,
+                            linear_budget=allotment.linear_budget)]
+    for factor in allotment.ss_current_factors:
+        rows.append(corner_settling(targets, allotment, corner="ss", current_factor=factor,
                                     code=2, budget=None))
-        rows.append(corner_settling(targets, plan, corner="ss", current_factor=factor,
+        rows.append(corner_settling(targets, allotment, corner="ss", current_factor=factor,
                                     code=restoring_code(factor),
-                                    budget=plan.total_budget_ss))
+                                    budget=allotment.total_budget_ss))
     return targets, rows
 
 
-def format_report(plan: SettlingPlan = SettlingPlan()) -> str:
+def format_report(allotment: SettlingBudget = SettlingBudget()) -> str:
     """The targets and the corner table as text."""
-    targets, rows = sizing_table(plan)
+    targets, rows = sizing_table(allotment)
     p = targets.parameters
     ns = 1e9
     lines = [
         "OTA targets at tt, trim code 2 "
-        f"(CL {plan.CL * 1e12:.2f} pF per side, beta {plan.feedback_factor:.2f}, "
-        f"A0 {plan.A0_db:.0f} dB, {plan.output_step:.2f} V output step to "
-        f"{plan.relative_error * 100:.3g}%)",
+        f"(CL {allotment.CL * 1e12:.2f} pF per side, beta {allotment.feedback_factor:.2f}, "
+        f"A0 {allotment.A0_db:.0f} dB, {allotment.output_step:.2f} V output step to "
+        f"{allotment.relative_error * 100:.3g}%)",
         f"  I0 {targets.I0 * 1e6:.1f} uA (tail {2 * targets.I0 * 1e6:.0f} uA), "
         f"I1 {targets.I1 * 1e6:.1f} uA",
         f"  gm1 {targets.gm1 * 1e3:.3f} mS, gm5 {targets.gm5 * 1e3:.3f} mS "
@@ -219,15 +208,15 @@ def format_report(plan: SettlingPlan = SettlingPlan()) -> str:
             f"  {r.total * ns:8.3f}  {budget:>6}  {ok}")
     lines.append(
         f"t_set from the step at the OTA (eq. 37, eq. 39 in brackets); total adds "
-        f"{plan.clock_to_switch * ns:.1f} ns clock to switch and "
-        f"{plan.common_mode_kick * ns:.1f} ns common-mode kick. "
-        f"Budgets: slewing {plan.slewing_budget * ns:.1f} ns, linear "
-        f"{plan.linear_budget * ns:.1f} ns at tt.")
+        f"{allotment.clock_to_switch * ns:.1f} ns clock to switch and "
+        f"{allotment.common_mode_kick * ns:.1f} ns common-mode kick. "
+        f"Budgets: slewing {allotment.slewing_budget * ns:.1f} ns, linear "
+        f"{allotment.linear_budget * ns:.1f} ns at tt.")
     return "\n".join(lines)
 
 
 def main(argv=None) -> int:
-    print(format_report(SettlingPlan()))
+    print(format_report(SettlingBudget()))
     return 0
 
 

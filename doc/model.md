@@ -50,7 +50,7 @@ A dataclass field left out raises `TypeError`.
   apply the sign of the step at the end.
 - **I1** is the cascode (output-branch) current at rest. The branch keeps
   I1 − I0 while it slews (eq. 4), so the model needs I1 > I0. The paper has
-  0.5 mA against 0.4 mA, and the plan has I1 ≥ 1.25 I0.
+  0.5 mA against 0.4 mA, and our OTA has I1 ≥ 1.25 I0.
 - **The step.** V_step is the closed-loop input of eq. 19. It is also the
   differential input V_id of eq. 31 when the output starts from zero. In the
   flip-around hold it is beta times the ideal output step, so the sizing uses
@@ -164,12 +164,12 @@ The test behind each figure, in tests/test_settling.py:
 
 ## Sizing (walltrack.sizing)
 
-`python3 -m walltrack.sizing` calls `format_report(SettlingPlan())`, which is
-built on `size_ota(plan) -> OtaTargets`,
-`corner_settling(targets, plan, corner=, current_factor=, code=, budget=)` and
-`sizing_table(plan)`.
+`python3 -m walltrack.sizing` calls `format_report(SettlingBudget())`, which is
+built on `size_ota(allotment) -> OtaTargets`,
+`corner_settling(targets, allotment, corner=, current_factor=, code=, budget=)` and
+`sizing_table(allotment)`.
 
-The plan's figures:
+The budget's figures (track_hold architecture, sections Amplifier and Budgets):
 
 - CL 0.8 pF per side and beta 0.85;
 - f_u = beta gm1/CL = 340 MHz, which gives gm1 = 2.01 mS;
@@ -187,7 +187,7 @@ The sizing works as follows:
 3. gm5 = I1/(Vov5 − VDsat5/2).
 4. C2 = gm5/omega_p2.
 
-The sg13_lv figures are assumed, since the plan gives none: VDsat 0.1 V for M1
+The sg13_lv figures are assumed, since the architecture gives none: VDsat 0.1 V for M1
 and M5, and a 0.15 V cascode overdrive, so gm5 = 10 I1 per volt and
 beta·VDsat = gm as in eq. 2.
 
@@ -213,7 +213,7 @@ ss        0.70     5  157.5   3.016  0.850    0.916     1.464     2.380 (2.394) 
 ```
 
 C2 = 303 fF per folding node is well above the roughly 80 fF of device
-capacitance there (design review R9), so most of it is MIM, as the plan
+capacitance there (design review R9), so most of it is MIM, as the architecture
 foresees. The ss rows after trim are optimistic. gm rises with the trim, and
 the model leaves out the corner spread of MIM, switch resistance and clock
 delay. The transistor settling bench is the judge.
