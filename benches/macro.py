@@ -92,8 +92,14 @@ def input_steps(levels, vdd):
     return pwl(positive), pwl(negative)
 
 
-def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0.0,), options="", clock_running=True):
-    """A deck with the macro, its sources, the ADC load and the given control lines."""
+def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0.0,), options="", clock_running=True,
+               core=False):
+    """A deck with the macro, its sources, the ADC load and the given control lines.
+
+    With core=True the bench drives run and prech on the sequencer's schedule
+    and simulates track_hold_core, which saves the sequencer's devices in long
+    runs at a fine step.
+    """
     bits = [(code >> bit) & 1 for bit in range(3)]
     positive, negative = input_steps(list(levels), corner.vdd)
     clock = (f"pulse(0 {{supply}} {FIRST_RISE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"
@@ -116,7 +122,7 @@ def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0
         f"Vinn inn_source 0 {negative}",
         f"Rinp inp_source inp {SOURCE_OHMS}",
         f"Rinn inn_source inn {SOURCE_OHMS}",
-        "Xdut inp inn outp outn clk pd trim0 trim1 trim2 ready vdd 0 track_hold",
+        *(core_lines() if core else ["Xdut inp inn outp outn clk pd trim0 trim1 trim2 ready vdd 0 track_hold"]),
         "",
         "* ADC load: its switch is bootstrapped by the ADC and opens 0.5 ns after clk rises",
         f"Vadc adc_on 0 pulse({{supply}} 0 {FIRST_RISE + ADC_HOLD - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
@@ -138,6 +144,20 @@ def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0
         "",
     ]
     return "\n".join(lines)
+
+
+def core_lines():
+    """run from edge 2 and prech from edge 2 to edge 4, as the sequencer makes them."""
+    run_at = clock_rise(2) + 0.5e-9
+    prech_end = clock_rise(4) + 0.5e-9
+    return [
+        f"Vrun run_source 0 pwl(0 0 {run_at:.4e} 0 {run_at + EDGE:.4e} {{supply}})",
+        f"Rrun run_source run {SOURCE_OHMS}",
+        f"Vprech prech_source 0 pwl(0 0 {run_at:.4e} 0 {run_at + EDGE:.4e} {{supply}} "
+        f"{prech_end:.4e} {{supply}} {prech_end + EDGE:.4e} 0)",
+        f"Rprech prech_source prech {SOURCE_OHMS}",
+        "Xdut inp inn outp outn clk pd run prech trim0 trim1 trim2 vdd 0 track_hold_core",
+    ]
 
 
 def run_ngspice(deck_text, path):

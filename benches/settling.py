@@ -50,7 +50,7 @@ def simulate(where, code, tight=False):
         f"meas tran supply_avg avg i(vdd) from={clock_rise(FIRST_EDGE):.4e} to={stop - 1e-9:.4e}",
     ]
     name = f"settle_code{code}{'_tight' if tight else ''}"
-    deck = macro_deck(where, code, [], analysis, stop, levels=levels(), options=TIGHT if tight else NORMAL)
+    deck = macro_deck(where, code, [], analysis, stop, levels=levels(), options=TIGHT if tight else NORMAL, core=True)
     text = run_ngspice(deck, where.folder / f"{name}.sp")
     waveform = where.folder / "settle.txt"
     renamed = where.folder / f"{name}.txt"
