@@ -30,12 +30,12 @@ Cacn acn inn 1
 
 * Common-mode loop broken between the sense and the gate node. At DC the gate
 * takes the level that the refresh capacitors give it in steady state.
-Bcm cmdc 0 v=v(vbn) + 0.5*(v(outp)+v(outn)) - v(vcmo)
+Bcm cmdc 0 v=v(xota.vbncm) + 0.5*(v(outp)+v(outn)) - v(vcmo)
 Lcm cmdc cmg 1e9
 Vaccm accm 0 dc 0 ac 1
 Ccm accm cmg 1
-XMsense1 0 cms 0 0 sg13_lv_nmos w=76u l=1.5u ng=19
-XMsense2 0 cms 0 0 sg13_lv_nmos w=76u l=1.5u ng=19
+XMsense1 0 cms 0 0 sg13_lv_nmos w=26u l=0.5u ng=13
+XMsense2 0 cms 0 0 sg13_lv_nmos w=26u l=0.5u ng=13
 
 * hold load: ADC switch and capacitor, and Cs in series with the input side
 Vadc adc_supply 0 {vdd}

@@ -25,7 +25,7 @@ Xbias trim0 trim1 trim2 pd pdb vbp vbpc vbp vbn vbnc vcmo vdd 0 bias
 * The CMFB node reaches DC only through capacitors. In steady state the
 * refresh keeps it at vbn plus the output common-mode error, and the
 * inductor gives it that level at DC only.
-Bcm cmdc 0 v=v(vbn) + 0.5*(v(outp)+v(outn)) - v(vcmo)
+Bcm cmdc 0 v=v(xota.vbncm) + 0.5*(v(outp)+v(outn)) - v(vcmo)
 Lcm cmdc cmfb 1e9
 """
 

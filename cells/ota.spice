@@ -10,9 +10,9 @@ XM2 fp inn tail tail sg13_lv_pmos w=60u l=0.3u ng=12
 
 * folding sinks, fixed part and CMFB part
 XM3a fp vbn vss vss sg13_lv_nmos w=176u l=1.5u ng=44     ; with M3b I0 + I1 = 350 uA, wide for 0.15 V of Vds at the low window edge
-XM3b fp cmg vss vss sg13_lv_nmos w=76u l=1.5u ng=19      ; CMFB share, 30% of the sink
+XM3b fp cmg vss vss sg13_lv_nmos w=26u l=0.5u ng=13      ; CMFB share, 30% of the sink, short so that its gate does not swamp Cc
 XM4a fn vbn vss vss sg13_lv_nmos w=176u l=1.5u ng=44
-XM4b fn cmg vss vss sg13_lv_nmos w=76u l=1.5u ng=19
+XM4b fn cmg vss vss sg13_lv_nmos w=26u l=0.5u ng=13
 
 * NMOS cascodes
 XM5 outp vbnc fp vss sg13_lv_nmos w=160u l=0.5u ng=40    ; I1 = 200 uA
@@ -32,31 +32,40 @@ XC2p fp vss cap_cmim w=14u l=14u
 XC2n fn vss cap_cmim w=14u l=14u
 
 * bias network
-XMBP vbp vbp vdd vdd sg13_lv_pmos w=64u l=0.6u ng=16     ; 40 uA from two bias sinks
+XMBP pbx vbp vdd vdd sg13_lv_pmos w=64u l=0.6u ng=16     ; 40 uA from two bias sinks
+XMBPX vbp vbpc pbx vdd sg13_lv_pmos w=58u l=0.3u ng=14    ; cascode, holds MBP at the Vds of M9
 XMBPC vbpc vbpc vdd vdd sg13_lv_pmos w=5u l=0.5u         ; 20 uA, splits the upper stack between M9 and M7
-XMBN vbn vbn vss vss sg13_lv_nmos w=14.4u l=1.5u ng=4    ; 20 uA at the sinks' density
+XMBN nbx vbn vss vss sg13_lv_nmos w=14.4u l=1.5u ng=4    ; 20 uA at the sinks' density
+XMBNX vbn vbnc nbx vss sg13_lv_nmos w=16u l=0.5u         ; cascode, holds MBN at the Vds of M3a
 XMBNC vbnc vbnc vss vss sg13_lv_nmos w=2u l=1u           ; 20 uA, splits the lower stack between M3 and M5
+
+* CMFB level, a replica of M3b at its share of the sink
+* M3b is short and sits near weak inversion, so vbn would not give it its
+* share at every corner. Its own diode sets the level that Cr refreshes to.
+XMBCP vbncm vbp vdd vdd sg13_lv_pmos w=32u l=0.6u ng=8   ; 20 uA from the tail's bias
+XMBCC vbncm vbnc cmx vss sg13_lv_nmos w=16u l=0.5u       ; M5 density, puts cmx where the folding node sits
+XMBCM cmx vbncm vss vss sg13_lv_nmos w=4.5u l=0.5u       ; near M3b density, trimmed to put the operating point on vcmo
 
 * CMFB sense capacitors
 XCcp outp cms cap_cmim w=6.3u l=6.3u                     ; 60 fF
 XCcn outn cms cap_cmim w=6.3u l=6.3u
 
-* CMFB refresh capacitors, charged to vcmo - vbn in hold, across Cc in track
+* CMFB refresh capacitors, charged to vcmo - vbncm in hold, across Cc in track
 XCrp rop ros cap_cmim w=4.4u l=4.4u                      ; 30 fF, half of Cc
 XCrn ron ros2 cap_cmim w=4.4u l=4.4u
 XSr1 rop p2 vcmo vss sg13_lv_nmos w=1u l=0.5u            ; long L conducts at mid-supply in ss_cold
-XSr2 ros p2 vbn vss sg13_lv_nmos w=1u l=0.13u
+XSr2 ros p2 vbncm vss sg13_lv_nmos w=1u l=0.13u
 XSr3 rop p1 outp vss sg13_lv_nmos w=1u l=0.5u
 XSr4 ros p1 cms vss sg13_lv_nmos w=1u l=0.13u
 XSr5 ron p2 vcmo vss sg13_lv_nmos w=1u l=0.5u
-XSr6 ros2 p2 vbn vss sg13_lv_nmos w=1u l=0.13u
+XSr6 ros2 p2 vbncm vss sg13_lv_nmos w=1u l=0.13u
 XSr7 ron p1 outn vss sg13_lv_nmos w=1u l=0.5u
 XSr8 ros2 p1 cms vss sg13_lv_nmos w=1u l=0.13u
 
 * precharge of Cc at start-up
 XPc1 outp prech vcmo vss sg13_lv_nmos w=2u l=0.5u
 XPc2 outn prech vcmo vss sg13_lv_nmos w=2u l=0.5u
-XPc3 cms prech vbn vss sg13_lv_nmos w=1u l=0.13u
+XPc3 cms prech vbncm vss sg13_lv_nmos w=1u l=0.13u
 
 * power-down clamps
 XMpd1 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -64,6 +73,7 @@ XMpd2 vbpc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMpd3 vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
 XMpd4 vbnc pd vss vss sg13_lv_nmos w=1u l=0.13u
 XMpd5 cmg pd vss vss sg13_lv_nmos w=1u l=0.13u
+XMpd6 vbncm pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * wire loads
 Ccw_outp outp vss 10f
