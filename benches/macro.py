@@ -56,7 +56,8 @@ def recorded_code(corner_name):
     if not TRIM_RECORD.is_file():
         raise BenchError(f"{TRIM_RECORD} is missing")
     with TRIM_RECORD.open() as handle:
-        rows = {row["corner"]: row["code"] for row in csv.DictReader(handle)}
+        lines = [line for line in handle if not line.startswith("#")]
+    rows = {row["corner"]: row["code"] for row in csv.DictReader(lines)}
     if corner_name not in rows:
         raise BenchError(f"no trim code recorded for corner {corner_name}")
     code = int(rows[corner_name])
@@ -135,7 +136,9 @@ def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0
         "XCadcn adcn 0 cap_cmim w=18.2u l=18.2u",
         "",
         *body,
-        f".option {options}" if options else "",
+        "* power-down leaves nodes that only leakage defines, so the operating point",
+        "* needs more Newton steps than the default at ss_cold",
+        f".option itl1=2000 {options}",
         ".control",
         "set num_threads=1",
         *analysis,

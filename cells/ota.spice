@@ -39,6 +39,16 @@ XMBN nbx vbn vss vss sg13_lv_nmos w=14.4u l=1.5u ng=4    ; 20 uA at the sinks' d
 XMBNX vbn vbnc nbx vss sg13_lv_nmos w=16u l=0.5u         ; cascode, holds MBN at the Vds of M3a
 XMBNC vbnc vbnc vss vss sg13_lv_nmos w=2u l=1u           ; 20 uA, splits the lower stack between M3 and M5
 
+* bias decoupling
+* The tail, the loads and the sinks couple every hold step into their gates
+* (3 pF on vbp) through Cgd, and the 20 uA diodes take 5 ns to pull them
+* back, which left a 2 mV creep in the held output. About 1 pF on each bias
+* line cuts the kick to a tenth.
+XCdbp vdd vbp cap_cmim w=25u l=25u
+XCdbpc vdd vbpc cap_cmim w=25u l=25u
+XCdbn vbn vss cap_cmim w=25u l=25u
+XCdbnc vbnc vss cap_cmim w=25u l=25u
+
 * CMFB level, a replica of M3b at its share of the sink
 * M3b is short and sits near weak inversion, so vbn would not give it its
 * share at every corner. Its own diode sets the level that Cr refreshes to.

@@ -9,11 +9,19 @@ currents come from the bias block as 20 uA units into the diodes MBP, MBPC,
 MBN and MBNC.
 
 The common-mode feedback is switched-capacitor. Cc (60 fF) senses the
-outputs onto the node cms, which drives 30% of each sink (M3b/M4b). In hold
-each Cr (30 fF) is charged to vcmo - vbn, and in track it is put across Cc.
-In steady state Cc therefore holds vcmo - vbn, so the sinks carry their
-nominal current when the outputs sit at vcmo. During start-up the sequencer's
-prech signal connects the Cc plates straight to vcmo and vbn.
+outputs onto the node cms, which drives 30% of each sink (M3b/M4b, short
+devices so that their gates do not swamp Cc). In hold each Cr (30 fF) is
+charged to vcmo - vbncm, and in track it is put across Cc. In steady state
+Cc therefore holds vcmo - vbncm, so the sinks carry their nominal current
+when the outputs sit at vcmo. vbncm comes from a cascoded replica of M3b
+at its share of the sink, and the bias diodes of the loads and sinks are
+cascoded too, so that every mirror works at the Vds of the device it
+copies. During start-up the sequencer's prech signal connects the Cc plates
+straight to vcmo and vbncm.
+
+Each bias line carries about 1 pF of MIM to its rail. The big tail, load
+and sink devices couple every hold step into their gates, and without the
+capacitors the 20 uA diodes took about 5 ns to pull the lines back.
 
 A 294 fF MIM capacitor at each folding node sets the non-dominant pole near
 three times the loop's unity-gain frequency. The loop is then underdamped by
@@ -82,6 +90,17 @@ the plan. The two stacks have 0.29 V each at 1.08 V, and the cascode biases
   carry 20 uA and pulled vbpc to -0.1 V, putting M7/M8 in triode (33 dB).
   MBPC became W 5 um, L 0.5 um.
 - With 19% of the sink on the CMFB, the hold operating point sat up to
-  16.5 mV from vcmo at ff_hot. The CMFB share went to 30%, which brings the
-  worst code there to -10.3 mV, still 0.3 mV outside the 10 mV of the
-  operating-point row.
+  16.5 mV from vcmo at ff_hot. The CMFB share went to 30%.
+- With M3b/M4b at L 1.5 um, their gates put about 1 pF on the sense node
+  against 120 fF of Cc. The common-mode loop crossed at 27 to 47 MHz, and
+  each flip left a common-mode error that crept into the held difference
+  for several ns (10.8 ns of settling at tt, code 7). At L 0.5 um the loop
+  crosses at 66 to 123 MHz and the same run settles in 4.9 ns.
+- The short CMFB devices did not carry their share at vbn (60 mV of
+  common-mode error). They now take their level from their own cascoded
+  replica, and the other bias diodes were cascoded, which brings every
+  corner and code within 8.5 mV of vcmo.
+- After that, ss_hot and ff_hot still settled in 11.9 and 10.0 ns at code 7
+  with a slow 1 to 2 mV creep. The creep was the bias lines recovering from
+  the kick of each step. About 1 pF on each line brought ss_hot to 7.5 ns
+  (settling bench at code 7 with the capacitors added, schematic).
