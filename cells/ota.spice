@@ -1,5 +1,6 @@
-* ota: PMOS-input folded cascode with gain-boosted NMOS cascodes and switched-capacitor CMFB
-* Currents follow `python3 -m walltrack.sizing`: 2I0 300 uA, I1 200 uA, gm1 2 mS.
+* ota: PMOS-input folded cascode with switched-capacitor CMFB
+* Currents and the damping follow `python3 -m walltrack.sizing`: 2I0 300 uA,
+* I1 200 uA, gm1 2 mS, folding pole near 3x the loop's unity-gain frequency.
 .subckt ota inp inn outp outn cms cmg vcmo vbp vbpc vbn vbnc p1 p2 prech pd pdb vdd vss
 
 * input pair and tail
@@ -13,51 +14,9 @@ XM3b fp cmg vss vss sg13_lv_nmos w=26u l=0.5u ng=13      ; CMFB share, 30% of th
 XM4a fn vbn vss vss sg13_lv_nmos w=176u l=1.5u ng=44
 XM4b fn cmg vss vss sg13_lv_nmos w=26u l=0.5u ng=13
 
-* NMOS cascodes, gates driven by the booster
-XM5 outp g5 fp vss sg13_lv_nmos w=96u l=0.3u ng=24      ; I1 = 200 uA, short L keeps the booster's load small
-XM6 outn g6 fn vss sg13_lv_nmos w=96u l=0.3u ng=24
-
-* booster reference, the folding node of an unboosted replica stack
-XMR1 fold_ref vbn vss vss sg13_lv_nmos w=7.2u l=1.5u ng=2          ; 10 uA at the sinks' density
-XMR2 replica_drain vbnc fold_ref vss sg13_lv_nmos w=8u l=0.5u ng=2  ; the old cascode's L and density, so the folding nodes stay where they were
-XMR3 fold_ref_top fold_ref_top vdd vdd sg13_lv_pmos w=4u l=0.5u
-
-* booster level shift
-* The folding nodes sit near 0.2 V, too low for an NMOS gate, so PMOS
-* followers lift them and the reference by the same Vsg.
-XMF1 shift_p fp vss shift_p sg13_lv_pmos w=24u l=0.13u ng=6
-XMF2 shift_n fn vss shift_n sg13_lv_pmos w=24u l=0.13u ng=6
-XMF3 shift_ref fold_ref vss shift_ref sg13_lv_pmos w=12u l=0.13u ng=3   ; half size at half current
-
-* booster amplifier, one tail for both sides and the reference
-XMA1 g5 shift_p boost_tail vss sg13_lv_nmos w=24u l=0.5u ng=4
-XMA2 g6 shift_n boost_tail vss sg13_lv_nmos w=24u l=0.5u ng=4
-XMA3 ref_drain shift_ref boost_tail vss sg13_lv_nmos w=12u l=0.5u ng=2
-XMA4 boost_tail vbn vss vss sg13_lv_nmos w=64.8u l=1.5u ng=18         ; 90 uA
-XCg5 g5 vss cap_cmim w=10u l=10u                                       ; slows the booster to cut its noise above the loop bandwidth
-XCg6 g6 vss cap_cmim w=10u l=10u
-
-* booster loads, mirrored from the reference branch so that each side
-* carries twice its current whatever the corner
-XML1 boost_ref boost_ref deg_ref vdd sg13_lv_pmos w=28u l=0.5u ng=7
-XRL1 vdd deg_ref vss rppd w=1u l=11.1u
-XML2 g5 boost_ref deg_p vdd sg13_lv_pmos w=56u l=0.5u ng=14
-XRL2 vdd deg_p vss rppd w=1u l=5.55u
-XML3 g6 boost_ref deg_n vdd sg13_lv_pmos w=56u l=0.5u ng=14
-XRL3 vdd deg_n vss rppd w=1u l=5.55u
-
-* follower current sources
-* Copies of vbp would sit in weak inversion and add more noise than the
-* booster's own devices, so they mirror a resistor-degenerated unit instead.
-XMU1 unit_drain vbn vss vss sg13_lv_nmos w=7.2u l=1.5u ng=2   ; 10 uA unit
-XMU2 vbboost vbboost deg_unit vdd sg13_lv_pmos w=8u l=0.5u ng=2
-XRU deg_unit vdd vss rppd w=1u l=38.7u                      ; 0.1 V at 10 uA, 0.2 V at code 7 and wcs
-XMS1 shift_p vbboost deg_shift_p vdd sg13_lv_pmos w=24u l=0.5u ng=6    ; 30 uA
-XRS1 vdd deg_shift_p vss rppd w=1u l=12.9u
-XMS2 shift_n vbboost deg_shift_n vdd sg13_lv_pmos w=24u l=0.5u ng=6
-XRS2 vdd deg_shift_n vss rppd w=1u l=12.9u
-XMS3 shift_ref vbboost deg_shift_ref vdd sg13_lv_pmos w=12u l=0.5u ng=3
-XRS3 vdd deg_shift_ref vss rppd w=1u l=25.8u
+* NMOS cascodes
+XM5 outp vbnc fp vss sg13_lv_nmos w=160u l=0.5u ng=40    ; I1 = 200 uA
+XM6 outn vbnc fn vss sg13_lv_nmos w=160u l=0.5u ng=40
 
 * PMOS cascoded loads
 XM7 outp vbpc dp vdd sg13_lv_pmos w=288u l=0.3u ng=72    ; wide, the upper stack has 0.29 V at the high window edge
@@ -65,13 +24,20 @@ XM8 outn vbpc dn vdd sg13_lv_pmos w=288u l=0.3u ng=72
 XM9 dp vbp vdd vdd sg13_lv_pmos w=320u l=0.6u ng=80      ; I1 = 200 uA, 5x the diode
 XM10 dn vbp vdd vdd sg13_lv_pmos w=320u l=0.6u ng=80
 
+* folding-node capacitance
+* MIM at each folding node brings the pole down to about 3x the loop's
+* unity-gain frequency, so the hold loop settles underdamped (damping 0.88
+* in unity feedback at tt).
+XC2p fp vss cap_cmim w=14u l=14u
+XC2n fn vss cap_cmim w=14u l=14u
+
 * bias network
 XMBP pbx vbp vdd vdd sg13_lv_pmos w=64u l=0.6u ng=16     ; 40 uA from two bias sinks
 XMBPX vbp vbpc pbx vdd sg13_lv_pmos w=58u l=0.3u ng=14    ; cascode, holds MBP at the Vds of M9
 XMBPC vbpc vbpc vdd vdd sg13_lv_pmos w=5u l=0.5u         ; 20 uA, splits the upper stack between M9 and M7
 XMBN nbx vbn vss vss sg13_lv_nmos w=14.4u l=1.5u ng=4    ; 20 uA at the sinks' density
 XMBNX vbn vbnc nbx vss sg13_lv_nmos w=16u l=0.5u         ; cascode, holds MBN at the Vds of M3a
-XMBNC vbnc vbnc vss vss sg13_lv_nmos w=2u l=1u           ; 20 uA, sets the folding-node level through the booster reference
+XMBNC vbnc vbnc vss vss sg13_lv_nmos w=2u l=1u           ; 20 uA, splits the lower stack between M3 and M5
 
 * bias decoupling
 * The tail, the loads and the sinks couple every hold step into their gates
@@ -117,23 +83,7 @@ XMpd2 vbpc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMpd3 vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
 XMpd4 vbnc pd vss vss sg13_lv_nmos w=1u l=0.13u
 XMpd5 cmg pd vss vss sg13_lv_nmos w=1u l=0.13u
-XMpd19 vbncm pd vss vss sg13_lv_nmos w=1u l=0.13u
-XMpd6 g5 pd vss vss sg13_lv_nmos w=1u l=0.13u
-XMpd7 g6 pd vss vss sg13_lv_nmos w=1u l=0.13u
-XMpd8 shift_p pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMpd9 shift_n pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMpd10 shift_ref pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMpd11 boost_tail pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMpd12 fold_ref pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMpd13 fold_ref_top pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMpd14 boost_ref pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMpd15 vbboost pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-
-* Each NMOS under a node that is clamped to vdd gets a series switch, so that
-* it leaks as a stack of two off devices.
-XMpd16 fold_ref_top pdb replica_drain vss sg13_lv_nmos w=2u l=0.13u
-XMpd17 boost_ref pdb ref_drain vss sg13_lv_nmos w=4u l=0.13u
-XMpd18 vbboost pdb unit_drain vss sg13_lv_nmos w=2u l=0.13u
+XMpd6 vbncm pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * wire loads
 Ccw_outp outp vss 10f
@@ -142,13 +92,4 @@ Ccw_fp fp vss 5f
 Ccw_fn fn vss 5f
 Ccw_tail tail vss 5f
 Ccw_cms cms vss 3f
-Ccw_g5 g5 vss 5f
-Ccw_g6 g6 vss 5f
-Ccw_shift_p shift_p vss 10f
-Ccw_shift_n shift_n vss 10f
-Ccw_shift_ref shift_ref vss 10f
-Ccw_boost_tail boost_tail vss 3f
-Ccw_boost_ref boost_ref vss 3f
-Ccw_fold_ref fold_ref vss 3f
-Ccw_vbboost vbboost vss 5f
 .ends ota
