@@ -136,9 +136,10 @@ def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0
         "XCadcn adcn 0 cap_cmim w=18.2u l=18.2u",
         "",
         *body,
-        "* power-down leaves nodes that only leakage defines, so the operating point",
-        "* needs more Newton steps than the default at ss_cold",
-        f".option itl1=2000 {options}",
+        "* Power-down leaves nodes that only leakage defines. At ss_cold the operating",
+        "* point then needs more Newton steps and a 1 Tohm shunt on every node, which",
+        "* draws under 1 nA in all.",
+        f".option itl1=2000 rshunt=1e12 {options}",
         ".control",
         "set num_threads=1",
         *analysis,
@@ -163,8 +164,13 @@ def core_lines():
     ]
 
 
-def run_ngspice(deck_text, path):
-    """Run one deck in batch mode and return its log; any error fails the bench."""
+def run_ngspice(deck_text, path, transient_op=False):
+    """Run one deck in batch mode and return its log; any error fails the bench.
+
+    transient_op=True accepts an operating point that only ngspice's
+    transient fallback found, which is safe only where pd holds every block
+    off and no latch can be left undecided.
+    """
     path = Path(path)
     path.write_text(deck_text)
     log = path.with_suffix(".log")
@@ -174,7 +180,7 @@ def run_ngspice(deck_text, path):
     problems = [line for line in text.splitlines() if re.match(r"\s*(Error|.*timestep too small|.*singular matrix)", line, re.I)]
     if done.returncode != 0 or problems:
         raise BenchError(f"ngspice failed on {path.name}: {problems[:3] or done.returncode}")
-    if "Transient op finished" in text:
+    if "Transient op finished" in text and not transient_op:
         raise BenchError(f"{path.name}: the operating point converged only by the transient fallback")
     return text
 

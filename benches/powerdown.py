@@ -38,6 +38,7 @@ def sequencer_alone(where):
         "Crun run 0 5f",
         "Cprech prech 0 20f",
         "Cready ready 0 20f",
+        ".option itl1=2000 rshunt=1e12",
         ".control",
         "set num_threads=1",
         f"tran 50p {stop:.4e} 0 50p",

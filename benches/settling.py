@@ -51,7 +51,12 @@ def simulate(where, code, tight=False):
     ]
     name = f"settle_code{code}{'_tight' if tight else ''}"
     deck = macro_deck(where, code, [], analysis, stop, levels=levels(), options=TIGHT if tight else NORMAL, core=True)
-    text = run_ngspice(deck, where.folder / f"{name}.sp")
+    # At ss_cold the tight tolerances defeat the gmin and source steps in
+    # power-down. At t = 0 pd holds the bias and the OTA off and run low
+    # forces every clockgen output, and the sequencer is left out, so no
+    # state can be left undecided and the transient fallback is taken for
+    # the tight repeat.
+    text = run_ngspice(deck, where.folder / f"{name}.sp", transient_op=tight)
     waveform = where.folder / "settle.txt"
     renamed = where.folder / f"{name}.txt"
     waveform.replace(renamed)

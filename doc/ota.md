@@ -67,13 +67,22 @@ what was tried.
 |---|---|---|---|---|
 | 1 | first sizing, sinks L 0.5 um, NMOS cascodes L 0.15 um, PMOS loads L 0.5 um | 35.0 dB | PMOS load cascode in triode until its bias diode was resized | scratch OTA deck with ideal bias currents, not kept |
 | 2 | sinks L 1.5 um, NMOS cascodes L 0.75 um, PMOS loads L 1 um and cascodes L 0.3 um, input pair L 0.3 um | 45.3 dB | 27 dB at the window edges at ss_hot, cascodes in triode | same scratch deck, then the `headroom` bench at ss_hot |
-| 3 | output stacks widened for the window edges (present sizing) | 42.7 dB (worst code) | 36.4 dB at the window edges at ss_hot code 2 | `loop` and `headroom` benches |
+| 3 | output stacks widened for the window edges, then the CMFB and bias changes below (present design) | 41.5 dB (worst code) | 36.4 dB at the window edges at ss_hot code 2 | `loop` and `headroom` benches |
+| 4 | gain-boosted NMOS cascodes | 54.6 dB (worst code) | settling slower at every corner, taken out | `loop` and `settling` benches |
 
 A wider NMOS cascode (W 240 um instead of 120 um) gave no more gain because
-it took Vds from the cascode. Gain boosting of the NMOS cascodes is the
-remaining step. A simple booster needs its input at the folding node, which
-sits near 0.18 V, below the gate voltage that an NMOS common-source stage
-needs, so it takes a PMOS-input booster.
+it took Vds from the cascode.
+
+Attempt 4 boosted the NMOS cascodes. The folding nodes sit near 0.2 V, below
+the gate of an NMOS amplifier, so PMOS followers lift them, and an unboosted
+replica of the stack sets the reference. The loop bench gave 51.9 to
+56.6 dB at every corner and code with phase margins of 77 degrees or more,
+which meets the gain row. In the settling bench at code 7, though, it left a
+0.3 to 1.5 mV tail with a 3 to 4 ns time constant (7.7 ns at tt, 11.7 ns at
+ss_hot, against 5.2 and 7.5 ns without it), and the booster's output
+capacitors (none, 37 fF or 150 fF) did not change it. Settling is the
+harder row, so the booster was taken out again. Its netlist is in the
+history of cells/ota.spice.
 
 ## Headroom at the window edges
 
