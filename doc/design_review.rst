@@ -33,8 +33,10 @@ there is from the schematic.
        1.2 ns.
      - The settling bench searches the code and prints ``clock_to_s3_ns``
        and the supply current during the histories beside ``settle_ns``.
-       The bias block gives 0.70 of its tt current at ss_cold, and 1.27
-       times at code 7.
+       Clock to S3 is 0.85 ns at tt, 1.29 ns at ss_hot, 1.35 ns at ss_cold
+       and 0.62 ns at ff_hot. The bias block gives 0.70 of its tt current at
+       ss_cold and only 1.27 times it at code 7, and ss_cold settles in
+       11.4 ns at code 7 (doc/settling.md). Listed as open.
    * - R3
      - The ADC capacitor keeps the previous sample, so a repeated sample
        hides settling, and the default tolerance is wider than the band.
@@ -51,10 +53,9 @@ there is from the schematic.
      - The loop bench sets the CMFB gate from the refresh levels and the
        inputs at their hold common mode through inductors, and checks the
        outputs against vcmo.
-     - Loop bench at four corners and eight codes: outputs within -10.3 to
-       +8.4 mV of vcmo (row ``loop_operating_point``, one code at ff_hot is
-       0.3 mV outside), phase margin 71.4 to 75.2 degrees, CM margin 90.7 to
-       91.9 degrees.
+     - Loop bench at four corners and eight codes: outputs within -8.5 to
+       +8.5 mV of vcmo (row ``loop_operating_point``), phase margin 72.1 to
+       75.9 degrees, CM margin 89.7 to 95.5 degrees.
    * - R5
      - Under constant-gm bias the output devices need more than the 0.29 V
        that each stack has at the window edges at 1.08 V.
@@ -69,9 +70,9 @@ there is from the schematic.
      - blocks
      - The sequencer's root clock is clk OR pd, held high in power-down, and
        a kit clock gate passes edges to the count only after release.
-     - Powerdown bench at ff_hot with the clock running and stopped, with
-       the sequencer alone printed apart. The wakeup bench releases pd in
-       clk low, in clk high and 0.1 ns before a rising edge.
+     - Powerdown bench at ff_hot: 0.74 uA with the clock running, 0.72 uA
+       with it stopped, 0.16 uA of it in the sequencer. The wakeup bench
+       releases pd in clk low, in clk high and 0.1 ns before a rising edge.
    * - R7
      - A supply ramp with pd low can leave the flops in any state.
      - minor
@@ -86,10 +87,10 @@ there is from the schematic.
        the sampled noise exceeds 250 uVrms.
      - blocks
      - gm1 2 mS, Cs 1.6 pF.
-     - Noise bench at tt and 85 C: 99.7 uVrms in track, 277.8 uVrms from
-       the OTA in hold, 295 uVrms in all (the ADC switch's own 95 uVrms is
-       listed apart). The PMOS loads, the input pair and the NMOS sinks lead.
-       Listed as open.
+     - Noise bench at 85 C: 285.6 to 305.7 uVrms over the corners, of
+       which about 100 uVrms is sampled in track (the ADC switch's own
+       kT/C, about 95 uVrms, is listed apart). The PMOS loads, the input
+       pair and the NMOS sinks lead the hold noise. Listed as open.
    * - R9
      - With only device capacitance at the folding node the damping is about
        2 and the paper's linear phase is undefined.
@@ -105,7 +106,10 @@ there is from the schematic.
      - The wakeup bench requires every sample from the one that ready
        announces on to be within 0.05%, for each release phase, and reports
        the time from which all samples stay within it.
-     - Row ``ready_valid`` (``wakeup.ready_error_pct``, at most 0.05%).
+     - Row ``ready_valid`` (``wakeup.ready_error_pct``, at most 0.05%):
+       0.025% at tt and 0.043% at ff_hot, but 0.31% at ss_hot, where the
+       held samples drift until edge 11 while the bias settles. The case
+       held for the design. Listed as open.
    * - C2
      - Opposite full-scale samples were never tested, though the ADC
        capacitor keeps the last one.

@@ -33,12 +33,34 @@ from the sequencer's netlist, which is generated from its SystemVerilog.
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), at the trim code
-recorded for each corner in benches/trim_codes.csv. Each names the signoff
-bench that made it; the whole table is printed by `make` (tt) and by
-`signoff run` in CI (every corner).
+Figures from the schematic (no block is drawn yet), from `signoff run
+signoff/track_hold.toml` and, for the ss_cold wakeup and function figures,
+`signoff sim` of the same benches, at the trim code recorded for each corner
+in benches/trim_codes.csv. The last column names the bench; `make` prints
+the tt column and CI prints every corner.
 
-RESULTS_TABLE
+| figure | limit | tt | ss_hot | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| trim code (recorded) | | 1 | 7 | 7 | 0 | settling |
+| hold settling, worst history | 9 ns | 6.40 ns | 7.55 ns | 11.37 ns (tight repeat moved 0.74 ns) | 5.46 ns | settling |
+| settling with mismatch, 8 samples | 9 ns | 6.16 to 6.77 ns | | | | settling |
+| OTA DC gain, worst code | 46 dB | 41.5 dB | 39.7 dB | 41.7 dB | 41.6 dB | loop |
+| phase margin, unity feedback, worst code | 60 deg | 73.8 deg | 75.1 deg | 74.8 deg | 72.1 deg | loop |
+| common-mode phase margin, worst code | 60 deg | 89.8 deg | 90.5 deg | 89.7 deg | 95.3 deg | loop |
+| sampled output noise at 85 C (estimate) | 250 uVrms | 292.5 uVrms | 285.6 uVrms | 285.6 uVrms | 305.7 uVrms | noise |
+| wake-up to the first sample within 0.05%, worst release phase | 200 ns | 131 ns | 256 ns | 231 ns | 175 ns | wakeup |
+| worst sample from ready on, against the settled value | 0.05% | 0.025% | 0.31% | 0.43% | 0.051% | wakeup |
+| held output against input, worst of eight levels | 1% FS | 0.47% FS | 1.28% FS | 1.08% FS | 0.42% FS | function |
+| supply current at 40 MS/s | 3 mA | 0.92 mA | | | | supply |
+| power-down current, clock running | 2 uA | | | | 0.74 uA | powerdown |
+| reference current after each start event | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup |
+| p1 to p2 non-overlap | 0.2 to 0.6 ns | 0.31 ns | 0.44 ns | 0.47 ns | 0.22 ns | clocks |
+| output hold after clk rises | 0.7 ns | 1.11 ns | 1.70 ns | 1.55 ns | 0.89 ns | clocks |
+
+The stretch row (settling within 6 ns at tt) reads 6.40 ns. Where a figure
+misses its limit, signoff/pending gives the reason, and doc/settling.md and
+doc/ota.md record what was tried. The settling model's agreement with the
+transistors, the logic bench and the sequencer's flow are not built yet.
 
 ## Ports
 
