@@ -2,15 +2,19 @@
 
 PYTHON ?= python3
 CONFIG := signoff/track_hold.toml
-TT_BENCHES := function supply settling loop noise wakeup startup
+TT_BENCHES := function supply settling loop noise wakeup startup clocks powerdown
 
-.PHONY: all build typical test pytest signoff pending sizing switches headroom trim clean
+.PHONY: all deps build typical test pytest signoff pending sizing switches headroom trim clean
 
 all: typical
 
 include mk/logic.mk
 
-build: sequencer
+# Python packages that the model and the command benches import
+deps:
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy scipy pytest
+
+build: deps sequencer
 
 # whole macro at the typical corner, one bench at a time
 typical: build
@@ -18,7 +22,7 @@ typical: build
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-test: pytest check-sequencer signoff pending
+test: deps pytest check-sequencer signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q
