@@ -1,10 +1,4 @@
-"""walltrack: settling model of track_hold's folded-cascode OTA.
-
-The model follows H. Rezaee-Dehsorkh, N. Ravanshad, R. Lotfi, K. Mafinezhad,
-"Modified Model for Settling Behavior of Operational Amplifiers in Nanoscale
-CMOS", IEEE Transactions on Circuits and Systems II, 2009 (Sections II-IV),
-extended to critically and over-damped linear phases.  See doc/model.md.
-"""
+"""Settling model of track_hold's folded-cascode OTA, and bench measurements."""
 
 from .settling import (
     CRITICAL_DAMPING_TOLERANCE,

@@ -1,31 +1,12 @@
-"""Large-signal settling model of a fully differential folded-cascode OTA.
+"""Large-signal settling of a fully differential folded-cascode OTA.
 
-The equations follow H. Rezaee-Dehsorkh, N. Ravanshad, R. Lotfi and
-K. Mafinezhad, "Modified Model for Settling Behavior of Operational Amplifiers
-in Nanoscale CMOS", IEEE Transactions on Circuits and Systems II, 2009 -- cited
-below as "the paper", by section and equation number:
-
-* Section II, eqs. (1)-(17): velocity-saturated slewing, with the folding-node
-  capacitance C2 discharged through the cascode M5 (time constant
-  C2 / (beta5 * VDsat5)).
-* Section III, eqs. (18)-(25): two-pole linear phase, omega_n and delta.
-* Section IV, eqs. (26)-(35): the linear phase joined to the slewing with equal
-  value and slope; the slew end from the input pair (eq. 31) and the Lambert W
-  function (eq. 32); t_d and V_in (eqs. 33, 34).
-* Section IV, eqs. (36)-(39): settling time, numerically from the last exit of
-  the error band and approximately from the envelope.
-
-Our extensions (not in the paper): critically damped (delta == 1) and
-over-damped (delta > 1) linear phases joined the same way, the case of a step
-too small to slew, and steps of either sign.
-
-Sign convention.  The paper writes the slewing output of its PMOS-input OTA as
-going negative for a positive input (eq. 17) and then uses the same expression
-with the opposite sign when it joins the phases (eq. 29).  Here every phase is
-written for a positive-going output of magnitude |V_step|; the sign of the step
-is carried through, since the model is odd-symmetric in the step.
-
-Units are SI throughout: A, V, F, s, rad/s, A/V^2.
+After H. Rezaee-Dehsorkh, N. Ravanshad, R. Lotfi and K. Mafinezhad, "Modified
+Model for Settling Behavior of Operational Amplifiers in Nanoscale CMOS", IEEE
+Transactions on Circuits and Systems II, 2009; equation numbers are the paper's.
+The critically and over-damped linear phases are our own, joined the same way.
+The paper writes the slewing output with both signs (eqs. 17 and 29); here
+every phase is written for a positive-going output and the step's sign is
+carried through. SI units throughout.
 """
 
 from __future__ import annotations
