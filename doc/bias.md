@@ -137,3 +137,22 @@ The specification's startup row (0.95 to 1.05) is met at every corner. The three
 - At ss_hot the currents need 146 ns to reach 1% after release. This is inside the wake-up schedule but close to edge 6, so the wake-up bench should be watched at ss_hot.
 - With the diode loads of the start-up bench (W 4 um, L 1 um), ibn1 at code 7 and 1.08 V is pulled down to 0.2 V and loses 4%. The OTA's own diode must be sized for the code 7 current so that its node stays above 0.3 V.
 - vcmo at ff_hot is 0.6622 V, 2 mV above vdd/2 and above the 0.66 V end of its range.
+
+## Release from power-down, open
+
+In the whole-macro wakeup bench the held samples at ss_hot and ss_cold keep
+drifting by about 0.3% until 230 to 256 ns after release. Release runs of
+this block into the real OTA (scratch decks, schematic, not kept) found the
+core loop slow at ss_hot: the start-up node rises through its weak pull-up
+for about 25 ns, the injectors let go with the core at 45% of its current,
+and the rest decays with a 19 ns time constant set by the gate area on q2
+and n2. A variant with K = 8 and a quarter of the core mirror's gate area
+brought the block's own current to 0.05% in 66 to 72 ns at every corner,
+but the wakeup bench then read 245 to 256 ns at ss_hot (unchanged) and 150
+to 231 ns at ss_cold, against 175 to 231 ns before. What remains is the
+OTA's bias lines, which pd clamps to the rails and which carry 2 to 5 pF
+each with the decoupling: a 20 uA unit needs about 200 ns to bring vbn
+within 1 mV at ss_hot. The variant is not taken, since it moved no row and
+cost 18 uA and some supply rejection. The next step is to park the OTA's
+bias lines near their levels in power-down, or to charge them faster at
+release.
