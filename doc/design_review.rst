@@ -108,7 +108,7 @@ there is from the schematic.
        the time from which all samples stay within it.
      - Row ``ready_valid`` (``wakeup.ready_error_pct``, at most 0.05%):
        0.025% at tt and 0.043% at ff_hot, but 0.31% at ss_hot, where the
-       held samples drift until edge 11 while the bias settles. The case
+       held samples drift until edge 11 while the OTA's bias lines return. The case
        held for the design. Listed as open.
    * - C2
      - Opposite full-scale samples were never tested, though the ADC
