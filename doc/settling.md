@@ -70,3 +70,9 @@ the tail's bias, which is what the remaining tail looks like.
   failed even through the transient fallback (function and wakeup benches).
   A 1 Tohm shunt on every node (`rshunt`) lets gmin stepping converge, and
   it draws under 1 nA in all.
+- With the transient fallback the tight repeat at ss_cold runs, but it
+  moves settle_ns by 0.74 ns (11.37 against 10.63 ns), and the held values
+  differ by up to 3 mV between the two runs. The histories start about
+  100 ns after release, while the OTA's bias lines are still returning
+  (doc/bias.md), so the two operating-point paths leave different drifts.
+  The bench fails the row there, as it must, and the row is listed open.
