@@ -30,7 +30,7 @@ def main():
     if not rises:
         raise BenchError("ready never rises")
     ready_edge = max(edge for edge in range(1, last_edge + 1) if clock_rise(edge) <= rises[0])
-    print(f"ready_edge = {ready_edge}")
+    print(f"# ready with the sample ending at edge {ready_edge}")
     if ready_edge > READY_EDGE:
         raise BenchError(f"ready rises after edge {ready_edge}, later than edge {READY_EDGE}")
 
@@ -41,7 +41,7 @@ def main():
         error = abs(held - sampled) / FULL_SCALE * 100
         print(f"# edge {edge}: input {sampled:+.4f} V, held {held:+.5f} V, error {error:.3f} %FS")
         worst = max(worst, error)
-    print(f"trim_code = {code}")
+    print(f"# trim code {code}")
     print(f"error_pct = {worst:.4f}")
 
 

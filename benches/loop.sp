@@ -94,7 +94,7 @@ foreach code 0 1 2 3 4 5 6 7
   let wp2 = 2 * pi * unity / tan(pi / 180 * (-phase_unity) - atan(unity / corner))
   let wn = sqrt((1 + a0) * wp1 * wp2)
   let delta = (wp1 + wp2) / (2 * wn)
-  echo "delta_unity = $&delta"
+  echo "# damping in unity feedback $&delta"
   let loop_cm = -v(cms) / v(cmg)
   let loop_cm_mag = db(loop_cm)
   let loop_cm_phase = 180 / pi * cph(loop_cm)

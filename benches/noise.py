@@ -139,10 +139,10 @@ def main():
     # The ADC samples its own capacitor, so its switch's kT/C is its own and
     # is listed apart from the macro's noise.
     hold, adc = estimate(where, code, "hold", HOLD, "adcp,adcn", ("n.xmadcp.nsg13_lv_nmos", "n.xmadcn.nsg13_lv_nmos"))
-    print(f"trim_code = {code}")
-    print(f"noise_adc_switch_uvrms = {adc * 1e6:.2f}")
-    print(f"noise_track_uvrms = {track * 1e6:.2f}")
-    print(f"noise_hold_uvrms = {hold * 1e6:.2f}")
+    print(f"# trim code {code}")
+    print(f"# ADC switch, its own kT/C: {adc * 1e6:.2f} uVrms")
+    print(f"# track, sampled: {track * 1e6:.2f} uVrms")
+    print(f"# hold, OTA: {hold * 1e6:.2f} uVrms")
     print(f"noise_uvrms = {math.hypot(track, hold) * 1e6:.2f}")
 
 

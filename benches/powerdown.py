@@ -55,10 +55,10 @@ def main():
     code = recorded_code(where.name)
     running = powered_down(where, code, "clock_running", True)
     stopped = powered_down(where, code, "clock_stopped", False)
-    print(f"trim_code = {code}")
+    print(f"# trim code {code}")
     print(f"supply_ua = {running * 1e6:.4f}")
-    print(f"supply_clock_stopped_ua = {stopped * 1e6:.4f}")
-    print(f"sequencer_ua = {sequencer_alone(where) * 1e6:.4f}")
+    print(f"# clock stopped: {stopped * 1e6:.4f} uA")
+    print(f"# sequencer alone: {sequencer_alone(where) * 1e6:.4f} uA")
 
 
 if __name__ == "__main__":

@@ -67,7 +67,7 @@ def simulate(where, code, tight=False):
     rises = [edge for edge in crossings(time, boost, S3_ON * where.vdd, rising=True) if edge > start]
     if not rises:
         raise BenchError("the S3 gate never rises in hold")
-    print(f"clock_to_s3_ns = {(rises[0] - start) * 1e9:.3f}")
+    print(f"# clock to S3: {(rises[0] - start) * 1e9:.3f} ns")
 
     times = {}
     for label, edge in histories():
@@ -79,8 +79,8 @@ def simulate(where, code, tight=False):
 
 def report(code, times, current, prefix=""):
     for label, value in times.items():
-        print(f"{prefix}settle_{label}_ns = {value:.3f}")
-    print(f"{prefix}supply_during_histories_ma = {current * 1e3:.3f}")
+        print(f"# {prefix}history {label}: {value:.3f} ns")
+    print(f"# {prefix}supply during the histories: {current * 1e3:.3f} mA")
 
 
 class Codes(dict):
@@ -147,12 +147,12 @@ def main():
         times, current = codes[code]
         tight, _ = simulate(where, code, tight=True)
         moved = abs(max(tight.values()) - max(times.values()))
-        print(f"settle_tight_ns = {max(tight.values()):.3f}")
+        print(f"# tight repeat: {max(tight.values()):.3f} ns")
         if moved >= REPEAT_NS:
             raise BenchError(f"settle_ns moves by {moved:.3f} ns with tolerances ten times tighter")
 
     report(code, times, current)
-    print(f"trim_code = {code}")
+    print(f"# trim code {code}")
     print(f"settle_ns = {max(times.values()):.3f}")
 
 

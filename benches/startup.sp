@@ -45,7 +45,7 @@ let drift = (mid3/final3 - 1)*100
 echo current_ratio = $&ratio1
 echo current_ratio = $&ratio2
 echo current_ratio = $&ratio3
-echo settle_drift_pct = $&drift
+echo "# settled current drifts by $&drift %"
 .endc
 
 .end

@@ -20,7 +20,7 @@ def main():
     analysis = [f"tran 20p {stop + 1e-9:.4e} 0 50p",
                 f"meas tran supply_avg avg i(vdd) from={start:.4e} to={stop:.4e}"]
     text = run_ngspice(macro_deck(where, code, [], analysis, stop, levels=levels), where.folder / "supply.sp")
-    print(f"trim_code = {code}")
+    print(f"# trim code {code}")
     print(f"supply_ma = {-measured(text, 'supply_avg') * 1e3:.4f}")
 
 

@@ -40,7 +40,7 @@ def wake(where, code, label, release):
     print(f"# {label}: release {release * 1e9:.2f} ns, ready with the sample ending at edge {ready_edge}, "
           f"all samples within from edge {first_good}")
     print(f"wakeup_ns = {(clock_rise(first_good) - release) * 1e9:.2f}")
-    print(f"ready_wakeup_ns = {(clock_rise(ready_edge) - release) * 1e9:.2f}")
+    print(f"# release to ready's sample: {(clock_rise(ready_edge) - release) * 1e9:.2f} ns")
     print(f"ready_error_pct = {error:.4f}")
 
 
@@ -49,7 +49,7 @@ def main():
     code = recorded_code(where.name)
     for label, release in RELEASES.items():
         wake(where, code, label, release)
-    print(f"trim_code = {code}")
+    print(f"# trim code {code}")
 
 
 if __name__ == "__main__":

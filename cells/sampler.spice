@@ -34,19 +34,19 @@ XMs bot gate out vss sg13_lv_nmos w=8u l=0.13u ng=4      ; 180 ohm across the wi
 
 * boost capacitor, charged to vdd in track
 XCb top base cap_cmim w=11.5u l=11.5u                    ; 200 fF, 6x the gate node
-XMcb base p2b vss vss sg13_lv_nmos w=1u l=0.13u
-XMct vdd gate top top sg13_lv_pmos w=1u l=0.13u          ; well at the boosted node
+XMcb base p2b vss vss sg13_lv_nmos w=1u l=0.13u               ; grounds the bottom plate in track, 200 fF in far less than 12 ns
+XMct vdd gate top top sg13_lv_pmos w=1u l=0.13u          ; charges the top plate to vdd in track, well at the boosted node
 
 * gate drive in hold
-XMg top turn gate top sg13_lv_pmos w=2u l=0.13u
-XMturn top gate turn top sg13_lv_pmos w=0.5u l=0.13u
-XMx1 turn p2 base vss sg13_lv_nmos w=1u l=0.13u
-XMx2 turn gate base vss sg13_lv_nmos w=0.5u l=0.13u
-XMb base gate out vss sg13_lv_nmos w=2u l=0.13u
+XMg top turn gate top sg13_lv_pmos w=2u l=0.13u           ; wider, it sets how fast the gate rises at hold start
+XMturn top gate turn top sg13_lv_pmos w=0.5u l=0.13u      ; keeps XMg off in track
+XMx1 turn p2 base vss sg13_lv_nmos w=1u l=0.13u           ; turns XMg on while the bottom plate is still at vss
+XMx2 turn gate base vss sg13_lv_nmos w=0.5u l=0.13u       ; holds it on once the bottom plate follows the output
+XMb base gate out vss sg13_lv_nmos w=2u l=0.13u           ; bottom plate to the output, so the gate rides one vdd share above it
 
 * gate discharge, cascoded since the gate reaches twice vdd
-XMd1 gate vdd mid vss sg13_lv_nmos w=1u l=0.13u
-XMd2 mid p2b vss vss sg13_lv_nmos w=1u l=0.13u
+XMd1 gate vdd mid vss sg13_lv_nmos w=1u l=0.13u           ; takes half of the 2 vdd swing off XMd2
+XMd2 mid p2b vss vss sg13_lv_nmos w=1u l=0.13u            ; discharges the gate when hold ends
 
 Ccw_gate gate vss 3f
 .ends flipswitch
