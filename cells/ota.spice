@@ -1,95 +1,137 @@
-* ota: PMOS-input folded cascode with switched-capacitor CMFB
-* Currents and the damping follow `python3 -m walltrack.sizing`: 2I0 300 uA,
-* I1 200 uA, gm1 2 mS, folding pole near 3x the loop's unity-gain frequency.
-.subckt ota inp inn outp outn cms cmg vcmo vbp vbpc vbn vbnc p1 p2 prech pd pdb vdd vss
+* ota: folded cascode with gain-boosted PMOS cascodes and switched-capacitor CMFB
+.subckt ota inp inn outp outn cms cmg vcmo vbp vbt vbb vbn vbnc p1 p2 prech pd pdb vdd vss
 
-* input pair and tail
-XM0 tail vbp vdd vdd sg13_lv_pmos w=480u l=0.6u ng=120   ; 2I0 = 300 uA, 7.5x the diode
-XM1 fn inp tail tail sg13_lv_pmos w=60u l=0.3u ng=12     ; gm 2 mS near weak inversion, well on the source for headroom
-XM2 fp inn tail tail sg13_lv_pmos w=60u l=0.3u ng=12
+* tail and input pair
+XM0 tail vbt vdd vdd sg13_lv_pmos w=250u l=0.5u ng=50         ; 2I0 = 500 uA, 6.25x the tail diode
+XM1 fn inp tail tail sg13_lv_pmos w=560u l=0.2u ng=56         ; gm/Id near 20 for gain and noise, short to keep Cgg near 0.35 pF for beta
+XM2 fp inn tail tail sg13_lv_pmos w=560u l=0.2u ng=56
 
-* folding sinks, fixed part and CMFB part
-XM3a fp vbn vss vss sg13_lv_nmos w=176u l=1.5u ng=44     ; with M3b I0 + I1 = 350 uA, wide for 0.15 V of Vds at the low window edge
-XM3b fp cmg vss vss sg13_lv_nmos w=26u l=0.5u ng=13      ; CMFB share, 30% of the sink, short so that its gate does not swamp Cc
-XM4a fn vbn vss vss sg13_lv_nmos w=176u l=1.5u ng=44
-XM4b fn cmg vss vss sg13_lv_nmos w=26u l=0.5u ng=13
+* folding sinks
+XM3 fp vbn vss vss sg13_lv_nmos w=490u l=2.5u ng=49           ; I0 + I1 = 570 uA, long for the folding node's resistance, 7x the sink diode
+XM4 fn vbn vss vss sg13_lv_nmos w=490u l=2.5u ng=49
 
 * NMOS cascodes
-XM5 outp vbnc fp vss sg13_lv_nmos w=160u l=0.5u ng=40    ; I1 = 200 uA
-XM6 outn vbnc fn vss sg13_lv_nmos w=160u l=0.5u ng=40
+XM5 outp vbnc fp vss sg13_lv_nmos w=320u l=0.5u ng=32         ; I1 = 320 uA, L 0.5 keeps the folding pole above 2.5x the crossover
+XM6 outn vbnc fn vss sg13_lv_nmos w=320u l=0.5u ng=32
 
-* PMOS cascoded loads
-XM7 outp vbpc dp vdd sg13_lv_pmos w=288u l=0.3u ng=72    ; wide, the upper stack has 0.29 V at the high window edge
-XM8 outn vbpc dn vdd sg13_lv_pmos w=288u l=0.3u ng=72
-XM9 dp vbp vdd vdd sg13_lv_pmos w=320u l=0.6u ng=80      ; I1 = 200 uA, 5x the diode
-XM10 dn vbp vdd vdd sg13_lv_pmos w=320u l=0.6u ng=80
+* gain-boosted PMOS cascodes
+XM7 outp gp dp vdd sg13_lv_pmos w=240u l=0.13u ng=24          ; short, its gate is the booster's load; wide for the booster's headroom at ss_hot
+XM8 outn gn dn vdd sg13_lv_pmos w=240u l=0.13u ng=24
 
-* folding-node capacitance
-* MIM at each folding node brings the pole down to about 3x the loop's
-* unity-gain frequency, so the hold loop settles underdamped (damping 0.88
-* in unity feedback at tt).
-XC2p fp vss cap_cmim w=14u l=14u
-XC2n fn vss cap_cmim w=14u l=14u
+* loads, fixed and CMFB halves
+XM9 dp vbp vdd vdd sg13_lv_pmos w=140u l=0.4u ng=14           ; 160 uA, 2x the load diode
+XM10 dn vbp vdd vdd sg13_lv_pmos w=140u l=0.4u ng=14
+XM9c dp cmg vdd vdd sg13_lv_pmos w=140u l=0.4u ng=14          ; 160 uA under CMFB, a copy of M9 so that vbp is its level
+XM10c dn cmg vdd vdd sg13_lv_pmos w=140u l=0.4u ng=14
 
-* bias network
-XMBP pbx vbp vdd vdd sg13_lv_pmos w=64u l=0.6u ng=16     ; 40 uA from two bias sinks
-XMBPX vbp vbpc pbx vdd sg13_lv_pmos w=58u l=0.3u ng=14    ; cascode, holds MBP at the Vds of M9
-XMBPC vbpc vbpc vdd vdd sg13_lv_pmos w=5u l=0.5u         ; 20 uA, splits the upper stack between M9 and M7
-XMBN nbx vbn vss vss sg13_lv_nmos w=14.4u l=1.5u ng=4    ; 20 uA at the sinks' density
-XMBNX vbn vbnc nbx vss sg13_lv_nmos w=16u l=0.5u         ; cascode, holds MBN at the Vds of M3a
-XMBNC vbnc vbnc vss vss sg13_lv_nmos w=2u l=1u           ; 20 uA, splits the lower stack between M3 and M5
+* boosters, one per side, each with its own reference input
+XBp gp dp refp vbb vbbc vbq vdd vss booster
+XBn gn dn refn vbb vbbc vbq vdd vss booster
+XRrp ref refp vdd rppd w=0.5u l=20u                            ; 10 kohm, keeps each booster's kicks off the other, over an n-well at vdd
+XRrn ref refn vdd rppd w=0.5u l=20u
 
-* bias decoupling
-* The tail, the loads and the sinks couple every hold step into their gates
-* (3 pF on vbp) through Cgd, and the 20 uA diodes take 5 ns to pull them
-* back, which left a 2 mV creep in the held output. About 1 pF on each bias
-* line cuts the kick to a tenth.
-XCdbp vdd vbp cap_cmim w=25u l=25u
-XCdbpc vdd vbpc cap_cmim w=25u l=25u
-XCdbn vbn vss cap_cmim w=25u l=25u
-XCdbnc vbnc vss cap_cmim w=25u l=25u
+* output load
+XCLp outp vss cap_cmim w=28u l=28u                             ; 1.18 pF, doubles the load for noise
+XCLn outn vss cap_cmim w=28u l=28u
 
-* CMFB level, a replica of M3b at its share of the sink
-* M3b is short and sits near weak inversion, so vbn would not give it its
-* share at every corner. Its own diode sets the level that Cr refreshes to.
-XMBCP vbncm vbp vdd vdd sg13_lv_pmos w=32u l=0.6u ng=8   ; 20 uA from the tail's bias
-XMBCC vbncm vbnc cmx vss sg13_lv_nmos w=16u l=0.5u       ; M5 density, puts cmx where the folding node sits
-XMBCM cmx vbncm vss vss sg13_lv_nmos w=4.5u l=0.5u       ; near M3b density, trimmed to put the operating point on vcmo
+* tail diode
+XMBT vbt vbt vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8             ; 80 uA line
+
+* load diode, cascoded so that it sits at the loads' Vds; its drain ref is the boosters' level
+XMBP ref vbp vdd vdd sg13_lv_pmos w=70u l=0.4u ng=7            ; 80 uA line at the loads' density
+XMBPX vbp vbpg ref vdd sg13_lv_pmos w=70u l=0.4u ng=7          ; same L as MBP so that ref tracks the loads' Vdsat
+XMBG vbpg vbpg vdd vdd sg13_lv_pmos w=2.2u l=0.4u              ; 20 uA, sized for Vdsat + 40 mV across MBP at the ss corners
+XMBGN vbpg vbq vss vss sg13_lv_nmos w=10u l=0.3u ng=2          ; 20 uA
+
+* sink diode, cascoded so that it sits at the sinks' Vds
+XMBN nbx vbn vss vss sg13_lv_nmos w=70u l=2.5u ng=7            ; 80 uA line at the sinks' density
+XMBNX vbn vbnc nbx vss sg13_lv_nmos w=80u l=0.5u ng=8          ; at M5's density, so nbx follows the folding node
+
+* cascode gate: a copy of M5 over a triode device
+XMNC1 vbnc vbnc ncx vss sg13_lv_nmos w=80u l=0.5u ng=8         ; 80 uA line at M5's density
+XMNC2 ncx vbnc vss vss sg13_lv_nmos w=5u l=0.25u               ; triode, puts the folding node near the sinks' Vdsat + 60 mV
+
+* sink line helper during precharge
+* The sinks put about 15 pF on vbn, which 80 uA alone brings back in some
+* 150 ns. While prech is high a diode of three times the line's width takes
+* three times its current from the tail line, and vbn settles in about 25 ns.
+XMBNH nh vbn vss vss sg13_lv_nmos w=210u l=2.5u ng=21          ; 3x MBN
+XMH hs vbt vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24            ; 240 uA, 3x the tail diode
+XSh1 vbn prech nh vss sg13_lv_nmos w=4u l=0.13u
+XSh2 vbn prech hs vss sg13_lv_nmos w=4u l=0.13u
+
+* booster bias
+XMBB vbb vbb vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8             ; 80 uA line
+XMQP vbq vbb vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4            ; 40 uA
+XMQ vbq vbq vss vss sg13_lv_nmos w=20u l=0.3u ng=4             ; 40 uA, sets the booster tails
+XMQC vbbc vbbc vdd vdd sg13_lv_pmos w=1u l=1u                   ; 10 uA, dense, leaves about 0.2 V across the booster sources
+XMQCN vbbc vbq vss vss sg13_lv_nmos w=5u l=0.3u                 ; 10 uA
 
 * CMFB sense capacitors
-XCcp outp cms cap_cmim w=6.3u l=6.3u                     ; 60 fF
-XCcn outn cms cap_cmim w=6.3u l=6.3u
+XCcp outp cms cap_cmim w=14u l=14u                             ; 290 fF, large against the gates of M9c and M10c
+XCcn outn cms cap_cmim w=14u l=14u
 
-* CMFB refresh capacitors, charged to vcmo - vbncm in hold, across Cc in track
-XCrp rop ros cap_cmim w=4.4u l=4.4u                      ; 30 fF, half of Cc
-XCrn ron ros2 cap_cmim w=4.4u l=4.4u
-XSr1 rop p2 vcmo vss sg13_lv_nmos w=1u l=0.5u            ; long L conducts at mid-supply in ss_cold
-XSr2 ros p2 vbncm vss sg13_lv_nmos w=1u l=0.13u
+* CMFB refresh capacitors, charged to vcmo - vbp in hold, across Cc in track
+XCrp rop ros cap_cmim w=8.2u l=8.2u                            ; 100 fF
+XCrn ron ros2 cap_cmim w=8.2u l=8.2u
+XSr1 rop p2 vcmo vss sg13_lv_nmos w=1u l=0.5u                  ; long L conducts at mid-supply in ss_cold
+XSr2 ros p2 vbp vss sg13_lv_nmos w=2u l=0.5u                   ; vbp sits up to 0.9 V, long L for the lower threshold
 XSr3 rop p1 outp vss sg13_lv_nmos w=1u l=0.5u
-XSr4 ros p1 cms vss sg13_lv_nmos w=1u l=0.13u
+XSr4 ros p1 cms vss sg13_lv_nmos w=2u l=0.5u
 XSr5 ron p2 vcmo vss sg13_lv_nmos w=1u l=0.5u
-XSr6 ros2 p2 vbncm vss sg13_lv_nmos w=1u l=0.13u
+XSr6 ros2 p2 vbp vss sg13_lv_nmos w=2u l=0.5u
 XSr7 ron p1 outn vss sg13_lv_nmos w=1u l=0.5u
-XSr8 ros2 p1 cms vss sg13_lv_nmos w=1u l=0.13u
+XSr8 ros2 p1 cms vss sg13_lv_nmos w=2u l=0.5u
 
 * precharge of Cc at start-up
 XPc1 outp prech vcmo vss sg13_lv_nmos w=2u l=0.5u
 XPc2 outn prech vcmo vss sg13_lv_nmos w=2u l=0.5u
-XPc3 cms prech vbncm vss sg13_lv_nmos w=1u l=0.13u
+XPc3 cms prech vbp vss sg13_lv_nmos w=2u l=0.5u
 
 * power-down clamps
 XMpd1 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMpd2 vbpc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMpd3 vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
-XMpd4 vbnc pd vss vss sg13_lv_nmos w=1u l=0.13u
-XMpd5 cmg pd vss vss sg13_lv_nmos w=1u l=0.13u
-XMpd6 vbncm pd vss vss sg13_lv_nmos w=1u l=0.13u
+XMpd2 vbt pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMpd3 vbb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMpd4 vbpg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMpd5 vbbc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMpd6 cmg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMpd7 gp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMpd8 gn pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMpd9 vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
+XMpd10 vbnc pd vss vss sg13_lv_nmos w=1u l=0.13u
+XMpd11 vbq pd vss vss sg13_lv_nmos w=1u l=0.13u
 
 * wire loads
-Ccw_outp outp vss 10f
-Ccw_outn outn vss 10f
-Ccw_fp fp vss 5f
-Ccw_fn fn vss 5f
-Ccw_tail tail vss 5f
-Ccw_cms cms vss 3f
+Ccw_outp outp vss 15f
+Ccw_outn outn vss 15f
+Ccw_fp fp vss 10f
+Ccw_fn fn vss 10f
+Ccw_dp dp vss 8f
+Ccw_dn dn vss 8f
+Ccw_gp gp vss 5f
+Ccw_gn gn vss 5f
+Ccw_tail tail vss 10f
+Ccw_cms cms vss 5f
+Ccw_vbn vbn vss 20f
+Ccw_vbp vbp vss 15f
+Ccw_ref ref vss 5f
 .ends ota
+
+* Booster of one PMOS cascode: NMOS-input folded cascode, since its input
+* sits near vdd - 0.2 V and its output near 0.2 to 0.5 V.
+.subckt booster out in ref vbb vbbc vbq vdd vss
+XMA1 f1 in t vss sg13_lv_nmos w=20u l=0.15u ng=4               ; 30 uA, near weak inversion for gm
+XMA2 f2 ref t vss sg13_lv_nmos w=20u l=0.15u ng=4
+XMAT t vbq vss vss sg13_lv_nmos w=30u l=0.3u ng=6              ; 60 uA, 1.5x MQ
+XMS1 f1 vbb vdd vdd sg13_lv_pmos w=30u l=0.2u ng=6             ; 60 uA, short for a fast folding node
+XMS2 f2 vbb vdd vdd sg13_lv_pmos w=30u l=0.2u ng=6
+XMC1 out vbbc f1 vdd sg13_lv_pmos w=10u l=0.15u ng=2           ; 30 uA
+XMC2 x vbbc f2 vdd sg13_lv_pmos w=10u l=0.15u ng=2
+XML1 x x vss vss sg13_lv_nmos w=20u l=0.3u ng=4                ; low Vdsat, the output falls to 0.15 V at ss_hot code 7
+XML2 out x vss vss sg13_lv_nmos w=20u l=0.3u ng=4
+
+* wire loads
+Ccw_f1 f1 vss 3f
+Ccw_f2 f2 vss 3f
+Ccw_x x vss 3f
+.ends booster
