@@ -1,11 +1,11 @@
 * switches: on-resistance of S1 to S4 and the ADC switch across their windows, and their gate capacitance
-.param vdd=1.2 vcmi=0.2 boost=0.9 vs=0.2 vo=0
+.param vdd=1.2 vcmi=0.25 boost=0.9 vs=0.25 vo=0
 
 * S1: input, gate at vdd, source across vcmi +- 0.25 V
 Vg1 g1 0 {vdd}
 Vs1 s1 0 {vs}
 Vd1 d1 0 {vs+1m}
-XS1 d1 g1 s1 0 sg13_lv_nmos w=16u l=0.3u ng=4
+XS1 d1 g1 s1 0 sg13_lv_nmos w=24u l=0.3u ng=4
 
 * S2: top plate to vss
 Vg2 g2 0 {vdd}
@@ -36,7 +36,7 @@ let s1_worst = 0
 let s3_worst = 0
 let adc_worst = 0
 let s3_cgg = 0
-foreach v -0.05 0.05 0.15 0.25 0.35 0.45
+foreach v 0 0.1 0.2 0.3 0.4 0.5
   alterparam vs=$v
   reset
   op

@@ -6,8 +6,8 @@ XCsp tp botp cap_cmim w=32.6u l=32.6u                   ; 1.6 pF, kT/C and beta
 XCsn tn botn cap_cmim w=32.6u l=32.6u
 
 * S1, input
-XS1p botp p1 inp vss sg13_lv_nmos w=16u l=0.3u ng=4      ; 330 ohm at 0.45 V in ss_cold, L 0.3 has the lowest Vth
-XS1n botn p1 inn vss sg13_lv_nmos w=16u l=0.3u ng=4
+XS1p botp p1 inp vss sg13_lv_nmos w=24u l=0.3u ng=4      ; 282 ohm at 0.5 V in ss_cold, L 0.3 has the lowest Vth
+XS1n botn p1 inn vss sg13_lv_nmos w=24u l=0.3u ng=4
 
 * S2, top plates to vss, opened first by p1e
 XS2p tp p1e vss vss sg13_lv_nmos w=5u l=0.13u ng=2       ; 150 ohm in ss_cold
