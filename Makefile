@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/track_hold.toml
-TT_BENCHES := function supply settling loop noise wakeup startup clocks powerdown
+TT_BENCHES := function supply settling loop noise wakeup startup clocks powerdown switches headroom
 
 .PHONY: all deps build typical test pytest signoff pending sizing switches headroom trim clean
 
@@ -16,11 +16,17 @@ deps:
 
 build: deps sequencer
 
-# whole macro at the typical corner, one bench at a time
+# whole macro at the typical corner, one bench at a time; a missed row stops
+# nothing, and the run fails only after every row has been printed
 typical: build
-	@for bench in $(TT_BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	@mkdir -p build/typical; status=0; \
+	for bench in $(TT_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 > build/typical/$$bench.log 2>&1 || status=1; \
+		cat build/typical/$$bench.log; \
+	done; \
+	echo; echo "rows at tt:"; \
+	for bench in $(TT_BENCHES); do grep -h '^row ' build/typical/$$bench.log || echo "$$bench: no row printed"; done; \
+	exit $$status
 
 test: deps pytest check-sequencer signoff pending
 

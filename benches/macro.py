@@ -18,6 +18,7 @@ RELEASE = 2e-9
 ADC_HOLD = 0.5e-9
 VCMI = 0.25
 SOURCE_OHMS = 50
+SETTLED_PRECH_END = 5e-9
 
 
 class BenchError(RuntimeError):
@@ -52,7 +53,21 @@ def corner():
 
 
 def recorded_code(corner_name):
-    """The trim code chosen for a corner by the settling search."""
+    """The trim code chosen for a corner by the settling search.
+
+    A configuration whose corners have no record of their own (the
+    crossings) gives each one the code of its nearest recorded corner as
+    the parameter trim.
+    """
+    given = os.environ.get("SIGNOFF_TRIM")
+    if given is not None:
+        try:
+            code = int(float(given))
+        except ValueError:
+            raise BenchError(f"the trim parameter {given!r} is not a code") from None
+        if not 0 <= code <= 7 or code != float(given):
+            raise BenchError(f"the trim parameter {given!r} is not a code from 0 to 7")
+        return code
     if not TRIM_RECORD.is_file():
         raise BenchError(f"{TRIM_RECORD} is missing")
     with TRIM_RECORD.open() as handle:
@@ -94,17 +109,28 @@ def input_steps(levels, vdd):
 
 
 def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0.0,), options="", clock_running=True,
-               core=False):
+               core=False, settled=False):
     """A deck with the macro, its sources, the ADC load and the given control lines.
 
-    With core=True the bench drives run and prech on the sequencer's schedule
-    and simulates track_hold_core, which saves the sequencer's devices in long
-    runs at a fine step.
+    With core=True the bench drives run and prech and simulates
+    track_hold_core, which saves the sequencer's devices in long runs at a
+    fine step. With settled=True as well, pd is low from the start and the
+    run begins from an operating point in track with precharge on, so the
+    bias starts settled.
     """
+    if settled and not core:
+        raise BenchError("a settled start drives run and prech itself, so it needs core=True")
     bits = [(code >> bit) & 1 for bit in range(3)]
     positive, negative = input_steps(list(levels), corner.vdd)
-    clock = (f"pulse(0 {{supply}} {FIRST_RISE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"
-             if clock_running else "dc 0")
+    if not clock_running:
+        clock = "dc 0"
+    elif settled:
+        # high from the start, so the operating point is taken in track
+        clock = (f"pulse({{supply}} 0 {clock_fall(2) - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} "
+                 f"{PERIOD:.4e})")
+    else:
+        clock = f"pulse(0 {{supply}} {FIRST_RISE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})"
+    power_down = "dc 0" if settled else f"pwl(0 {{supply}} {pd_release:.4e} {{supply}} {pd_release + EDGE:.4e} 0)"
     lines = [
         f"* track_hold at {corner.name}, trim code {code}",
         f".include {corner.header}",
@@ -116,14 +142,14 @@ def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0
         "* clock, power-down, trim and input through 50 ohm",
         f"Vclk clk_source 0 {clock}",
         f"Rclk clk_source clk {SOURCE_OHMS}",
-        f"Vpd pd_source 0 pwl(0 {{supply}} {pd_release:.4e} {{supply}} {pd_release + EDGE:.4e} 0)",
+        f"Vpd pd_source 0 {power_down}",
         f"Rpd pd_source pd {SOURCE_OHMS}",
         *[f"Vtrim{bit} trim{bit}_source 0 {{supply * {value}}}\nRtrim{bit} trim{bit}_source trim{bit} {SOURCE_OHMS}" for bit, value in enumerate(bits)],
         f"Vinp inp_source 0 {positive}",
         f"Vinn inn_source 0 {negative}",
         f"Rinp inp_source inp {SOURCE_OHMS}",
         f"Rinn inn_source inn {SOURCE_OHMS}",
-        *(core_lines() if core else ["Xdut inp inn outp outn clk pd trim0 trim1 trim2 ready vdd 0 track_hold"]),
+        *(core_lines(settled) if core else ["Xdut inp inn outp outn clk pd trim0 trim1 trim2 ready vdd 0 track_hold"]),
         "",
         "* ADC load: its switch is bootstrapped by the ADC and opens 0.5 ns after clk rises",
         f"Vadc adc_on 0 pulse({{supply}} 0 {FIRST_RISE + ADC_HOLD - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
@@ -150,8 +176,21 @@ def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0
     return "\n".join(lines)
 
 
-def core_lines():
-    """run from edge 2 and prech from edge 2 to edge 4, as the sequencer makes them."""
+def core_lines(settled=False):
+    """run and prech as the sequencer makes them, or for a settled start.
+
+    The sequencer raises run and prech at edge 2 and ends prech at edge 4.
+    A settled start has run high throughout and prech from the operating
+    point until SETTLED_PRECH_END, in the first track phase.
+    """
+    if settled:
+        return [
+            "Vrun run_source 0 {supply}",
+            f"Rrun run_source run {SOURCE_OHMS}",
+            f"Vprech prech_source 0 pwl(0 {{supply}} {SETTLED_PRECH_END:.4e} {{supply}} {SETTLED_PRECH_END + EDGE:.4e} 0)",
+            f"Rprech prech_source prech {SOURCE_OHMS}",
+            "Xdut inp inn outp outn clk pd run prech trim0 trim1 trim2 vdd 0 track_hold_core",
+        ]
     run_at = clock_rise(2) + 0.5e-9
     prech_end = clock_rise(4) + 0.5e-9
     return [
@@ -162,6 +201,18 @@ def core_lines():
         f"Rprech prech_source prech {SOURCE_OHMS}",
         "Xdut inp inn outp outn clk pd run prech trim0 trim1 trim2 vdd 0 track_hold_core",
     ]
+
+
+def bias_nets():
+    """Nets that the bias block drives in track_hold_core, from its instance line."""
+    netlist = ROOT / "cells" / "track_hold.spice"
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == "xbias":
+            nets = [net for net in fields[1:-1] if not re.fullmatch(r"trim\d|pd|pdb|vdd|vss", net)]
+            if nets:
+                return list(dict.fromkeys(nets))
+    raise BenchError(f"{netlist} has no Xbias instance")
 
 
 def run_ngspice(deck_text, path, transient_op=False):

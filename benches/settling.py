@@ -7,28 +7,29 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import (ADC_HOLD, BenchError, clock_fall, clock_rise, corner, fail, macro_deck,
+from benches.macro import (ADC_HOLD, BenchError, bias_nets, clock_fall, clock_rise, corner, fail, macro_deck,
                            measured, recorded_code, run_ngspice)
-from walltrack.measure import MeasureError, crossings, read_wrdata, settling_time
+from walltrack.measure import MeasureError, crossings, read_wrdata, settling_time, slew_end, value_at
 
-# Histories start once precharge has ended at edge 4. Entry k is the
-# differential input held in the hold phase that ends at edge FIRST_EDGE + k.
-FIRST_EDGE = 5
+# The run starts settled in track with precharge on, and two zero samples
+# follow before the histories. Entry k is the differential input held in the
+# hold phase that ends at edge FIRST_EDGE + k.
+FIRST_EDGE = 3
 HISTORY = [0.0, 0.5, 0.0, -0.5, 0.5, -0.5]
 BAND = 0.0005 * 0.5
 TARGET_NS = {"tt": 6.5}
 OTHER_TARGET_NS = 8.0
 S3_ON = 0.75
-LIMIT_NS = 9.0
 REPEAT_NS = 0.05
+BIAS_DRIFT_MV = 2.0
+ERROR_AT_NS = 6.0
 NORMAL = "reltol=1e-4 vntol=1e-6 abstol=1e-12"
 TIGHT = "reltol=1e-5 vntol=1e-7 abstol=1e-13"
 
 
 def levels():
     """Input levels for every track phase, zero before the histories."""
-    before = [0.0] * (FIRST_EDGE - 1)
-    return before + HISTORY
+    return [0.0] * (FIRST_EDGE - 1) + HISTORY
 
 
 def histories():
@@ -41,46 +42,65 @@ def histories():
 
 
 def simulate(where, code, tight=False):
-    """Times each history at one code and returns {name: ns} and the tail current."""
+    """Times each history at one code: {name: (settle ns, slew end ns, error mV at 6 ns)} and the supply current."""
     stop = clock_rise(FIRST_EDGE + len(HISTORY) - 1) + 1e-9
+    first_track = clock_fall(FIRST_EDGE) - 0.2e-9
+    last_track = clock_fall(FIRST_EDGE + len(HISTORY) - 1) - 0.2e-9
+    nets = bias_nets()
     analysis = [
         f"tran 10p {stop:.4e} 0 10p",
-        "let tail = i(vdd)",
         "wrdata settle.txt v(adcp)-v(adcn) v(xdut.xsampler.xs3p.gate)-v(outp)",
         f"meas tran supply_avg avg i(vdd) from={clock_rise(FIRST_EDGE):.4e} to={stop - 1e-9:.4e}",
+        *[f"meas tran {net}_start find v(xdut.{net}) at={first_track:.4e}" for net in nets],
+        *[f"meas tran {net}_end find v(xdut.{net}) at={last_track:.4e}" for net in nets],
     ]
     name = f"settle_code{code}{'_tight' if tight else ''}"
-    deck = macro_deck(where, code, [], analysis, stop, levels=levels(), options=TIGHT if tight else NORMAL, core=True)
-    # At ss_cold the tight tolerances defeat the gmin and source steps in
-    # power-down. At t = 0 pd holds the bias and the OTA off and run low
-    # forces every clockgen output, and the sequencer is left out, so no
-    # state can be left undecided and the transient fallback is taken for
-    # the tight repeat.
-    text = run_ngspice(deck, where.folder / f"{name}.sp", transient_op=tight)
+    deck = macro_deck(where, code, [], analysis, stop, levels=levels(), options=TIGHT if tight else NORMAL,
+                      core=True, settled=True)
+    text = run_ngspice(deck, where.folder / f"{name}.sp")
+
+    # Every bias line must stand where it stood before the histories, or the
+    # run did not start settled. Both instants end a track phase, because
+    # precharge from the operating point loads vcmo through the outputs. The
+    # bound leaves room for the kick of the full-scale sample before the
+    # last instant; a line that starts off its level moves tens of mV.
+    drift = {net: abs(measured(text, f"{net}_end") - measured(text, f"{net}_start")) * 1e3 for net in nets}
+    worst = max(drift, key=drift.get)
+    print(f"# bias lines moved by at most {drift[worst]:.3f} mV ({worst}) over the histories")
+    if drift[worst] > BIAS_DRIFT_MV:
+        raise BenchError(f"{worst} moved by {drift[worst]:.3f} mV during the run, so the bias did not start settled")
+
     waveform = where.folder / "settle.txt"
     renamed = where.folder / f"{name}.txt"
     waveform.replace(renamed)
     time, (difference, boost) = read_wrdata(renamed, 2)
 
     # clk falling to the S3 gate one S3_ON share of vdd above the output
-    start = clock_fall(FIRST_EDGE + 1)
-    rises = [edge for edge in crossings(time, boost, S3_ON * where.vdd, rising=True) if edge > start]
-    if not rises:
-        raise BenchError("the S3 gate never rises in hold")
-    print(f"# clock to S3: {(rises[0] - start) * 1e9:.3f} ns")
-
-    times = {}
+    results = {}
     for label, edge in histories():
         start = clock_fall(edge)
+        rises = [when for when in crossings(time, boost, S3_ON * where.vdd, rising=True) if when > start]
+        if not rises:
+            raise BenchError(f"{label}: the S3 gate never rises in hold")
         end = clock_rise(edge) + ADC_HOLD - 50e-12
-        times[label] = settling_time(time, difference, start, end, BAND) * 1e9
-    return times, -measured(text, "supply_avg")
+        final = value_at(time, difference, end)
+        settle = settling_time(time, difference, start, end, BAND) * 1e9
+        # the slope is read from 0.3 ns after S3 closes, past the charge sharing
+        slewing = (rises[0] - start) * 1e9 + 0.3 + slew_end(time, difference, rises[0] + 0.3e-9, end) * 1e9
+        error = (value_at(time, difference, start + ERROR_AT_NS * 1e-9) - final) * 1e3
+        results[label] = (settle, slewing, error, (rises[0] - start) * 1e9)
+    return results, -measured(text, "supply_avg")
 
 
-def report(code, times, current, prefix=""):
-    for label, value in times.items():
-        print(f"# {prefix}history {label}: {value:.3f} ns")
-    print(f"# {prefix}supply during the histories: {current * 1e3:.3f} mA")
+def report(results, current):
+    for label, (settle, slewing, error, switch) in results.items():
+        print(f"# history {label}: settled {settle:.3f} ns, slewing ends {slewing:.3f} ns, "
+              f"error {error:+.3f} mV at {ERROR_AT_NS:.0f} ns, S3 on {switch:.3f} ns")
+    print(f"# supply during the histories: {current * 1e3:.3f} mA")
+
+
+def worst(results):
+    return max(settle for settle, *_ in results.values())
 
 
 class Codes(dict):
@@ -93,8 +113,8 @@ class Codes(dict):
     def worst(self, code):
         if code not in self:
             self[code] = simulate(self.where, code)
-            print(f"# code {code}: worst {max(self[code][0].values()):.3f} ns")
-        return max(self[code][0].values())
+            print(f"# code {code}: worst {worst(self[code][0]):.3f} ns")
+        return worst(self[code][0])
 
 
 def target(where):
@@ -139,21 +159,21 @@ def main():
     recorded = recorded_code(where.name)
     if where.seed:
         code = recorded
-        times, current = simulate(where, code)
+        results, current = simulate(where, code)
     else:
         code = confirm(codes, recorded)
         if code != recorded:
             raise BenchError(f"the search picks code {code} at {where.name}, but code {recorded} is recorded")
-        times, current = codes[code]
+        results, current = codes[code]
         tight, _ = simulate(where, code, tight=True)
-        moved = abs(max(tight.values()) - max(times.values()))
-        print(f"# tight repeat: {max(tight.values()):.3f} ns")
+        moved = abs(worst(tight) - worst(results))
+        print(f"# tight repeat: {worst(tight):.3f} ns")
         if moved >= REPEAT_NS:
             raise BenchError(f"settle_ns moves by {moved:.3f} ns with tolerances ten times tighter")
 
-    report(code, times, current)
+    report(results, current)
     print(f"# trim code {code}")
-    print(f"settle_ns = {max(times.values()):.3f}")
+    print(f"settle_ns = {worst(results):.3f}")
 
 
 if __name__ == "__main__":

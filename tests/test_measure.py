@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from walltrack.measure import MeasureError, crossings, read_wrdata, settling_time, value_at
+from walltrack.measure import MeasureError, crossings, read_wrdata, settling_time, slew_end, value_at
 
 
 def exponential_step(tau=1e-9, amplitude=0.5, start=2e-9, stop=20e-9, points=20001):
@@ -90,3 +90,51 @@ def test_read_wrdata(tmp_path):
         read_wrdata(garbled, 2)
     with pytest.raises(MeasureError):
         read_wrdata(good, 3)
+
+
+def ramp_then_exponential(slew_rate=0.2e9, slew_end=2e-9, tau=0.3e-9, sign=1.0, stop=20e-9, points=40001):
+    time = np.linspace(0, stop, points)
+    ramp = slew_rate * np.minimum(time, slew_end)
+    tail = slew_rate * tau * (1 - np.exp(-np.maximum(time - slew_end, 0) / tau))
+    return time, sign * (ramp + tail)
+
+
+def test_slew_end_of_a_ramp_joined_to_an_exponential():
+    time, value = ramp_then_exponential()
+    # the rate falls to 0.8 of the slew rate tau * ln(1.25) after the ramp ends
+    expected = 2e-9 + 0.3e-9 * math.log(1.25)
+    assert slew_end(time, value, 0.0, 20e-9) == pytest.approx(expected, abs=5e-12)
+
+
+def test_slew_end_does_not_depend_on_the_sign_of_the_step():
+    time, value = ramp_then_exponential(sign=-1.0)
+    rising = slew_end(*ramp_then_exponential(), 0.0, 20e-9)
+    assert slew_end(time, value, 0.0, 20e-9) == pytest.approx(rising, rel=1e-9)
+
+
+def test_slew_end_is_measured_from_the_window_start():
+    time, value = ramp_then_exponential(slew_end=4e-9)
+    whole = slew_end(time, value, 0.0, 20e-9)
+    assert slew_end(time, value, 1e-9, 20e-9) == pytest.approx(whole - 1e-9, abs=5e-12)
+
+
+def test_slew_end_of_a_linear_step_is_near_its_start():
+    time, value = exponential_step(tau=1e-9)
+    assert slew_end(time, value, 2e-9, 20e-9) < 0.3e-9
+
+
+def test_slew_end_rejects_a_waveform_that_never_slows():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError):
+        slew_end(time, 0.1e9 * time, 0.0, 10e-9)
+
+
+def test_slew_end_rejects_a_garbled_waveform():
+    time, value = ramp_then_exponential()
+    value[100] = np.nan
+    with pytest.raises(MeasureError):
+        slew_end(time, value, 0.0, 20e-9)
+    with pytest.raises(MeasureError):
+        slew_end(time, value[:-1], 0.0, 20e-9)
+    with pytest.raises(MeasureError):
+        slew_end(time, value, 0.0, 30e-9)

@@ -88,3 +88,34 @@ def settling_time(time, value, start, end, band):
     t0, t1, e0, e1 = window_time[k], window_time[k + 1], error[k], error[k + 1]
     exit_time = t0 + e0 * (t1 - t0) / (e0 - e1)
     return float(exit_time - start)
+
+
+def slew_end(time, value, start, end, fraction=0.8):
+    """First instant after the peak rate at which the waveform moves slower than `fraction` of that peak.
+
+    The peak is taken between `start` and `end`, so `start` must lie after any
+    fast charge-sharing edge that is not slewing.
+    """
+    time, value = _check(time, value)
+    if not 0 < fraction < 1:
+        raise MeasureError("the fraction must lie between 0 and 1")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s is not inside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError("too few points in the window")
+    window_time, window_value = time[inside], value[inside]
+    rate = np.abs(np.diff(window_value) / np.diff(window_time))
+    middle = (window_time[:-1] + window_time[1:]) / 2
+    peak = int(np.argmax(rate))
+    slower = np.nonzero(rate[peak:] < fraction * rate[peak])[0]
+    if slower.size == 0:
+        raise MeasureError("the waveform never slows down inside the window")
+    k = peak + slower[0]
+    if k == 0:
+        return float(middle[0] - start)
+
+    # interpolate the crossing of the rate between the two midpoints
+    level = fraction * rate[peak]
+    t0, t1, r0, r1 = middle[k - 1], middle[k], rate[k - 1], rate[k]
+    return float(t0 + (r0 - level) * (t1 - t0) / (r0 - r1) - start)

@@ -8,7 +8,7 @@ in Nanoscale CMOS", IEEE Transactions on Circuits and Systems II, 2009 (called
 and, given parameters from block simulations at a corner, to predict that
 corner's settling.
 
-Tests: `cd /work/main && python3 -m pytest -q tests/test_settling.py`
+Tests: `python3 -m pytest -q tests/test_settling.py` from the repository root
 (numpy, scipy, pytest; no simulator; about 3 s).
 
 ## Functions (walltrack.settling)
