@@ -21,7 +21,7 @@ TARGET_NS = {"tt": 6.5}
 OTHER_TARGET_NS = 8.0
 S3_ON = 0.75
 REPEAT_NS = 0.05
-BIAS_DRIFT_MV = 2.0
+BIAS_DRIFT_MV = 1.0
 ERROR_AT_NS = 6.0
 NORMAL = "reltol=1e-4 vntol=1e-6 abstol=1e-12"
 TIGHT = "reltol=1e-5 vntol=1e-7 abstol=1e-13"
@@ -42,33 +42,31 @@ def histories():
 
 
 def simulate(where, code, tight=False):
-    """Times each history at one code: {name: (settle ns, slew end ns, error mV at 6 ns)} and the supply current."""
+    """Each history at one code as {name: (settle ns, slew end ns, error mV at 6 ns, S3 on ns)}, and the supply current."""
     stop = clock_rise(FIRST_EDGE + len(HISTORY) - 1) + 1e-9
     first_track = clock_fall(FIRST_EDGE) - 0.2e-9
-    last_track = clock_fall(FIRST_EDGE + len(HISTORY) - 1) - 0.2e-9
+    next_track = clock_fall(FIRST_EDGE + 1) - 0.2e-9
     nets = bias_nets()
     analysis = [
         f"tran 10p {stop:.4e} 0 10p",
         "wrdata settle.txt v(adcp)-v(adcn) v(xdut.xsampler.xs3p.gate)-v(outp)",
         f"meas tran supply_avg avg i(vdd) from={clock_rise(FIRST_EDGE):.4e} to={stop - 1e-9:.4e}",
         *[f"meas tran {net}_start find v(xdut.{net}) at={first_track:.4e}" for net in nets],
-        *[f"meas tran {net}_end find v(xdut.{net}) at={last_track:.4e}" for net in nets],
+        *[f"meas tran {net}_end find v(xdut.{net}) at={next_track:.4e}" for net in nets],
     ]
     name = f"settle_code{code}{'_tight' if tight else ''}"
     deck = macro_deck(where, code, [], analysis, stop, levels=levels(), options=TIGHT if tight else NORMAL,
                       core=True, settled=True)
     text = run_ngspice(deck, where.folder / f"{name}.sp")
 
-    # Every bias line must stand where it stood before the histories, or the
-    # run did not start settled. Both instants end a track phase, because
-    # precharge from the operating point loads vcmo through the outputs. The
-    # bound leaves room for the kick of the full-scale sample before the
-    # last instant; a line that starts off its level moves tens of mV.
+    # Two periods of zero samples end the same way once the bias has
+    # settled, so every bias line must stand at the same level at the end of
+    # both track phases.
     drift = {net: abs(measured(text, f"{net}_end") - measured(text, f"{net}_start")) * 1e3 for net in nets}
     worst = max(drift, key=drift.get)
-    print(f"# bias lines moved by at most {drift[worst]:.3f} mV ({worst}) over the histories")
+    print(f"# bias lines moved by at most {drift[worst]:.3f} mV ({worst}) over one period of zero samples")
     if drift[worst] > BIAS_DRIFT_MV:
-        raise BenchError(f"{worst} moved by {drift[worst]:.3f} mV during the run, so the bias did not start settled")
+        raise BenchError(f"{worst} moved by {drift[worst]:.3f} mV over one period, so the bias did not start settled")
 
     waveform = where.folder / "settle.txt"
     renamed = where.folder / f"{name}.txt"
