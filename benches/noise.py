@@ -2,6 +2,7 @@
 """Sampled differential output noise, an estimate from .noise in track and in hold."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -9,10 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import VCMI, BenchError, corner, fail, measured, recorded_code, run_ngspice
+from benches.macro import ROOT, VCMI, BenchError, corner, fail, measured, recorded_code, run_ngspice
 
 BETA = 0.85
-SHARES = 8
+SHARES = 14
 
 COMMON = """
 .param supply={vdd}
@@ -20,12 +21,12 @@ Vdd vdd 0 dc {{supply}} ac 1
 Vpd pd 0 0
 Vpdb pdb 0 {{supply}}
 {trim}
-Xbias trim0 trim1 trim2 pd pdb vbp vbpc vbp vbn vbnc vcmo vdd 0 bias
+Xbias trim0 trim1 trim2 pd pdb vbp vbt vbb vbn vbnc vcmo vdd 0 bias
 
 * The CMFB node reaches DC only through capacitors. In steady state the
-* refresh keeps it at vbn plus the output common-mode error, and the
+* refresh keeps it at vbp plus the output common-mode error, and the
 * inductor gives it that level at DC only.
-Bcm cmdc 0 v=v(xota.vbncm) + 0.5*(v(outp)+v(outn)) - v(vcmo)
+Bcm cmdc 0 v=v(vbp) + 0.5*(v(outp)+v(outn)) - v(vcmo)
 Lcm cmdc cmfb 1e9
 """
 
@@ -41,7 +42,7 @@ Vinn inn_source 0 {vcmi}
 Rinp inp_source inp 50
 Rinn inn_source inn 50
 Xsampler inp inn outp outn tp tn p1 p1e p2 p2b vdd 0 sampler
-Xota tn tp outp outn cmfb cmfb vcmo vbp vbpc vbn vbnc p1 p2 prech pd pdb vdd 0 ota
+Xota tn tp outp outn cmfb cmfb vcmo vbp vbt vbb vbn vbnc p1 p2 prech pd pdb vdd 0 ota
 
 * Charge left on each top plate when S2 opens, referred to the held output:
 * the bottom-to-top voltage plus the share that Cp holds, (1/beta - 1) v(top).
@@ -56,9 +57,9 @@ HOLD = """
 Vp1 p1 0 0
 Vp2 p2 0 {{supply}}
 Vprech prech 0 0
-Xota tn tp outp outn cmfb cmfb vcmo vbp vbpc vbn vbnc p1 p2 prech pd pdb vdd 0 ota
-XCsp outp tp cap_cmim w=32.6u l=32.6u
-XCsn outn tn cap_cmim w=32.6u l=32.6u
+Xota tn tp outp outn cmfb cmfb vcmo vbp vbt vbb vbn vbnc p1 p2 prech pd pdb vdd 0 ota
+XCsp outp tp cap_cmim {cs}
+XCsn outn tn cap_cmim {cs}
 Bicm icm 0 v={beta}*(v(vcmo)-{vcmi})
 Bservop servop 0 v=v(icm) + 0.5*(v(outp)-v(outn))
 Bservon servon 0 v=v(icm) - 0.5*(v(outp)-v(outn))
@@ -83,21 +84,39 @@ ANALYSIS = [
 ]
 
 
-def estimate(where, code, name, circuit, output, leave_out=()):
+def estimate(where, code, name, circuit, output):
+    """Total output noise of one configuration, V rms, and each device's noise power."""
     bits = [(code >> bit) & 1 for bit in range(3)]
     trim = "\n".join(f"Vtrim{bit} trim{bit} 0 {{supply * {value}}}" for bit, value in enumerate(bits))
-    body = COMMON.format(vdd=where.vdd, trim=trim) + circuit.format(vcmi=VCMI, beta=BETA, cp_ratio=1 / BETA - 1)
+    body = COMMON.format(vdd=where.vdd, trim=trim) + circuit.format(vcmi=VCMI, beta=BETA, cp_ratio=1 / BETA - 1,
+                                                                    cs=sampling_capacitor())
     lines = [f"* {name} noise at {where.name}, trim code {code}", f".include {where.header}",
              f".include {where.netlist}", body, ".control", "set num_threads=1",
              *[line.format(output=output, name=name) for line in ANALYSIS], ".endc", ".end", ""]
     text = run_ngspice("\n".join(lines), where.folder / f"noise_{name}.sp")
     total = measured(text, "onoise_total")
+    return total, device_shares(where.folder / f"{name}_spectra.raw", total)
 
-    shares = device_shares(where.folder / f"{name}_spectra.raw", total)
-    for device, power in sorted(shares.items(), key=lambda item: -item[1])[:SHARES]:
-        print(f"# {name} {device}: {100 * power / total ** 2:.1f} %")
-    left = sum(power for device, power in shares.items() if device in leave_out)
-    return math.sqrt(total ** 2 - left), math.sqrt(left)
+
+def sampling_capacitor():
+    """Size of the sampler's Cs, so that the hold circuit has the macro's own capacitor."""
+    netlist = ROOT / "cells" / "sampler.spice"
+    for line in netlist.read_text().splitlines():
+        fields = line.split(";")[0].split()
+        if fields and fields[0].lower() == "xcsp":
+            size = [field for field in fields if field.startswith(("w=", "l="))]
+            if len(size) == 2:
+                return " ".join(size)
+    raise BenchError(f"{netlist} has no XCsp with w and l")
+
+
+def by_device(shares):
+    """Noise power by device, the kit's inner model instance folded into its subcircuit's name."""
+    out = {}
+    for name, power in shares.items():
+        device = re.sub(r"\.n(sg13_lv_(n|p)mos|r1)$", "", name)
+        out[device] = out.get(device, 0.0) + power
+    return out
 
 
 def device_shares(path, total):
@@ -135,15 +154,26 @@ def main():
     where = corner()
     code = recorded_code(where.name)
     track, _ = estimate(where, code, "track", TRACK, "sampled")
+    hold, shares = estimate(where, code, "hold", HOLD, "adcp,adcn")
 
     # The ADC samples its own capacitor, so its switch's kT/C is its own and
     # is listed apart from the macro's noise.
-    hold, adc = estimate(where, code, "hold", HOLD, "adcp,adcn", ("n.xmadcp.nsg13_lv_nmos", "n.xmadcn.nsg13_lv_nmos"))
+    devices = by_device(shares)
+    adc = sum(power for device, power in devices.items() if device.startswith("n.xmadc"))
+    ota = hold ** 2 - adc
+    pair = devices.get("n.xota.xm1", 0.0) + devices.get("n.xota.xm2", 0.0)
+    if pair <= 0.0:
+        raise BenchError("no noise from the input pair in the hold spectra")
+    for device, power in sorted(devices.items(), key=lambda item: -item[1])[:SHARES]:
+        if not device.startswith("n.xmadc"):
+            print(f"# hold share {device[len('n.xota.'):] if device.startswith('n.xota.') else device}: "
+                  f"{100 * power / ota:.1f} %")
     print(f"# trim code {code}")
-    print(f"# ADC switch, its own kT/C: {adc * 1e6:.2f} uVrms")
+    print(f"# ADC switch, its own kT/C: {math.sqrt(adc) * 1e6:.2f} uVrms")
     print(f"# track, sampled: {track * 1e6:.2f} uVrms")
-    print(f"# hold, OTA: {hold * 1e6:.2f} uVrms")
-    print(f"noise_uvrms = {math.hypot(track, hold) * 1e6:.2f}")
+    print(f"# hold, OTA: {math.sqrt(ota) * 1e6:.2f} uVrms")
+    print(f"noise_factor = {ota / pair:.2f}")
+    print(f"noise_uvrms = {math.sqrt(track ** 2 + ota) * 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ XM1 fn inp tail tail sg13_lv_pmos w=560u l=0.2u ng=56         ; gm/Id near 20 fo
 XM2 fp inn tail tail sg13_lv_pmos w=560u l=0.2u ng=56
 
 * folding sinks
-XM3 fp vbn vss vss sg13_lv_nmos w=490u l=2.5u ng=49           ; I0 + I1 = 570 uA, long for the folding node's resistance, 7x the sink diode
+XM3 fp vbn vss vss sg13_lv_nmos w=490u l=2.5u ng=49           ; I0 + I1 = 570 uA, long for the folding node's resistance
 XM4 fn vbn vss vss sg13_lv_nmos w=490u l=2.5u ng=49
 
 * NMOS cascodes
@@ -31,8 +31,12 @@ XRrp ref refp vdd rppd w=0.5u l=20u                            ; 10 kohm, keeps 
 XRrn ref refn vdd rppd w=0.5u l=20u
 
 * output load
-XCLp outp vss cap_cmim w=28u l=28u                             ; 1.18 pF, doubles the load for noise
-XCLn outn vss cap_cmim w=28u l=28u
+* The resistor in series puts a zero near 1 GHz, which keeps the phase margin
+* at the top codes, where the input pair's gm outgrows the folding pole.
+XCLp clp vss cap_cmim w=20u l=20u                              ; 0.6 pF, with Cc and Cs the load is twice the first cut's
+XCLn cln vss cap_cmim w=20u l=20u
+XRzp outp clp vss rppd w=2u l=1.7u                             ; 250 ohm
+XRzn outn cln vss rppd w=2u l=1.7u
 
 * tail diode
 XMBT vbt vbt vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8             ; 80 uA line
@@ -44,21 +48,16 @@ XMBG vbpg vbpg vdd vdd sg13_lv_pmos w=2.2u l=0.4u              ; 20 uA, sized fo
 XMBGN vbpg vbq vss vss sg13_lv_nmos w=10u l=0.3u ng=2          ; 20 uA
 
 * sink diode, cascoded so that it sits at the sinks' Vds
-XMBN nbx vbn vss vss sg13_lv_nmos w=70u l=2.5u ng=7            ; 80 uA line at the sinks' density
-XMBNX vbn vbnc nbx vss sg13_lv_nmos w=80u l=0.5u ng=8          ; at M5's density, so nbx follows the folding node
+* The sinks put about 15 pF on vbn. The line's 80 uA alone would bring it
+* back from power-down in some 150 ns, so three times as much again comes
+* from the tail line and the diode is four times as wide.
+XMBN nbx vbn vss vss sg13_lv_nmos w=280u l=2.5u ng=28          ; 320 uA at the sinks' density
+XMBNX vbn vbnc nbx vss sg13_lv_nmos w=320u l=0.5u ng=32        ; at M5's density, so nbx follows the folding node
+XMBNT vbn vbt vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24         ; 240 uA, 3x the tail diode
 
 * cascode gate: a copy of M5 over a triode device
 XMNC1 vbnc vbnc ncx vss sg13_lv_nmos w=80u l=0.5u ng=8         ; 80 uA line at M5's density
 XMNC2 ncx vbnc vss vss sg13_lv_nmos w=5u l=0.25u               ; triode, puts the folding node near the sinks' Vdsat + 60 mV
-
-* sink line helper during precharge
-* The sinks put about 15 pF on vbn, which 80 uA alone brings back in some
-* 150 ns. While prech is high a diode of three times the line's width takes
-* three times its current from the tail line, and vbn settles in about 25 ns.
-XMBNH nh vbn vss vss sg13_lv_nmos w=210u l=2.5u ng=21          ; 3x MBN
-XMH hs vbt vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24            ; 240 uA, 3x the tail diode
-XSh1 vbn prech nh vss sg13_lv_nmos w=4u l=0.13u
-XSh2 vbn prech hs vss sg13_lv_nmos w=4u l=0.13u
 
 * booster bias
 XMBB vbb vbb vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8             ; 80 uA line
@@ -84,8 +83,8 @@ XSr7 ron p1 outn vss sg13_lv_nmos w=1u l=0.5u
 XSr8 ros2 p1 cms vss sg13_lv_nmos w=2u l=0.5u
 
 * precharge of Cc at start-up
-XPc1 outp prech vcmo vss sg13_lv_nmos w=2u l=0.5u
-XPc2 outn prech vcmo vss sg13_lv_nmos w=2u l=0.5u
+XPc1 outp prech vcmo vss sg13_lv_nmos w=40u l=0.5u ng=4                ; holds the outputs within 10 mV of vcmo against the unregulated common mode
+XPc2 outn prech vcmo vss sg13_lv_nmos w=40u l=0.5u ng=4
 XPc3 cms prech vbp vss sg13_lv_nmos w=2u l=0.5u
 
 * power-down clamps

@@ -421,10 +421,10 @@ def test_sizing_meets_plan():
     p = targets.parameters
     assert 0.8 <= p.delta <= 0.9
     assert 2.5 <= targets.omega_p2 / targets.omega_u <= 3.5     # folding pole about 3 x f_u
-    assert targets.gm1 == pytest.approx(2e-3, rel=0.05)
+    assert targets.gm1 == pytest.approx(5.7e-3, rel=0.05)
     assert targets.I1 >= 1.25 * targets.I0
     tt = rows[0]
-    assert tt.corner == "tt" and tt.code == 2
+    assert tt.corner == "tt" and tt.code == 1
     assert tt.total <= allotment.total_budget_tt
     assert tt.settling.slewing_time <= allotment.slewing_budget
     assert tt.settling.linear_time <= allotment.linear_budget

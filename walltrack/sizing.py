@@ -7,22 +7,22 @@ from dataclasses import dataclass, field
 
 from .settling import AmplifierParameters, Settling, gain_from_decibels, settling_times
 
-__all__ = ["SettlingBudget", "OtaTargets", "CornerResult", "trim_factor",
+__all__ = ["SettlingBudget", "TYPICAL_CODE", "OtaTargets", "CornerResult", "trim_factor",
            "restoring_code", "size_ota", "corner_settling", "sizing_table",
            "format_report", "main"]
 
 
 @dataclass(frozen=True)
 class SettlingBudget:
-    """Budget of the track_hold architecture, sections Amplifier and Budgets, SI units."""
+    """Budget of the track_hold architecture, sections Amplifier, Budgets and Revision 2, SI units."""
 
-    CL: float = 0.8e-12                 # effective load per side
+    CL: float = 2.4e-12                 # effective load per side, twice the first cut's, output MIM included
     feedback_factor: float = 0.85       # beta >= 0.85
-    unity_gain_frequency: float = 340e6  # loop unity-gain frequency beta gm1 / CL, Hz
+    unity_gain_frequency: float = 320e6  # loop unity-gain frequency beta gm1 / CL, Hz
     delta: float = 0.85                 # folding-node pole about 3x the unity-gain frequency
-    tail_current: float = 300e-6        # 2 I0
-    cascode_ratio: float = 1.25         # I1 / I0
-    A0_db: float = 52.0                 # DC gain at vcmo
+    tail_current: float = 500e-6        # 2 I0, sized for the +0.5 to -0.5 V history
+    cascode_ratio: float = 1.28         # I1 / I0
+    A0_db: float = 50.0                 # DC gain at vcmo, the NMOS half with the boosted PMOS half
     output_step: float = 0.5            # differential output step, V
     relative_error: float = 0.0005      # 0.05% of the final value
     # Assumed sg13_lv figures: velocity-saturation voltage
@@ -32,26 +32,29 @@ class SettlingBudget:
     VDsat5: float = 0.10
     overdrive5: float = 0.15
     # Budgets, seconds.
-    clock_to_switch: float = 1.2e-9
-    common_mode_kick: float = 1.0e-9
-    slewing_budget: float = 1.4e-9
-    linear_budget: float = 3.0e-9
+    clock_to_switch: float = 1.0e-9
+    common_mode_kick: float = 0.5e-9
+    slewing_budget: float = 2.5e-9
+    linear_budget: float = 2.5e-9
     total_budget_tt: float = 6.5e-9
     total_budget_ss: float = 8.0e-9
-    # Current of the constant-gm reference at the ss corners, before trim.
-    ss_current_factors: tuple = (0.55, 0.70)
+    # Current of the constant-gm reference at ss_hot and ss_cold, before trim.
+    ss_current_factors: tuple = (1.0, 0.70)
+
+
+TYPICAL_CODE = 1
 
 
 def trim_factor(code: int) -> float:
-    """Current scale of trim[2:0]: 1 + (code - 2) / 6, codes 0 to 7."""
+    """Current scale of trim[2:0]: (code + 2) / 3, codes 0 to 7, 1 at the typical code 1."""
     if int(code) != code or not 0 <= code <= 7:
         raise ValueError(f"trim code must be an integer 0..7, got {code!r}")
-    return 1.0 + (int(code) - 2) / 6.0
+    return (int(code) + 2) / 3.0
 
 
 def restoring_code(current_factor: float) -> int:
-    """Lowest trim code that brings the current back to at least nominal (7 if none does)."""
-    for code in range(2, 8):
+    """Lowest trim code from the typical one up that brings the current back to at least nominal (7 if none does)."""
+    for code in range(TYPICAL_CODE, 8):
         if current_factor * trim_factor(code) >= 1.0 - 1e-12:
             return code
     return 7
@@ -59,7 +62,7 @@ def restoring_code(current_factor: float) -> int:
 
 @dataclass(frozen=True)
 class OtaTargets:
-    """The OTA's targets at tt, code 2, and the model parameters they give."""
+    """The OTA's targets at tt and the typical code, and the model parameters they give."""
 
     I0: float
     I1: float
@@ -133,7 +136,7 @@ def corner_settling(targets: OtaTargets, allotment: SettlingBudget, *, corner: s
     of nominal before trim, with trim code `code`.
 
     Currents scale with current_factor * trim_factor(code).  The constant-gm
-    reference holds gm1 and gm5 at nominal at code 2 at any corner, and the trim
+    reference holds gm1 and gm5 at nominal at the typical code at any corner, and the trim
     scales them with the current (input pair near weak inversion): so omega_u and
     omega_p2 move together and delta stays put; C2 and CL keep their tt values.
     """
@@ -158,16 +161,17 @@ def corner_settling(targets: OtaTargets, allotment: SettlingBudget, *, corner: s
 
 
 def sizing_table(allotment: SettlingBudget = SettlingBudget()) -> tuple[OtaTargets, list[CornerResult]]:
-    """Targets and the settling at tt (code 2) and at each ss current factor,
-    before trim (code 2, no budget) and at the code that restores the current."""
+    """Targets and the settling at tt (typical code) and at each ss current factor,
+    before trim (typical code, no budget) and at the code that restores the current."""
     targets = size_ota(allotment)
-    rows = [corner_settling(targets, allotment, corner="tt", current_factor=1.0, code=2,
+    rows = [corner_settling(targets, allotment, corner="tt", current_factor=1.0, code=TYPICAL_CODE,
                             budget=allotment.total_budget_tt,
                             slewing_budget=allotment.slewing_budget,
                             linear_budget=allotment.linear_budget)]
     for factor in allotment.ss_current_factors:
-        rows.append(corner_settling(targets, allotment, corner="ss", current_factor=factor,
-                                    code=2, budget=None))
+        if restoring_code(factor) != TYPICAL_CODE:
+            rows.append(corner_settling(targets, allotment, corner="ss", current_factor=factor,
+                                        code=TYPICAL_CODE, budget=None))
         rows.append(corner_settling(targets, allotment, corner="ss", current_factor=factor,
                                     code=restoring_code(factor),
                                     budget=allotment.total_budget_ss))
@@ -180,7 +184,7 @@ def format_report(allotment: SettlingBudget = SettlingBudget()) -> str:
     p = targets.parameters
     ns = 1e9
     lines = [
-        "OTA targets at tt, trim code 2 "
+        f"OTA targets at tt, trim code {TYPICAL_CODE} "
         f"(CL {allotment.CL * 1e12:.2f} pF per side, beta {allotment.feedback_factor:.2f}, "
         f"A0 {allotment.A0_db:.0f} dB, {allotment.output_step:.2f} V output step to "
         f"{allotment.relative_error * 100:.3g}%)",

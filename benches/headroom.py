@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+"""Output devices of the OTA with its outputs held at both window edges: Vds - Vdsat and the gain there."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches.macro import VCMI, BenchError, corner, fail, recorded_code, run_ngspice
+
+BETA = 0.85
+SWING = 0.5
+STRESS = {"ss_hot": 7}
+
+# device and model of each output device, both sides
+OUTPUT_DEVICES = [
+    ("xm3", "nmos"), ("xm5", "nmos"), ("xm7", "pmos"), ("xm9", "pmos"), ("xm9c", "pmos"),
+    ("xm4", "nmos"), ("xm6", "nmos"), ("xm8", "pmos"), ("xm10", "pmos"), ("xm10c", "pmos"),
+]
+
+CIRCUIT = """
+.param supply={vdd} swing=0
+Vdd vdd 0 {{supply}}
+
+* bias and trim
+Vpd pd 0 0
+Vpdb pdb 0 {{supply}}
+{trim}
+Xbias trim0 trim1 trim2 pd pdb vbp vbt vbb vbn vbnc vcmo vdd 0 bias
+
+* OTA in hold: p2 high, refresh capacitors off the sense node
+Vp1 p1 0 0
+Vp2 p2 0 {{supply}}
+Vprech prech 0 0
+Xota inp inn outp outn cms cmg vcmo vbp vbt vbb vbn vbnc p1 p2 prech pd pdb vdd 0 ota
+
+* Inputs at their hold common mode. An inductor servo holds the differential
+* output at the swing at DC only, and the AC drive comes in through 1 F.
+Bicm icm 0 v={beta}*(v(vcmo)-{vcmi})
+Bservop servop 0 v=v(icm) - 0.5*(v(outp)-v(outn)-{{swing}})
+Bservon servon 0 v=v(icm) + 0.5*(v(outp)-v(outn)-{{swing}})
+Lservop servop inp 1e9
+Lservon servon inn 1e9
+Vacp acp 0 dc 0 ac 0.5
+Vacn acn 0 dc 0 ac 0.5 180
+Cacp acp inp 1
+Cacn acn inn 1
+
+* CMFB gate at the level that the refresh capacitors give it in steady state
+Bcm cmdc 0 v=v(vbp) + 0.5*(v(outp)+v(outn)) - v(vcmo)
+Lcm cmdc cmg 1e9
+Ccm cmg 0 1
+Rsense cms vbp 1g
+
+* hold load: ADC switch and capacitor, and Cs in series with Cp
+Vadc adc_supply 0 {{supply}}
+Bgatep gatep 0 v=v(outp)+v(adc_supply)
+Bgaten gaten 0 v=v(outn)+v(adc_supply)
+XMadcp outp gatep adcp 0 sg13_lv_nmos w=10u l=0.13u
+XMadcn outn gaten adcn 0 sg13_lv_nmos w=10u l=0.13u
+XCadcp adcp 0 cap_cmim w=18.2u l=18.2u
+XCadcn adcn 0 cap_cmim w=18.2u l=18.2u
+XCsp outp topp cap_cmim w=38.2u l=38.2u
+XCsn outn topn cap_cmim w=38.2u l=38.2u
+XCpp topp 0 cap_cmim w=16u l=16u
+XCpn topn 0 cap_cmim w=16u l=16u
+Rtopp topp 0 1g
+Rtopn topn 0 1g
+.option itl1=2000
+.nodeset v(cmg)={{supply-0.45}}
+"""
+
+
+def deck(where, code):
+    bits = [(code >> bit) & 1 for bit in range(3)]
+    trim = "\n".join(f"Vtrim{bit} trim{bit} 0 {{supply * {value}}}" for bit, value in enumerate(bits))
+    margins = []
+    for name, model in OUTPUT_DEVICES:
+        device = f"@n.xota.{name}.nsg13_lv_{model}"
+        margins += [f"let margin = abs({device}[vds]) - abs({device}[vdss])",
+                    f'echo "{name} $&margin"']
+    control = ["set num_threads=1"]
+    for edge in (-SWING, SWING):
+        control += [f"alterparam swing={edge}", "reset", "op",
+                    f'echo "edge {edge:+.2f}"', *margins,
+                    "let boost_p = v(xota.gp)", "let boost_n = v(xota.gn)",
+                    'echo "boosters $&boost_p $&boost_n"',
+                    "ac dec 10 1k 10k",
+                    "let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
+                    "let gain_low = gain[0]", 'echo "gain $&gain_low"', "destroy all"]
+    body = CIRCUIT.format(vdd=where.vdd, trim=trim, beta=BETA, vcmi=VCMI)
+    return "\n".join([f"* headroom at {where.name}, trim code {code}", f".include {where.header}",
+                      f".include {where.netlist}", body, ".control", *control, ".endc", ".end", ""])
+
+
+def parse(text):
+    """{edge: (margins by device, booster outputs, gain)} from the log."""
+    out, edge = {}, None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "edge":
+            edge = float(fields[1])
+            out[edge] = [{}, None, None]
+        elif edge is not None and fields[0] in dict(OUTPUT_DEVICES) and len(fields) == 2:
+            out[edge][0][fields[0]] = float(fields[1])
+        elif edge is not None and fields[0] == "boosters":
+            out[edge][1] = (float(fields[1]), float(fields[2]))
+        elif edge is not None and fields[0] == "gain":
+            out[edge][2] = float(fields[1])
+    for edge, (margins, boosters, gain) in out.items():
+        if len(margins) != len(OUTPUT_DEVICES) or boosters is None or gain is None:
+            raise BenchError(f"edge {edge:+.2f}: incomplete results in the log")
+    if len(out) != 2:
+        raise BenchError("the log does not hold both window edges")
+    return out
+
+
+def main():
+    where = corner()
+    codes = [recorded_code(where.name)]
+    if where.name in STRESS and STRESS[where.name] not in codes:
+        codes.append(STRESS[where.name])
+    for code in codes:
+        text = run_ngspice(deck(where, code), where.folder / f"headroom_code{code}.sp")
+        for edge, (margins, boosters, gain) in parse(text).items():
+            print(f"# code {code}, outputs {edge:+.2f} V differential: Vds - Vdsat "
+                  + ", ".join(f"{name} {1e3 * value:+.0f}" for name, value in margins.items())
+                  + f" mV; booster outputs {boosters[0]:.3f} / {boosters[1]:.3f} V")
+            print(f"margin_mv = {1e3 * min(margins.values()):.1f}")
+            print(f"edge_gain_db = {gain:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        fail(str(error))
