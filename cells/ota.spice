@@ -19,10 +19,10 @@ XM7 outp gp dp vdd sg13_lv_pmos w=240u l=0.13u ng=24          ; short, its gate 
 XM8 outn gn dn vdd sg13_lv_pmos w=240u l=0.13u ng=24
 
 * loads, fixed and CMFB halves
-XM9 dp vbp vdd vdd sg13_lv_pmos w=140u l=0.4u ng=14           ; 160 uA, 2x the load diode
-XM10 dn vbp vdd vdd sg13_lv_pmos w=140u l=0.4u ng=14
-XM9c dp cmg vdd vdd sg13_lv_pmos w=140u l=0.4u ng=14          ; 160 uA under CMFB, a copy of M9 so that vbp is its level
-XM10c dn cmg vdd vdd sg13_lv_pmos w=140u l=0.4u ng=14
+XM9 dp vbp vdd vdd sg13_lv_pmos w=200u l=0.4u ng=20           ; 160 uA, 2x the load diode
+XM10 dn vbp vdd vdd sg13_lv_pmos w=200u l=0.4u ng=20
+XM9c dp cmg vdd vdd sg13_lv_pmos w=200u l=0.4u ng=20          ; 160 uA under CMFB, a copy of M9 so that vbp is its level
+XM10c dn cmg vdd vdd sg13_lv_pmos w=200u l=0.4u ng=20
 
 * boosters, one per side, each with its own reference input
 XBp gp dp refp vbb vbbc vbq vdd vss booster
@@ -42,9 +42,9 @@ XRzn outn cln vss rppd w=2u l=1.7u
 XMBT vbt vbt vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8             ; 80 uA line
 
 * load diode, cascoded so that it sits at the loads' Vds; its drain ref is the boosters' level
-XMBP ref vbp vdd vdd sg13_lv_pmos w=70u l=0.4u ng=7            ; 80 uA line at the loads' density
-XMBPX vbp vbpg ref vdd sg13_lv_pmos w=70u l=0.4u ng=7          ; same L as MBP so that ref tracks the loads' Vdsat
-XMBG vbpg vbpg vdd vdd sg13_lv_pmos w=2.2u l=0.4u              ; 20 uA, sized for Vdsat + 40 mV across MBP at the ss corners
+XMBP ref vbp vdd vdd sg13_lv_pmos w=100u l=0.4u ng=10            ; 80 uA line at the loads' density
+XMBPX vbp vbpg ref vdd sg13_lv_pmos w=100u l=0.4u ng=10          ; same L as MBP so that ref tracks the loads' Vdsat
+XMBG vbpg vbpg vdd vdd sg13_lv_pmos w=3.5u l=0.4u               ; 20 uA, sized for Vdsat + 20 to 40 mV across MBP at the ss corners
 XMBGN vbpg vbq vss vss sg13_lv_nmos w=10u l=0.3u ng=2          ; 20 uA
 
 * sink diode, cascoded so that it sits at the sinks' Vds
@@ -71,8 +71,8 @@ XCcp outp cms cap_cmim w=14u l=14u                             ; 290 fF, large a
 XCcn outn cms cap_cmim w=14u l=14u
 
 * CMFB refresh capacitors, charged to vcmo - vbp in hold, across Cc in track
-XCrp rop ros cap_cmim w=8.2u l=8.2u                            ; 100 fF
-XCrn ron ros2 cap_cmim w=8.2u l=8.2u
+XCrp rop ros cap_cmim w=14u l=14u                              ; equal to Cc, halves Cc's error every period after start-up
+XCrn ron ros2 cap_cmim w=14u l=14u
 XSr1 rop p2 vcmo vss sg13_lv_nmos w=1u l=0.5u                  ; long L conducts at mid-supply in ss_cold
 XSr2 ros p2 vbp vss sg13_lv_nmos w=2u l=0.5u                   ; vbp sits up to 0.9 V, long L for the lower threshold
 XSr3 rop p1 outp vss sg13_lv_nmos w=1u l=0.5u
@@ -83,8 +83,15 @@ XSr7 ron p1 outn vss sg13_lv_nmos w=1u l=0.5u
 XSr8 ros2 p1 cms vss sg13_lv_nmos w=2u l=0.5u
 
 * precharge of Cc at start-up
-XPc1 outp prech vcmo vss sg13_lv_nmos w=40u l=0.5u ng=4                ; holds the outputs within 10 mV of vcmo against the unregulated common mode
-XPc2 outn prech vcmo vss sg13_lv_nmos w=40u l=0.5u ng=4
+* The outputs are precharged to a divider of the OTA's own rather than to
+* vcmo. The OTA is not regulated while prech is high and drives some 10 uA
+* into each output, which would pull the bias block's 6.5 kohm vcmo tens of
+* mV off and leave Cc as far off after precharge.
+XRpa vdd pm vss rppd w=1u l=3.7u                               ; 1 kohm, vdd/2 from 500 ohm during precharge
+XRpb pm pn vss rppd w=1u l=3.7u
+XSpn pn prech vss vss sg13_lv_nmos w=80u l=0.13u ng=8          ; 10 ohm, 1% of the divider
+XPc1 outp prech pm vss sg13_lv_nmos w=20u l=0.5u ng=4          ; long L conducts at mid-supply in ss_cold
+XPc2 outn prech pm vss sg13_lv_nmos w=20u l=0.5u ng=4
 XPc3 cms prech vbp vss sg13_lv_nmos w=2u l=0.5u
 
 * power-down clamps
