@@ -1,119 +1,214 @@
-* bias: constant-gm reference, start-up, 3-bit trim and vcmo
+* bias: constant-gm reference, start-up, segmented 3-bit trim and vcmo
 
 .subckt bias trim0 trim1 trim2 pd pdb ibn0 ibn1 ibn2 ibp0 ibp1 vcmo vdd vss
 
 * beta multiplier
-XMP1 pa vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=6 ; six 1u/0.5u units, the DAC unit cell; short L is fine behind the cascode
-XMP1C vbp vcpb pa vdd sg13_lv_pmos w=12u l=0.5u ng=6 ; cascode, holds XMP1 at the same Vsd as XMP2 and the DAC
-XMP2 pb vbp nr vdd sg13_lv_pmos w=24u l=0.5u ng=24 ; K = 4
-XMP2C q2 vcpb pb vdd sg13_lv_pmos w=12u l=0.5u ng=6 ; equal to XMP1C
-XR1 vdd nr vss rppd w=1u l=29u ; 7.5 kOhm gives 10 uA per branch at tt
-XMN2C q2 q2 n2 vss sg13_lv_nmos w=16u l=1u ng=2 ; stacked diode biases both NMOS cascodes without a bias branch
-XMN2 n2 n2 fc2 vss sg13_lv_nmos w=16u l=2u ng=2 ; weak inversion keeps q2 near 0.7 V at ss_cold
-XMFC2 fc2 pdb vss vss sg13_lv_nmos w=1u l=0.13u ; footer, 1u per 10 uA like every footer below
-XMN1C vbp q2 n1 vss sg13_lv_nmos w=16u l=1u ng=2 ; without it the mirror moved the current 7% over the supply range
-XMN1 n1 n2 fc1 vss sg13_lv_nmos w=16u l=2u ng=2 ; equal to XMN2
-XMFC1 fc1 pdb vss vss sg13_lv_nmos w=1u l=0.13u
-
-* core pmos cascode bias
-XMBC vcpb q2 nbc vss sg13_lv_nmos w=8u l=1u ; half of the core current
-XMBB nbc n2 fb vss sg13_lv_nmos w=8u l=2u
-XMFB fb pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMRC vcpb vcpb rb vdd sg13_lv_pmos w=6u l=0.5u ng=3 ; XMP1C at half the current
-XMRB rb vcpb vdd vdd sg13_lv_pmos w=1u l=1u ; triode, leaves about 0.2 V across XMP1, XMP2 and the DAC units
+XMP1 pa vbp vdd vdd sg13_lv_pmos w=4u l=0.25u ng=4 ; 1u/0.25u fingers are the unit of every PMOS copy, low density for headroom at 1.08 V
+XMP1C vbp vcpb pa vdd sg13_lv_pmos w=8u l=0.25u ng=8 ; cascode at half the density of XMP1
+XRP vbp vcpb vss rppd w=1u l=25u ; 6.5 kOhm, sets the Vsd of XMP1 and of the PMOS feed
+XRP2 vcpb vcpb2 vss rppd w=1u l=30u ; equal to XR1, so XMP2 sits at the Vsd of XMP1
+XMN1C vcpb2 q2 n1 vss sg13_lv_nmos w=6u l=0.5u ng=2 ; equal to XMN2C
+XMN1 n1 n2 fc1 vss sg13_lv_nmos w=6u l=0.5u ng=2 ; equal to XMN2
+XMFC1 fc1 pdb vss vss sg13_lv_nmos w=1u l=0.13u ; footer, 1 um per 16 uA like every footer below
+XMP2 pb vbp nr vdd sg13_lv_pmos w=32u l=0.25u ng=32 ; K = 8
+XR1 vdd nr vss rppd w=1u l=30u ; 7.8 kOhm sets 16 uA per branch at tt
+XMP2C q2 vcpb2 pb vdd sg13_lv_pmos w=8u l=0.25u ng=8 ; equal to XMP1C
+XRN q2 n2 vss rppd w=1u l=28u ; 7.3 kOhm, holds the NMOS mirror just out of triode without a bias branch
+XMN2C n2 q2 n3 vss sg13_lv_nmos w=6u l=0.5u ng=2 ; at L 0.25 the cascode gain was too low and the core moved 17% over the supply range
+XMN2 n3 n2 fc2 vss sg13_lv_nmos w=6u l=0.5u ng=2 ; unit of the NMOS feed
+XMFC2 fc2 pdb vss vss sg13_lv_nmos w=1u l=0.13u
 
 * start-up
-XMSU s pd vdd vdd sg13_lv_pmos w=0.15u l=6u ; weak pull-up, 0.5 to 1.2 uA over the corners
-XMSD s n2 vss vss sg13_lv_nmos w=8u l=2u ; detector, half of XMN2 and same L, so it sinks three times the pull-up or more
-XMSI vbp s vss vss sg13_lv_nmos w=0.15u l=1u ; injects into the core while s is high, kept weak to limit the overshoot
-XMSI2 vcpb s vss vss sg13_lv_nmos w=0.15u l=1u ; opens the PMOS cascodes, which are off at zero current
-XMSC s pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+* pd presets s high, so the injector starts pulling at the release itself
+* instead of after a slow pull-up. The detector then clears s within a few
+* nanoseconds and the weak pull-up only matters if the core ever collapses.
+XMSP s pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; preset
+XMSU s vss vdd vdd sg13_lv_pmos w=0.15u l=6u ; weak pull-up, under 1.2 uA
+XMSD s n2 sd vss sg13_lv_nmos w=3u l=0.5u ; detector, half of XMN2 at its length, sinks several times the pull-up
+XMSDF sd pdb vss vss sg13_lv_nmos w=1u l=0.13u ; stops the detector leaking from the preset in power-down
+XMSI vcpb2 s si vss sg13_lv_nmos w=0.5u l=0.5u ; injector, about twice the core current while s is high
+XMSF si pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* trim dac, (4 + code)/6 of twice the core current
-XMDF daf vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8 ; 4/6, two units per sixth
-XMDFC nt vcpb daf vdd sg13_lv_pmos w=16u l=0.5u ng=8 ; DAC cascodes at the density of XMP1C
-XMD0 da0 vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 ; 1/6
-XMD0C d0 vcpb da0 vdd sg13_lv_pmos w=4u l=0.5u ng=2
-XMD1 da1 vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=4 ; 2/6
-XMD1C d1 vcpb da1 vdd sg13_lv_pmos w=8u l=0.5u ng=4
-XMD2 da2 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8 ; 4/6
-XMD2C d2 vcpb da2 vdd sg13_lv_pmos w=16u l=0.5u ng=8
-XMS0 nt trim0 d0 vss sg13_lv_nmos w=1u l=0.13u ; NMOS switch, nt sits near 0.3 V
-XMS1 nt trim1 d1 vss sg13_lv_nmos w=1u l=0.13u
-XMS2 nt trim2 d2 vss sg13_lv_nmos w=1u l=0.13u
+* feeds of the two distribution lines
+XMFP fp vbp vdd vdd sg13_lv_pmos w=10u l=0.25u ng=10 ; 2.5 times XMP1, 40 uA at tt
+XMFPC vcn vcpb fp vdd sg13_lv_pmos w=20u l=0.25u ng=20 ; as XMP1C
+XMFNC vcp q2 fm vss sg13_lv_nmos w=18u l=0.5u ng=6 ; three XMN2C
+XMFNB fm n2 ffn vss sg13_lv_nmos w=18u l=0.5u ng=6 ; three XMN2, 47 uA at tt
+XMFF ffn pdb vss vss sg13_lv_nmos w=3u l=0.13u
 
-* nmos cascode bias
-XMCN0 vcn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8 ; eight units (13 uA at tt) to charge the cascode gates quickly
-XMCN1 vcn vcn ncb vss sg13_lv_nmos w=43u l=1u ng=4 ; output cascode at equal current density
-XMCN2 ncb vcn vss vss sg13_lv_nmos w=2u l=1u ; triode, puts 0.16 to 0.29 V across the bottom devices
+* NMOS line
+* The feed enters at vcn and XRLN drops about 0.2 V down to nt, which sets
+* the drain of every bottom device near 0.15 V without a replica branch.
+XRLN vcn nt vss rppd w=1u l=19u ; 5 kOhm
+XMNCI nt vcn nci vss sg13_lv_nmos w=24u l=0.75u ng=3 ; three half units of the sink cascode
+XMNBI nci nt nfi vss sg13_lv_nmos w=24u l=0.5u ng=3 ; three half units of the sink bottom device
+XMNFI nfi pdb vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ; three half units of the sink footer
 
-* nmos input
-XMNCI nt vcn nmi vss sg13_lv_nmos w=64u l=1u ng=8 ; wide for low Vdsat, L 1u for cascode gain
-XMNBI nmi nt fi vss sg13_lv_nmos w=32u l=2u ng=4 ; L 2u, at L 1u the sinks drifted more than 2% from 0.3 V up
-XMFI fi pdb vss vss sg13_lv_nmos w=2u l=0.13u
+* PMOS line
+XRLP ptp vcp vss rppd w=1u l=19u ; 5 kOhm
+XMPHI phi pd vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=4 ; 3.6 half units of the source header, sets the sources to 80 uA
+XMPBI pci ptp phi vdd sg13_lv_pmos w=40.32u l=0.35u ng=4 ; 3.6 half units of the source bottom device
+XMPCI ptp vcp pci vdd sg13_lv_pmos w=40.32u l=0.35u ng=4 ; 3.6 half units of the source cascode
 
-* nmos outputs, 1:1 with the input
-XMNC0 ibn0 vcn nm0 vss sg13_lv_nmos w=64u l=1u ng=8
-XMNB0 nm0 nt f0 vss sg13_lv_nmos w=32u l=2u ng=4
-XMF0 f0 pdb vss vss sg13_lv_nmos w=2u l=0.13u
-XMNC1 ibn1 vcn nm1 vss sg13_lv_nmos w=64u l=1u ng=8
-XMNB1 nm1 nt f1 vss sg13_lv_nmos w=32u l=2u ng=4
-XMF1 f1 pdb vss vss sg13_lv_nmos w=2u l=0.13u
-XMNC2 ibn2 vcn nm2 vss sg13_lv_nmos w=64u l=1u ng=8
-XMNB2 nm2 nt f2 vss sg13_lv_nmos w=32u l=2u ng=4
-XMF2 f2 pdb vss vss sg13_lv_nmos w=2u l=0.13u
+* trim enables, en = trim and pdb
+XLA0 enb0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; logic at minimum size, static
+XLB0 enb0 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XLC0 enb0 trim0 lx0 vss sg13_lv_nmos w=0.5u l=0.13u
+XLD0 lx0 pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XLE0 en0 enb0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XLF0 en0 enb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XLA1 enb1 trim1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XLB1 enb1 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XLC1 enb1 trim1 lx1 vss sg13_lv_nmos w=0.5u l=0.13u
+XLD1 lx1 pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XLE1 en1 enb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XLF1 en1 enb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XLA2 enb2 trim2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XLB2 enb2 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XLC2 enb2 trim2 lx2 vss sg13_lv_nmos w=0.5u l=0.13u
+XLD2 lx2 pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XLE2 en2 enb2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XLF2 en2 enb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* copy for the pmos side
-XMNCP ptp vcn nmp vss sg13_lv_nmos w=64u l=1u ng=8
-XMNBP nmp nt fp vss sg13_lv_nmos w=32u l=2u ng=4
-XMFP fp pdb vss vss sg13_lv_nmos w=2u l=0.13u
+* segment gates
+* A switched-off segment has both gates at its rail. Its footer or header
+* is off too, so the nodes inside the stack never charge from the output
+* after the release, which gave a 0.1% tail of several hundred ns.
+XSN0 gn0 en0 nt vss sg13_lv_nmos w=2u l=0.13u ; passes nt near 0.3 V, carries gate charge only
+XSND0 gn0 enb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XSCN0 cn0 en0 vcn vss sg13_lv_nmos w=2u l=0.13u ; transmission gate, vcn reaches 0.55 V at ss_cold
+XSCNP0 cn0 enb0 vcn vdd sg13_lv_pmos w=4u l=0.13u
+XSCND0 cn0 enb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XSP0 gp0 enb0 ptp vdd sg13_lv_pmos w=4u l=0.13u ; transmission gate, ptp sits mid-supply
+XSPN0 gp0 en0 ptp vss sg13_lv_nmos w=2u l=0.13u
+XSPU0 gp0 en0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XSCP0 cp0 en0 vcp vss sg13_lv_nmos w=2u l=0.13u
+XSCPP0 cp0 enb0 vcp vdd sg13_lv_pmos w=4u l=0.13u
+XSCPU0 cp0 en0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XSN1 gn1 en1 nt vss sg13_lv_nmos w=2u l=0.13u
+XSND1 gn1 enb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XSCN1 cn1 en1 vcn vss sg13_lv_nmos w=2u l=0.13u
+XSCNP1 cn1 enb1 vcn vdd sg13_lv_pmos w=4u l=0.13u
+XSCND1 cn1 enb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XSP1 gp1 enb1 ptp vdd sg13_lv_pmos w=4u l=0.13u
+XSPN1 gp1 en1 ptp vss sg13_lv_nmos w=2u l=0.13u
+XSPU1 gp1 en1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XSCP1 cp1 en1 vcp vss sg13_lv_nmos w=2u l=0.13u
+XSCPP1 cp1 enb1 vcp vdd sg13_lv_pmos w=4u l=0.13u
+XSCPU1 cp1 en1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XSN2 gn2 en2 nt vss sg13_lv_nmos w=2u l=0.13u
+XSND2 gn2 enb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XSCN2 cn2 en2 vcn vss sg13_lv_nmos w=2u l=0.13u
+XSCNP2 cn2 enb2 vcn vdd sg13_lv_pmos w=4u l=0.13u
+XSCND2 cn2 enb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XSP2 gp2 enb2 ptp vdd sg13_lv_pmos w=4u l=0.13u
+XSPN2 gp2 en2 ptp vss sg13_lv_nmos w=2u l=0.13u
+XSPU2 gp2 en2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XSCP2 cp2 en2 vcp vss sg13_lv_nmos w=2u l=0.13u
+XSCPP2 cp2 enb2 vcp vdd sg13_lv_pmos w=4u l=0.13u
+XSCPU2 cp2 en2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* pmos cascode bias
-XMCPC vcp vcn nmc vss sg13_lv_nmos w=16u l=1u ng=2 ; quarter copy, 5 uA at tt code 2
-XMCPB nmc nt fq vss sg13_lv_nmos w=8u l=2u
-XMFQ fq pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMCP1 vcp vcp ycp vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; output cascode at equal current density
-XMCP2 ycp vcp vdd vdd sg13_lv_pmos w=2u l=1u ; triode, leaves 0.1 to 0.25 V across the bottom devices
+* sinks, (code + 2) units of 26.7 uA
+* ibn0, half unit: footer 2u/0.13u, bottom 8u/0.5u, cascode 8u/0.75u
+XMNF0f nf0f pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; fixed, four half units
+XMNB0f nc0f nt nf0f vss sg13_lv_nmos w=32u l=0.5u ng=4 ; Vdsat near 0.13 V, L 0.5 as a compromise of compliance and gate area
+XMNC0f ibn0 vcn nc0f vss sg13_lv_nmos w=32u l=0.75u ng=4 ; L 0.75 for output resistance
+XMNF0a nf0a en0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; trim0, two half units
+XMNB0a nc0a gn0 nf0a vss sg13_lv_nmos w=16u l=0.5u ng=2
+XMNC0a ibn0 cn0 nc0a vss sg13_lv_nmos w=16u l=0.75u ng=2
+XMNF0b nf0b en1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; trim1, four half units
+XMNB0b nc0b gn1 nf0b vss sg13_lv_nmos w=32u l=0.5u ng=4
+XMNC0b ibn0 cn1 nc0b vss sg13_lv_nmos w=32u l=0.75u ng=4
+XMNF0c nf0c en2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; trim2, eight half units
+XMNB0c nc0c gn2 nf0c vss sg13_lv_nmos w=64u l=0.5u ng=8
+XMNC0c ibn0 cn2 nc0c vss sg13_lv_nmos w=64u l=0.75u ng=8
+* ibn1
+XMNF1f nf1f pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMNB1f nc1f nt nf1f vss sg13_lv_nmos w=32u l=0.5u ng=4
+XMNC1f ibn1 vcn nc1f vss sg13_lv_nmos w=32u l=0.75u ng=4
+XMNF1a nf1a en0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMNB1a nc1a gn0 nf1a vss sg13_lv_nmos w=16u l=0.5u ng=2
+XMNC1a ibn1 cn0 nc1a vss sg13_lv_nmos w=16u l=0.75u ng=2
+XMNF1b nf1b en1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMNB1b nc1b gn1 nf1b vss sg13_lv_nmos w=32u l=0.5u ng=4
+XMNC1b ibn1 cn1 nc1b vss sg13_lv_nmos w=32u l=0.75u ng=4
+XMNF1c nf1c en2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+XMNB1c nc1c gn2 nf1c vss sg13_lv_nmos w=64u l=0.5u ng=8
+XMNC1c ibn1 cn2 nc1c vss sg13_lv_nmos w=64u l=0.75u ng=8
+* ibn2
+XMNF2f nf2f pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMNB2f nc2f nt nf2f vss sg13_lv_nmos w=32u l=0.5u ng=4
+XMNC2f ibn2 vcn nc2f vss sg13_lv_nmos w=32u l=0.75u ng=4
+XMNF2a nf2a en0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMNB2a nc2a gn0 nf2a vss sg13_lv_nmos w=16u l=0.5u ng=2
+XMNC2a ibn2 cn0 nc2a vss sg13_lv_nmos w=16u l=0.75u ng=2
+XMNF2b nf2b en1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMNB2b nc2b gn1 nf2b vss sg13_lv_nmos w=32u l=0.5u ng=4
+XMNC2b ibn2 cn1 nc2b vss sg13_lv_nmos w=32u l=0.75u ng=4
+XMNF2c nf2c en2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+XMNB2c nc2c gn2 nf2c vss sg13_lv_nmos w=64u l=0.5u ng=8
+XMNC2c ibn2 cn2 nc2c vss sg13_lv_nmos w=64u l=0.75u ng=8
 
-* pmos input
-XMPCI ptp vcp pmi vdd sg13_lv_pmos w=32u l=0.5u ng=8 ; wide for low Vdsat
-XMPBI pmi ptp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-
-* pmos outputs, 1:1 with the input
-XMPC0 ibp0 vcp pm0 vdd sg13_lv_pmos w=32u l=0.5u ng=8
-XMPB0 pm0 ptp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-XMPC1 ibp1 vcp pm1 vdd sg13_lv_pmos w=32u l=0.5u ng=8
-XMPB1 pm1 ptp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+* sources, (code + 2) units of 26.7 uA
+* ibp0, half unit: header 4u/0.13u, bottom 11.2u/0.35u, cascode 11.2u/0.35u
+XMPH0f ph0f pd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; fixed, four half units
+XMPB0f pc0f ptp ph0f vdd sg13_lv_pmos w=44.8u l=0.35u ng=4 ; low density for headroom at vdd - 0.3 V
+XMPC0f ibp0 vcp pc0f vdd sg13_lv_pmos w=44.8u l=0.35u ng=4 ; PMOS keeps a high output resistance at short L
+XMPH0a ph0a enb0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; trim0, two half units
+XMPB0a pc0a gp0 ph0a vdd sg13_lv_pmos w=22.4u l=0.35u ng=2
+XMPC0a ibp0 cp0 pc0a vdd sg13_lv_pmos w=22.4u l=0.35u ng=2
+XMPH0b ph0b enb1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; trim1, four half units
+XMPB0b pc0b gp1 ph0b vdd sg13_lv_pmos w=44.8u l=0.35u ng=4
+XMPC0b ibp0 cp1 pc0b vdd sg13_lv_pmos w=44.8u l=0.35u ng=4
+XMPH0c ph0c enb2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ; trim2, eight half units
+XMPB0c pc0c gp2 ph0c vdd sg13_lv_pmos w=89.6u l=0.35u ng=8
+XMPC0c ibp0 cp2 pc0c vdd sg13_lv_pmos w=89.6u l=0.35u ng=8
+* ibp1
+XMPH1f ph1f pd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XMPB1f pc1f ptp ph1f vdd sg13_lv_pmos w=44.8u l=0.35u ng=4
+XMPC1f ibp1 vcp pc1f vdd sg13_lv_pmos w=44.8u l=0.35u ng=4
+XMPH1a ph1a enb0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XMPB1a pc1a gp0 ph1a vdd sg13_lv_pmos w=22.4u l=0.35u ng=2
+XMPC1a ibp1 cp0 pc1a vdd sg13_lv_pmos w=22.4u l=0.35u ng=2
+XMPH1b ph1b enb1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XMPB1b pc1b gp1 ph1b vdd sg13_lv_pmos w=44.8u l=0.35u ng=4
+XMPC1b ibp1 cp1 pc1b vdd sg13_lv_pmos w=44.8u l=0.35u ng=4
+XMPH1c ph1c enb2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8
+XMPB1c pc1c gp2 ph1c vdd sg13_lv_pmos w=89.6u l=0.35u ng=8
+XMPC1c ibp1 cp2 pc1c vdd sg13_lv_pmos w=89.6u l=0.35u ng=8
 
 * power-down clamps
-XMQ1 vbp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMQ1B vcpb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMQ2 q2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMQ2B n2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMQ3 nt pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMQ4 vcn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMQ5 ptp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMQ6 vcp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XQ1 vbp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; clamps at minimum size, they carry no current
+XQ2 vcpb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XQ2B vcpb2 pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XQ3 q2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XQ4 n2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XQ5 vcn pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XQ6 nt pd vss vss sg13_lv_nmos w=0.5u l=0.13u
+XQ7 vcp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XQ8 ptp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * vcmo divider
-XMV vtop pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; drops a few mV at 46 uA
-XRV1 vtop vcmo vss rppd w=1u l=49u ; one square shorter than XRV2 to make up for XMV
-XRV2 vcmo vss vss rppd w=1u l=50u ; 13 kOhm, the pair draws 46 uA at tt
-XCV vcmo vss cap_cmim w=20u l=20u ; 0.6 pF, tau near 4 ns at tt
+XMV vtop pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; drops about 3 mV at 30 uA
+XRV1 vtop vcmo vss rppd w=1u l=76u ; one square shorter than XRV2 to make up for XMV
+XRV2 vcmo vss vss rppd w=1u l=77u ; 20 kOhm, the pair draws 30 uA at tt
+XCV vcmo vss cap_cmim w=20u l=20u ; 0.6 pF against the CMFB kicks, tau 8 ns with the CMFB's 0.2 pF
 
 * wire loads
 Ccw_vbp vbp vss 10f
 Ccw_vcpb vcpb vss 10f
-Ccw_n2 n2 vss 10f
+Ccw_vcpb2 vcpb2 vss 10f
 Ccw_q2 q2 vss 10f
-Ccw_nt nt vss 20f
-Ccw_vcn vcn vss 20f
-Ccw_ptp ptp vss 10f
-Ccw_vcp vcp vss 10f
+Ccw_n2 n2 vss 10f
+Ccw_s s vss 2f
+Ccw_vcn vcn vss 30f
+Ccw_nt nt vss 30f
+Ccw_vcp vcp vss 30f
+Ccw_ptp ptp vss 30f
 Ccw_vcmo vcmo vss 20f
 Ccw_ibn0 ibn0 vss 20f
 Ccw_ibn1 ibn1 vss 20f
 Ccw_ibn2 ibn2 vss 20f
 Ccw_ibp0 ibp0 vss 20f
 Ccw_ibp1 ibp1 vss 20f
-.ends
+.ends bias
