@@ -77,8 +77,11 @@ foreach code 1 0 7
     let ratio = mean(v(vcmo) * tail) / mean(v(vdd) * tail)
     let outside = abs(v(vcmo) / v(vdd) / ratio - 1) gt 1e-2
     let vcmo_ns = (vecmax(outside * time) - release) * 1e9
+    let level = mean(v(vcmo) * tail) / mean(tail)
+    let below = v(vcmo) lt 0.632 * level
+    let vcmo_tau = (vecmax(below * time) - release) * 1e9
     echo "vcmo_ratio = $&ratio"
-    echo "# vcmo within 1% of its level $&vcmo_ns ns after the release"
+    echo "# vcmo within 1% of its level $&vcmo_ns ns after the release, 63% after $&vcmo_tau ns"
   end
   destroy all
 end

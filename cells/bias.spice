@@ -9,7 +9,7 @@ XRP vbp vcpb vss rppd w=1u l=25u ; 6.5 kOhm, sets the Vsd of XMP1 and of the PMO
 XRP2 vcpb vcpb2 vss rppd w=1u l=30u ; equal to XR1, so XMP2 sits at the Vsd of XMP1
 XMN1C vcpb2 q2 n1 vss sg13_lv_nmos w=6u l=0.5u ng=2 ; equal to XMN2C
 XMN1 n1 n2 fc1 vss sg13_lv_nmos w=6u l=0.5u ng=2 ; equal to XMN2
-XMFC1 fc1 pdb vss vss sg13_lv_nmos w=1u l=0.13u ; footer, 1 um per 16 uA like every footer below
+XMFC1 fc1 pdb vss vss sg13_lv_nmos w=1u l=0.13u ; footer, 1 um per 16 uA
 XMP2 pb vbp nr vdd sg13_lv_pmos w=32u l=0.25u ng=32 ; K = 8
 XR1 vdd nr vss rppd w=1u l=30u ; 7.8 kOhm sets 16 uA per branch at tt
 XMP2C q2 vcpb2 pb vdd sg13_lv_pmos w=8u l=0.25u ng=8 ; equal to XMP1C
@@ -26,19 +26,19 @@ XMSP s pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; preset
 XMSU s vss vdd vdd sg13_lv_pmos w=0.15u l=6u ; weak pull-up, under 1.2 uA
 XMSD s n2 sd vss sg13_lv_nmos w=3u l=0.5u ; detector, half of XMN2 at its length, sinks several times the pull-up
 XMSDF sd pdb vss vss sg13_lv_nmos w=1u l=0.13u ; stops the detector leaking from the preset in power-down
-XMSI vcpb2 s si vss sg13_lv_nmos w=0.5u l=0.5u ; injector, about twice the core current while s is high
+XMSI vcpb2 s si vss sg13_lv_nmos w=0.5u l=0.5u ; injector, weak enough that the core comes up without overshoot
 XMSF si pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * feeds of the two distribution lines
 XMFP fp vbp vdd vdd sg13_lv_pmos w=10u l=0.25u ng=10 ; 2.5 times XMP1, 40 uA at tt
 XMFPC vcn vcpb fp vdd sg13_lv_pmos w=20u l=0.25u ng=20 ; as XMP1C
 XMFNC vcp q2 fm vss sg13_lv_nmos w=18u l=0.5u ng=6 ; three XMN2C
-XMFNB fm n2 ffn vss sg13_lv_nmos w=18u l=0.5u ng=6 ; three XMN2, 47 uA at tt
+XMFNB fm n2 ffn vss sg13_lv_nmos w=18u l=0.5u ng=6 ; three XMN2, 48 uA at tt
 XMFF ffn pdb vss vss sg13_lv_nmos w=3u l=0.13u
 
 * NMOS line
 * The feed enters at vcn and XRLN drops about 0.2 V down to nt, which sets
-* the drain of every bottom device near 0.15 V without a replica branch.
+* the drain of every bottom device near 0.2 V without a replica branch.
 XRLN vcn nt vss rppd w=1u l=19u ; 5 kOhm
 XMNCI nt vcn nci vss sg13_lv_nmos w=24u l=0.75u ng=3 ; three half units of the sink cascode
 XMNBI nci nt nfi vss sg13_lv_nmos w=24u l=0.5u ng=3 ; three half units of the sink bottom device
@@ -189,10 +189,10 @@ XQ7 vcp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XQ8 ptp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * vcmo divider
-XMV vtop pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; drops about 3 mV at 30 uA
-XRV1 vtop vcmo vss rppd w=1u l=76u ; one square shorter than XRV2 to make up for XMV
-XRV2 vcmo vss vss rppd w=1u l=77u ; 20 kOhm, the pair draws 30 uA at tt
-XCV vcmo vss cap_cmim w=20u l=20u ; 0.6 pF against the CMFB kicks, tau 8 ns with the CMFB's 0.2 pF
+XMV vtop pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; drops a few mV at 27 uA
+XRV1 vtop vcmo vss rppd w=1u l=85u ; one square shorter than XRV2 to make up for XMV
+XRV2 vcmo vss vss rppd w=1u l=86u ; 22 kOhm, the pair draws 27 uA at tt
+XCV vcmo vss cap_cmim w=17u l=17u ; 0.45 pF against the CMFB kicks, tau under 10 ns with the CMFB sampling capacitor
 
 * wire loads
 Ccw_vbp vbp vss 10f
