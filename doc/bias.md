@@ -1,158 +1,186 @@
 # Bias
 
-The bias block gives the OTA its five bias currents and the output common-mode level vcmo. All currents come from one self-biased constant-gm reference, so the gm of a device biased from it follows 1/R of the kit's rppd resistor and the linear settling tracks the MIM capacitors. A 3-bit code scales every output current by (4 + code)/6, and pd switches the whole block off without a clock. The netlist is cells/bias.spice, hand-written, with the reason for each size beside the device.
+The bias block gives the OTA five bias currents and the output common-mode level vcmo. A self-biased beta multiplier with an rppd resistor sets one reference current. Two distribution lines copy it, an NMOS line for the three sinks and a PMOS line for the two sources, and every output is built from half units of 13.3 uA that the trim code switches in or out. With code c an output carries (c + 2) units of 26.7 uA, so 80 uA at code 1 and tt, 53 uA at code 0 and 240 uA at code 7. pd switches everything off without a clock. The netlist is cells/bias.spice, written by hand, with the reason for each size beside the device.
 
 ## Reference
 
-The core is a beta multiplier built around a PMOS pair. XMP1 is made of six unit devices and XMP2 is four times wider with XR1 (rppd, 7.5 kOhm) in its source, so K = 4. The NMOS mirror below forces equal branch currents, and the circuit settles at 10 uA per branch at tt.
+The core is a beta multiplier built around a PMOS pair with K = 8: XMP1 is four 1u/0.25u fingers, XMP2 is 32 of them with XR1 (7.8 kOhm) in its source, and it runs at 16 uA per branch at tt. Both mirrors are cascoded, and neither cascode has a bias branch of its own. The branch current flows through a resistor between the cascode gate and the bottom gate (XRP on the PMOS side, XRN on the NMOS side), which holds the bottom devices just out of triode. XRP2, equal to XR1, sits between the gates of XMP1C and XMP2C, so XMP2 keeps the Vsd of XMP1 even though its source is one IR drop lower.
 
-Both mirrors are cascoded. The sg13_lv NMOS has a poor output resistance even when long (an Early voltage near 4 V at L = 4 um), and a plain mirror moved the reference by 7% between 1.08 and 1.32 V. On the NMOS side we use a stacked-diode cascode mirror (XMN2C on XMN2, copied by XMN1C on XMN1), which needs no bias branch and still fits at 1.08 V and -40 C. On the PMOS side XMP1C and XMP2C are biased at vcpb by a replica (XMRC above the triode device XMRB, fed with half the core current). This holds XMP1, XMP2 and every DAC unit at about 0.2 V Vsd, so their currents match and do not follow vdd. Because they sit behind cascodes, the PMOS units can be short (L 0.5 um), which keeps the gate area on vbp small and the loop fast.
+The PMOS devices are short (L 0.25 um) so that the gate area on vbp stays small and the loop settles quickly after release. The NMOS mirror is at L 0.5 um. At L 0.25 um the NMOS cascode had a gain of about 11, and XMN1, whose cascode drain follows vdd through the PMOS side, moved the reference by 17% over the supply range.
 
-At zero current the PMOS cascodes are off as well, so pulling vbp down alone would not start the circuit. The start-up node s therefore drives two injectors, XMSI on vbp and XMSI2 on vcpb. s is pulled up by the long PMOS XMSU while pd is low and pulled down by the detector XMSD, a half-size copy of XMN2 with the same length. Once the core conducts, XMSD sinks three times the pull-up or more and holds s within about 10 mV of ground, and the injectors are off. The injectors are deliberately weak (0.15/1 um) because a stronger kick gave a 3 to 5 times current overshoot at release. The loop recovers from the start-up without ringing.
+## Distribution lines and outputs
 
-## Trim and outputs
+The NMOS line is fed with 40 uA by XMFP, a copy of XMP1, and the PMOS line with 48 uA by XMFNB, a copy of XMN2. Both feeds come from the core in parallel, so the two lines start together. Each line has a diode branch made of the same half units as the outputs (3 half units on the NMOS side, 3.6 on the PMOS side, which sets the sources to 80 uA). The feed enters at the cascode gate node (vcn, vcp) and a 5 kOhm rppd (XRLN, XRLP) drops about 0.2 V to the bottom gate node (nt, ptp). That drop puts the drain of every bottom device near 0.2 V and replaces the replica branches of the first cut.
 
-The DAC is made of PMOS units equal to the unit of XMP1, each followed by a cascode at vcpb. A fixed part of 4/6 and switched parts of 1/6, 2/6 and 4/6 of twice the core current flow into the NMOS input node nt, so code 2 gives 20 uA at tt. The switches are NMOS devices driven by the trim pins directly. nt sits near 0.3 V, where a PMOS switch would not conduct at ss_cold, and the NMOS choice also saves the inverters.
+An output half unit is a footer (or header), a bottom device and a cascode:
 
-The NMOS mirror is a wide-swing cascode with 1:1 copies to ibn0, ibn1, ibn2 and to the PMOS side. Its cascode gate vcn comes from a replica (XMCN1 at the output cascodes' current density, above the triode device XMCN2) fed by eight core units, about 13 uA, which charges the large cascode gate capacitance quickly. It leaves 0.16 to 0.29 V across the bottom devices over the corners, enough to keep them saturated at ss_cold while the cascode still has room at 0.3 V on the output. The bottom devices are 2 um long because at 1 um the sinks drifted by more than 2% across the output range. The PMOS side mirrors the copy at ptp to ibp0 and ibp1 with cascodes at vcp, whose replica (XMCP1 over XMCP2) is fed by a cascoded quarter copy of the trimmed current.
+| half unit | footer or header | bottom | cascode |
+|---|---|---|---|
+| sink (ibn) | NMOS 2u/0.13u | NMOS 8u/0.5u | NMOS 8u/0.75u |
+| source (ibp) | PMOS 4u/0.13u | PMOS 11.2u/0.35u | PMOS 11.2u/0.35u |
+
+Every output has four segments: a fixed one of 4 half units and three of 2, 4 and 8 half units for trim0, trim1 and trim2. A segment that is switched off has both gates at its rail and its footer or header off. Its devices then carry no current and no longer load the lines. Because each segment carries the same current density at every code, the Vds of the bottom devices and the compliance do not change with the code, and the law holds to better than 0.03% at every corner.
+
+The trim enables are en = trim and pdb, made by a NAND and an inverter per bit. The segment gates reach the lines through a pass NMOS (nt) or transmission gates (vcn, ptp, vcp), which carry gate charge only.
+
+## Start-up
+
+The start-up node s is preset high by XMSP while pd is high. At the release the injector XMSI pulls the PMOS cascode gates down at once, and the detector XMSD, a half copy of XMN2 at its length, pulls s to ground a few nanoseconds later. After that the injector is off, and the weak pull-up XMSU (under 1.2 uA) only matters if the core ever collapses. The injector is weak (0.5/0.5 um), and the reference comes up without overshoot at every corner and code (peak over final 1.00005 or less).
 
 ## Power-down
 
-pd and pdb act directly. The PMOS gate nodes (vbp, vcpb, ptp, vcp) are clamped to vdd, the NMOS gate nodes (q2, n2, nt, vcn) to vss, s is held low and XMSU is off. Every NMOS leg also has its own minimum-length footer switch gated by pdb, 1 um wide per 10 uA of leg current. The long sg13_lv NMOS devices leak about 10 nA per um of width at Vgs = 0 at ff and 85 C, and the footers, which have a much higher threshold, cut that path. Because each footer is sized in proportion to its leg current, all footers drop the same few mV and the mirrors stay matched. The vcmo divider is cut at the top by XMV, and vcmo then discharges to vss through XRV2.
+pd and pdb act directly. The PMOS gate nodes (vbp, vcpb, vcpb2, vcp, ptp) are clamped to vdd and the NMOS gate nodes (q2, n2, vcn, nt) to vss, and every branch has its own footer or header. The detector has a footer too, because s sits at vdd in power-down. The vcmo divider is cut at the top by XMV, and vcmo then discharges to vss through XRV2.
 
 ## vcmo
 
-vcmo is the midpoint of two rppd resistors of about 13 kOhm each, switched by XMV at the top. XRV1 is one square shorter than XRV2 to make up for the drop across XMV. XCV (0.6 pF) holds the level while the switched-capacitor CMFB samples it, and the output time constant stays below 10 ns with the CMFB's 0.2 pF added.
+vcmo is the midpoint of two rppd resistors of about 22 kOhm each, which draw 27 uA at tt. XRV1 is one square shorter than XRV2 to make up for the drop across XMV. XCV (0.45 pF) holds the level while the CMFB samples it.
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
-| trim0, trim1, trim2 | in | static trim code, trim0 the LSB, CMOS levels; output currents scale as (4 + code)/6 |
+| trim0, trim1, trim2 | in | static trim code, trim0 the LSB, CMOS levels; outputs scale as (code + 2)/3 of code 1 |
 | pd | in | power-down, active high |
 | pdb | in | complement of pd |
-| ibn0, ibn1, ibn2 | out | NMOS current sinks, 20 uA each at tt and code 2, into a diode-connected PMOS near vdd - 0.6 V |
-| ibp0, ibp1 | out | PMOS current sources, 20 uA each at tt and code 2, into a diode-connected NMOS near 0.5 V |
+| ibn0, ibn1, ibn2 | out | NMOS current sinks, 80 uA each at tt and code 1, into a diode-connected PMOS near vdd - 0.4 to 0.7 V |
+| ibp0, ibp1 | out | PMOS current sources, 80 uA each at tt and code 1, into a diode-connected NMOS near 0.3 to 0.8 V |
 | vcmo | out | vdd/2 for the CMFB, off (pulled to vss) in power-down |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 ## Results
 
-All figures are from the schematic with the kit's junction areas and the cw_* wire loads. Two kinds of run made them:
+Every figure below is from the schematic (kit junction areas, cw_* wire loads) and was made by `signoff sim signoff/track_hold.toml BENCH --corner C` for the bench and corner named in the table. `make bias` runs all four bias benches at the four corners. The OTA is stood in by fixed voltages (bias_currents) or by diodes sized for 80 uA with 2.5 pF of cap_cmim each (bias_release, startup): a PMOS of 20u/0.5u on each sink and an NMOS of 10u/1u on each source, with 0.2 pF on vcmo.
 
-- Characterisation runs: ngspice decks around cells/bias.spice with the kit's corner libraries, one per corner. These decks are not part of the repository. The OTA is stood in by voltage sources on ibn0 (vdd - 0.55 V) and ibp0 (0.5 V) and by diode-connected loads on the other outputs.
-- Start-up bench: `signoff sim signoff/track_hold.toml startup --corner C` for each corner C, deck benches/startup.sp.
+### Currents and trim law (bias_currents)
 
-Corners are those of the specification (tt, ss_hot, ss_cold, ff_hot). Currents in uA, code 2 unless stated.
+Sinks at vdd - 0.55 V, sources at 0.5 V, currents in uA.
 
-### Currents (characterisation runs)
+| corner | reference | ibn0 code 0 | ibn0 code 1 | ibn0 code 7 | ibp0 code 0 | ibp0 code 1 | ibp0 code 7 | own current, code 1 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15.73 | 53.60 | 80.40 | 241.2 | 53.59 | 80.39 | 241.2 | 147.5 |
+| ss_hot | 15.32 | 50.78 | 76.17 | 228.5 | 51.67 | 77.50 | 232.5 | 137.1 |
+| ss_cold | 11.17 | 37.02 | 55.53 | 166.6 | 37.80 | 56.70 | 170.1 | 107.1 |
+| ff_hot | 20.73 | 73.75 | 110.6 | 331.8 | 71.45 | 107.2 | 321.6 | 193.4 |
 
-| corner | core branch | ibn0 code 0 | ibn0 code 2 | ibn0 code 7 | ibp0 code 0 | ibp0 code 2 | ibp0 code 7 |
-|---|---|---|---|---|---|---|---|
-| tt | 10.09 | 13.67 | 20.39 | 37.27 | 13.72 | 20.45 | 37.33 |
-| ss_hot | 10.17 | 13.85 | 20.56 | 37.48 | 13.90 | 20.60 | 37.50 |
-| ss_cold | 7.02 | 9.43 | 14.13 | 25.85 | 9.45 | 14.14 | 25.86 |
-| ff_hot | 13.50 | 19.00 | 27.88 | 50.20 | 19.10 | 27.99 | 50.34 |
+The bench prints law_error_pct, the deviation of codes 0, 2 and 7 from (code + 2)/3 of code 1. It stays within 0.03% everywhere (the largest, 0.021%, is ibp0 at code 7 at ff_hot). At ss_cold the outputs give 0.69 of their tt value, so code 7 reaches 2.07 times the tt code 1 current there. The own current is everything the block draws from vdd except the five outputs, the vcmo divider included, and meets the 150 uA budget at tt.
 
-The core current does not depend on the code. At ss_cold it falls to 0.70 of tt, and code 7 gives 1.27 times the tt nominal there. The code steps are 0.670 and 1.828 of code 2 at tt (0.667 and 1.833 ideal).
+### Output compliance (bias_currents)
 
-### Output compliance (characterisation runs)
+compliance_pct is the largest deviation from the current at the nominal level (sinks at vdd - 0.55 V, sources at 0.5 V), over 0.3 V to vdd for the sinks and 0 V to vdd - 0.3 V for the sources. The spread is the maximum minus the minimum over the same range, in percent of the nominal current. The segments keep the density constant, so the figures agree between codes 0, 1, 2 and 7 to 0.001%, and one value per corner is given.
 
-The spread is the maximum minus the minimum current over the drain range, in percent of the current at the nominal drain voltage. The rows for ss_cold are the binding ones for the sinks.
-
-| corner | sinks, 0.3 V to vdd, codes 0 / 2 / 7 | sources, 0 V to vdd - 0.3 V, codes 0 / 2 / 7 |
-|---|---|---|
-| tt | 1.68 / 1.48 / 1.31 | 0.57 / 0.57 / 0.78 |
-| ss_hot | 2.06 / 1.69 / 1.44 | 0.52 / 0.58 / 1.12 |
-| ss_cold | 1.47 / 1.34 / 1.18 | 0.66 / 0.64 / 0.63 |
-| ff_hot | 2.29 / 1.89 / 1.63 | 0.60 / 0.74 / 1.67 |
-
-Every point stays within 2% of the nominal-voltage current at every corner (the worst is -1.65% for the sinks at 0.3 V at ff_hot, code 0). The spread itself exceeds 2% only at ss_hot and ff_hot for code 0.
-
-### Supply dependence (characterisation runs)
-
-Change of the current from vdd = 1.08 V to 1.32 V, at each corner's process and temperature, code 2.
-
-| corner | core branch | ibn0 |
-|---|---|---|
-| tt | 0.69% | 1.15% |
-| ss_hot | 0.66% | 1.12% |
-| ss_cold | 0.90% | 1.44% |
-| ff_hot | 0.56% | 0.99% |
-
-### vcmo (characterisation runs)
-
-| corner | vcmo | divider current | tau | tau with 0.2 pF added |
+| corner | sinks, worst deviation | sinks, spread | sources, worst deviation | sources, spread |
 |---|---|---|---|---|
-| tt | 0.6013 V | 46.6 uA | 4.1 ns | 5.3 ns |
-| ss_hot | 0.5400 V | 37.6 uA | 5.0 ns | 6.4 ns |
-| ss_cold | 0.5405 V | 38.4 uA | 4.8 ns | 6.3 ns |
-| ff_hot | 0.6622 V | 56.3 uA | 3.3 ns | 4.5 ns |
+| tt | 1.45% | 2.85% | 0.71% | 0.92% |
+| ss_hot | 1.72% | 3.02% | 0.82% | 1.03% |
+| ss_cold | 1.58% | 2.56% | 0.46% | 0.78% |
+| ff_hot | 2.22% | 3.38% | 1.40% | 1.55% |
 
-Over the supply sweep vcmo/vdd stays between 0.4999 and 0.5017. Note that at ff_hot vcmo is 2 mV above vdd/2 and so above 0.66 V. The ratio moves with the on-resistance of XMV, which is lowest at ff, and a shorter XRV1 would push the ss corners below 0.54 V instead. After pd release vcmo settles to 1% in 15 to 23 ns.
+The sources meet the 1% target except at ff_hot. Their spread stays within the first cut's overall range (0.52 to 1.67%), but is worse than its code 0 and code 2 figures at tt, ss_hot and ss_cold (for example 0.92% against 0.57% at tt). The sinks miss both the 1% target and the first cut (spread 1.18 to 2.29%), see the attempts below.
 
-### Power-down and start-up (characterisation runs)
+### Supply dependence (bias_currents)
 
-Power-down current is the average over 45 ns of a transient with pd high. "Own" is the block's vdd, and "outputs" is what the diode loads on ibn1 and ibn2 and the sources on ibn0 and ibp0 still deliver into the off outputs.
+Change of the current from vdd = 1.08 V to 1.32 V at code 1, at each corner's process and temperature, with the sink level following vdd.
 
-| corner | own, pd high | outputs, pd high | injectors after start | pull-up XMSU | 1% settling after release (core / ibn1 / ibp1) | peak over final (core / ibn1 / ibp1) |
-|---|---|---|---|---|---|---|
-| tt | 0.9 nA | 0.2 nA | 0.1 nA | 0.96 uA | 89 / 96 / 98 ns | 1.76 / 1.00 / 1.54 |
-| ss_hot | 2.3 nA | 0.5 nA | 0.1 nA | 0.50 uA | 135 / 144 / 146 ns | 1.00 / 1.00 / 1.42 |
-| ss_cold | 0.02 nA | 0.01 nA | 0.00 nA | 0.76 uA | 96 / 104 / 108 ns | 1.94 / 1.16 / 1.87 |
-| ff_hot | 66 nA | 8 nA | 15 nA | 1.18 uA | 85 / 90 / 92 ns | 1.38 / 1.00 / 1.30 |
-
-The injector current is the sum of XMSI and XMSI2 in steady state, about 0.1% of the core current at ff_hot and far less elsewhere. At ss_hot the currents approach their final value from below (0.993 at 150 ns), and at the other corners the undershoot after 150 ns is below 0.06%. The block draws 174 uA from vdd at tt, code 2, of which 41 uA leave through ibp0 and ibp1 and 47 uA feed the vcmo divider.
-
-### Start-up bench
-
-benches/startup.sp runs one transient of 36 us. vdd ramps up in 10 ns with pd high, and pd is released at 1 us. vdd then falls to zero with pd high, ramps up again in 10 us, and pd is released 1 us after the ramp. Finally pd is pulsed high for 1 us with vdd up. pd and pdb come through 50 Ohm with 100 ps edges, vdd through 1 Ohm, and the trim code is 2. ibn0 is measured through a 0 V source into a diode-connected PMOS of W 4 um and L 1 um, the other outputs have similar loads and vcmo carries a 0.2 pF cap_cmim. For each event the bench prints current_ratio, the current 1 us after release over the average at the end of that on-period. It also prints settle_drift_pct, the change between 5 us and 10 us after the last release.
-
-| corner | current_ratio (three events) | settle_drift_pct | ibn0 settled |
+| corner | reference | ibn0 | ibp0 |
 |---|---|---|---|
-| tt | 1, 1, 1 | 0 | 20.33 uA |
-| ss_hot | 1, 1, 1 | 0 | 20.44 uA |
-| ss_cold | 1, 1, 1 | 0 | 14.08 uA |
-| ff_hot | 1, 1, 1 | 0 | 27.81 uA |
+| tt | 1.92% | 5.23% | 3.06% |
+| ss_hot | 2.48% | 6.47% | 3.91% |
+| ss_cold | 1.93% | 5.34% | 2.73% |
+| ff_hot | 1.93% | 5.36% | 3.28% |
 
-The specification's startup row (0.95 to 1.05) is met at every corner. The three events give the same current to five digits, so no event leaves the reference in another state.
+This is worse than the first cut (reference 0.56 to 0.90%, ibn0 0.99 to 1.44%) and is an open design failure, see below.
+
+### vcmo (bias_currents, bias_release)
+
+vcmo_ratio is vcmo over vdd at the corner's supply (bias_release, code 1). The supply range is from bias_currents, the time constant is the time from the release to 63% of the level with the CMFB's 0.2 pF on vcmo (bias_release, comment line).
+
+| corner | vcmo_ratio | ratio over 1.08 to 1.32 V | time constant | within 1% after release |
+|---|---|---|---|---|
+| tt | 0.50062 | 0.5003 to 0.5009 | 7.2 ns | 34 ns |
+| ss_hot | 0.49998 | 0.5000 to 0.5007 | 8.9 ns | 41 ns |
+| ss_cold | 0.50028 | 0.5003 to 0.5010 | 8.7 ns | 41 ns |
+| ff_hot | 0.50098 | 0.5006 to 0.5011 | 5.9 ns | 28 ns |
+
+vcmo stays within 0.5 vdd +- 1% everywhere. In power-down it sits below 1 mV (bias_powerdown).
+
+### Release from power-down (bias_release)
+
+pd falls through 50 Ohm with a 100 ps edge after an operating point with pd high. Each time is the last exit from 0.05% of the mean over 380 to 400 ns, measured from the release. release_ns is the reference (the XMN2 branch). The output columns give the slower of the three sinks and of the two sources, which agree to 0.1 ns.
+
+| corner | release_ns code 0 / 1 / 7 | sinks code 0 / 1 / 7 | sources code 0 / 1 / 7 |
+|---|---|---|---|
+| tt | 39.4 / 43.0 / 62.4 | 55.2 / 54.0 / 94.2 | 55.2 / 51.6 / 77.6 |
+| ss_hot | 49.0 / 53.3 / 75.6 | 73.0 / 69.9 / 144.6 | 70.0 / 64.9 / 96.8 |
+| ss_cold | 50.9 / 57.5 / 80.8 | 74.1 / 73.3 / 149.4 | 74.5 / 72.9 / 189.2 |
+| ff_hot | 32.0 / 34.7 / 52.1 | 42.4 / 44.3 / 85.3 | 42.8 / 41.5 / 66.1 |
+
+Neither the reference nor the outputs overshoot at any corner or code (peak over final 1.0000). The 50 ns target is met for the reference at tt and ff_hot at codes 0 and 1, and for the outputs only at ff_hot at codes 0 and 1. At code 1 each output node has to slew 2.5 pF from near vdd (or 0 V) to the diode level with the output current alone, which takes about 17 ns at 80 uA and 25 ns at ss_cold. Until then the output current also carries the displacement current of its own drain capacitance, and it cannot be within 0.05% before its load has settled. At code 7 the lines carry three times the gate area of code 1 from the same feed, and their slower settling also pulls the reference through the feed devices.
+
+### Power-down current (bias_powerdown)
+
+A 400 ns transient with pd high, trim at 7 and no clock. powerdown_ua is the mean current of the block's own vdd pin over the last 200 ns, which includes the leakage of the two sources. The sinks' leakage comes from the OTA stand-ins, which have a supply of their own.
+
+| corner | powerdown_ua | of which the sources | sinks, from the OTA side |
+|---|---|---|---|
+| tt | 0.0021 | 1.0 nA | 1.3 nA |
+| ss_hot | 0.0058 | 4.2 nA | 1.5 nA |
+| ss_cold | 0.0001 | 0.04 nA | 0.02 nA |
+| ff_hot | 0.116 | 52 nA | 66 nA |
+
+The budget of 0.2 uA at ff_hot is met.
+
+### Start-up (startup)
+
+benches/startup.sp runs one 36 us transient for each of the codes 0, 2 and 7. vdd ramps up in 10 ns with pd high and pd is released at 1 us. vdd then falls to zero with pd high, ramps up again in 10 us, and pd is released 1 us after the ramp. Finally pd is pulsed high for 1 us with vdd up. pd and pdb come through 50 Ohm, vdd through 1 Ohm, and the loads are those of bias_release. current_ratio is ibn0 averaged from 0.95 to 1.05 us after each release, over its mean at the end of that on-period.
+
+| corner | current_ratio, codes 0 / 2 / 7, three events each | ibn0 settled, code 0 / 2 / 7 |
+|---|---|---|
+| tt | 1.00004, 1, 1 / 1.00001, 1, 1 / 1, 1, 1 | 53.6 / 106.9 / 239.4 uA |
+| ss_hot | 1.00005, 1, 1 / 1.00002, 1, 1 / 1, 1, 1 | 50.8 / 101.1 / 225.1 uA |
+| ss_cold | 1, 1.00001, 1 / 1, 1, 1 / 1, 1, 1 | 37.0 / 73.8 / 165.3 uA |
+| ff_hot | 1.0000 in all nine | 73.8 / 147.3 / 329.6 uA |
+
+The specification's startup row (0.95 to 1.05) is met at every corner and code. When pd rises with the core running, the reference and the outputs show a spike of 5 to 8% for a few nanoseconds before they fall to zero (waveform of the ss_cold run at code 7).
+
+## Attempts at missed targets
+
+Release to 0.05% within 50 ns (bias_release, and scratch runs of the same deck):
+
+| attempt | result |
+|---|---|
+| First version of this block: K = 4 core at L 0.5 um, switched-off segments with only their bottom gate at vss | reference 95 ns, outputs 92 to 243 ns at tt, code 1. The internal nodes of the switched-off segments charged from the outputs and left a 0.1% tail of several hundred ns |
+| Segments switched at both gates, core PMOS and NMOS at L 0.25 um, K = 16 | reference 26 to 33 ns and outputs 39 to 77 ns at code 1 over the four corners, but the reference moved 17% and ibn0 35% over the supply range (XMN1C in triode at 1.08 V) |
+| Line diodes and feeds segmented like the outputs, so that the line settling does not depend on the code | reference 47 ns (tt) and 53 ns (ss_cold) at code 1, 80 ns at code 7; the added switches slowed the core and put the law off by up to 12% at code 7. Not taken |
+| Present design: K = 8, NMOS core at L 0.5 um | reference 32 to 58 ns at codes 0 and 1, 52 to 81 ns at code 7; outputs as in the table |
+| NMOS core cascodes at L 1 um | supply dependence of the reference down to 1.1%, but the reference took 66 ns (tt) and 79 ns (ss_cold). Not taken |
+
+Sink compliance within 1% (scratch DC sweeps of one sink with its diode branch at 40 uA, 0.3 V to vdd):
+
+| bottom / cascode L | worst deviation over the corners |
+|---|---|
+| 0.35 / 0.35 um | -2.3% to +2.4% |
+| 0.5 / 0.5 um | -1.8% to +1.9% |
+| 0.5 / 0.75 um (taken) | -2.1% to +1.6% |
+| 1 / 1 um | -1.2% to +1.1% (tt, ss_hot, ff_hot), with four times the gate area on the lines |
+
+The sg13_lv NMOS has an Early voltage of only 0.6 to 1.5 V at Vds 0.2 V for every L from 0.25 to 2 um, and a cascode gain of 15 to 40, so a two-device sink reaches an output resistance of about 30 V/I. Longer devices multiply the gate area on the lines and slow the release. Two stacked bottom devices of half the length gained about 30% and were not taken.
 
 ## Design failures
 
 | failure | cause | fix |
 |---|---|---|
-| Sink current spread of 6 to 24% from 0.3 V to vdd at ss_cold | vcn came from a plain diode fed by an untrimmed current, leaving the bottom devices at 0.04 to 0.07 V | replica bias for vcn (cascode copy over a triode device), bottom devices L 2 um, output cascodes 64/1 um; now 1.2 to 1.5% at ss_cold |
-| Reference moved 7% (tt) and 9% (ss_cold) over 1.08 to 1.32 V, outputs 12 to 16% | low NMOS output resistance in the core mirror, and DAC units whose Vsd followed vdd | stacked-diode cascode on the NMOS mirror, PMOS cascodes at vcpb on XMP1, XMP2 and the DAC; now 0.6 to 0.9% and 1.0 to 1.4% |
-| Start-up stayed partly on at ss_cold, the first time with the current rising with R, the second time rising 15% from 1.08 to 1.32 V | the detector was too weak against the pull-up, the second time because it was shorter than XMN2 and so higher in threshold when cold | detector XMSD 8/2 um, the same length as XMN2, and pull-up L 6 um; the supply dependence at ss_cold is back to 0.9% |
-| Release took up to 390 ns to settle to 1%, with up to 5 times current overshoot | the core PMOS gate area gave the loop a slow tail (20 ns time constant even at L 1 um), vcn was charged by 6.7 uA into 3 pF, and the injectors were strong | core and DAC PMOS at L 0.5 um behind cascodes, vcn fed with 13 uA, 1:1 mirrors, injectors 0.15/1 um; now 85 to 146 ns |
-| PMOS source current spread up to 7.7% at ss_cold | vcp came from an uncascoded NMOS copy and left the bottom devices in triode after the NMOS resizing | replica bias for vcp fed by a cascoded quarter copy; now below 1.7% everywhere |
-| vcmo 0.535 V at ss_cold | drop across XMV | XRV1 one square shorter than XRV2 |
-| 0.44 uA own power-down current at ff_hot and 50 to 190 nA per sink, depending on its load | long low-threshold NMOS leak about 10 nA/um at Vgs = 0 at 85 C | minimum-length footers per NMOS leg; a single shared footer failed because clamped diode nodes gave leakage paths around it, and clamping to the footer let every NMOS gate float to 1.2 V in power-down; now 66 nA own and 2 to 3 nA per output |
+| Output currents 9% above the diode ratio | one shared footer per output, sized for code 7, dropped less than the diode branch's footer at low codes | a footer per segment at the density of the diode branch |
+| 0.1% tail of 300 ns in the sinks at ss_hot | switched-off segments with their cascode gate at vcn charged their internal node from the output, later through leakage | both gates of an off segment at the rail and its footer off |
+| Core current jumped between 2.4 and 16.7 uA for small changes of the cascode sizes, and the core settled slowly | XMP2 sat near triode because its source is an IR drop lower than that of XMP1 | XRP2, equal to XR1, lowers the gate of XMP2C by the same drop |
+| Reference 17% and sinks 35% over 1.08 to 1.32 V | the two resistor drops on the PMOS side left XMN1C in triode at 1.08 V, and its drain follows vdd | wider XMP1 (lower Vsg), K = 8, smaller XRP, NMOS core at L 0.5 um; now 1.9 to 2.5% and 5.2 to 6.5%, still open |
+| Slow core after release (τ near 7 ns) with K = 4 | loop gain near one in moderate inversion | K = 8 to 16 |
+| Supply dependence still above the first cut | XMN1 follows the PMOS diode node, whose level moves with vdd, and the NMOS cascode at L 0.5 um has a gain near 20; the NMOS feed copies that error into the sinks | open; a longer NMOS cascode in the core fixes it at the cost of release time |
 
 ## Not run and open points
 
-- The start-up bench runs at code 2 only. Codes 0 and 7 were checked at DC and the release transient at code 2 only.
+- Release to 0.05% within 50 ns is missed for the reference at ss_hot and ss_cold (53 and 58 ns at code 1) and at code 7 everywhere, and for the outputs at every corner but ff_hot.
+- Sink compliance (2.6 to 3.4% spread), source compliance at codes 0 and 2, and supply dependence (reference up to 2.5%, ibn0 up to 6.5%) are worse than the first cut.
 - No mismatch run and no .noise run were made for this block.
-- The crossings outside the four corners were covered only by the DC supply sweep at each corner (for example ss at -40 C and 1.32 V). No transient was run there.
-- At ss_hot the currents need 146 ns to reach 1% after release. This is inside the wake-up schedule but close to edge 6, so the wake-up bench should be watched at ss_hot.
-- With the diode loads of the start-up bench (W 4 um, L 1 um), ibn1 at code 7 and 1.08 V is pulled down to 0.2 V and loses 4%. The OTA's own diode must be sized for the code 7 current so that its node stays above 0.3 V.
-- vcmo at ff_hot is 0.6622 V, 2 mV above vdd/2 and above the 0.66 V end of its range.
-
-## Release from power-down, open
-
-In the whole-macro wakeup bench the held samples at ss_hot and ss_cold keep
-drifting by about 0.3% until 230 to 256 ns after release. Release runs of
-this block into the real OTA (scratch decks, schematic, not kept) found the
-core loop slow at ss_hot: the start-up node rises through its weak pull-up
-for about 25 ns, the injectors let go with the core at 45% of its current,
-and the rest decays with a 19 ns time constant set by the gate area on q2
-and n2. A variant with K = 8 and a quarter of the core mirror's gate area
-brought the block's own current to 0.05% in 66 to 72 ns at every corner,
-but the wakeup bench then read 245 to 256 ns at ss_hot (unchanged) and 150
-to 231 ns at ss_cold, against 175 to 231 ns before. What remains is the
-OTA's bias lines, which pd clamps to the rails and which carry 2 to 5 pF
-each with the decoupling: a 20 uA unit needs about 200 ns to bring vbn
-within 1 mV at ss_hot. The variant is not taken, since it moved no row and
-cost 18 uA and some supply rejection. The next step is to park the OTA's
-bias lines near their levels in power-down, or to charge them faster at
-release.
+- The crossings outside the four corners (for example ss at -40 C and 1.32 V) were not run.
+- The trim codes in benches/trim_codes.csv belong to the first cut's law and OTA. The settling search has to be run again with the new OTA.
+- The OTA stand-ins have no power-down clamp. The real OTA clamps its bias lines to the rails, which makes the outputs slew about 0.1 V further.
