@@ -96,10 +96,10 @@ vcmo_ratio is vcmo over vdd at the corner's supply (bias_release, code 1). The s
 
 | corner | vcmo_ratio | ratio over 1.08 to 1.32 V | time constant | within 1% after release |
 |---|---|---|---|---|
-| tt | 0.50062 | 0.5003 to 0.5009 | 7.2 ns | 34 ns |
-| ss_hot | 0.49998 | 0.5000 to 0.5007 | 8.9 ns | 41 ns |
-| ss_cold | 0.50028 | 0.5003 to 0.5010 | 8.7 ns | 41 ns |
-| ff_hot | 0.50098 | 0.5006 to 0.5011 | 5.9 ns | 28 ns |
+| tt | 0.50062 | 0.5003 to 0.5008 | 7.2 ns | 34 ns |
+| ss_hot | 0.49998 | 0.5000 to 0.5006 | 8.9 ns | 41 ns |
+| ss_cold | 0.50028 | 0.5003 to 0.5009 | 8.7 ns | 41 ns |
+| ff_hot | 0.50098 | 0.5005 to 0.5010 | 5.9 ns | 28 ns |
 
 vcmo stays within 0.5 vdd +- 1% everywhere. In power-down it sits below 1 mV (bias_powerdown).
 
