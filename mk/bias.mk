@@ -5,9 +5,12 @@ BIAS_CORNERS := tt ss_hot ss_cold ff_hot
 
 .PHONY: bias
 
+# a missed row is printed and the loop goes on; the target fails at the end
 bias:
-	@for bench in $(BIAS_BENCHES); do \
+	@status=0; \
+	for bench in $(BIAS_BENCHES); do \
 		for corner in $(BIAS_CORNERS); do \
-			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+			signoff sim $(CONFIG) $$bench --corner $$corner || status=1; \
 		done; \
-	done
+	done; \
+	exit $$status
