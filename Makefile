@@ -9,6 +9,7 @@ TT_BENCHES := function supply settling loop noise wakeup startup clocks powerdow
 all: typical
 
 include mk/logic.mk
+include mk/layout.mk
 
 # Python packages that the model and the command benches import
 deps:

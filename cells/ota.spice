@@ -85,11 +85,4 @@ XMpd4 vbnc pd vss vss sg13_lv_nmos w=1u l=0.13u
 XMpd5 cmg pd vss vss sg13_lv_nmos w=1u l=0.13u
 XMpd6 vbncm pd vss vss sg13_lv_nmos w=1u l=0.13u
 
-* wire loads
-Ccw_outp outp vss 10f
-Ccw_outn outn vss 10f
-Ccw_fp fp vss 5f
-Ccw_fn fn vss 5f
-Ccw_tail tail vss 5f
-Ccw_cms cms vss 3f
 .ends ota

@@ -9,6 +9,7 @@
 
 import os
 import re
+import sys
 
 import pya
 
@@ -50,6 +51,12 @@ TAP_WIDTH = 0.36
 ROW_SPACE = 0.6
 VIA = 0.19
 CONTACT = 0.16
+
+
+def stop(message):
+    # klayout -zz exits with 0 on SystemExit with a message, so print and exit 1
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
 
 
 def grid(value):
@@ -115,7 +122,7 @@ def unit_count(device):
     count = round(width / (fingers * finger_width))
     drawn = count * fingers * finger_width
     if count < 1 or abs(drawn - width) > 0.01 * width:
-        raise SystemExit(f"{device}: units of {fingers} x {finger_width} um do not make {width} um")
+        stop(f"{device}: units of {fingers} x {finger_width} um do not make {width} um")
     return count
 
 
@@ -166,7 +173,7 @@ def pcell(name, **params):
     if key not in pcell_cache:
         cell = layout.create_cell(name, "SG13_dev", params)
         if cell is None:
-            raise SystemExit(f"PCell {name} is missing: is KLAYOUT_PATH set to the kit's klayout folder?")
+            stop(f"PCell {name} is missing: is KLAYOUT_PATH set to the kit's klayout folder?")
         pcell_cache[key] = cell
     return pcell_cache[key]
 
@@ -239,9 +246,14 @@ class Row:
         if order:
             missing = set(nets) ^ set(order)
             if missing:
-                raise SystemExit(f"row {name}: track order differs from its nets in {sorted(missing)}")
+                stop(f"row {name}: track order differs from its nets in {sorted(missing)}")
             nets = list(order)
-        self.tracks = {net: FIRST_TRACK + TRACK_PITCH * k for k, net in enumerate(nets)}
+        # spread the tracks over the fingers where they fit, to cut their coupling
+        tallest = max(u.height for u in self.units)
+        pitch = TRACK_PITCH
+        if len(nets) > 1:
+            pitch = min(2 * TRACK_PITCH, max(TRACK_PITCH, (tallest - 2 * FIRST_TRACK) / (len(nets) - 1)))
+        self.tracks = {net: grid(FIRST_TRACK + pitch * k) for k, net in enumerate(nets)}
         gates = []
         for unit in self.units:
             if unit.nets["g"] not in gates:
@@ -457,7 +469,7 @@ def check_units():
         if device["model"] == "cap_cmim":
             continue
         if placed.get(name, 0) != unit_count(name):
-            raise SystemExit(f"{name}: {placed.get(name, 0)} units placed, {unit_count(name)} needed")
+            stop(f"{name}: {placed.get(name, 0)} units placed, {unit_count(name)} needed")
 
 
 check_units()
@@ -566,7 +578,7 @@ def channel(name, order, y, feet):
             reach(net, x, ly)
             xs.append(x)
         if len(xs) < 2:
-            raise SystemExit(f"channel {name}: net {net} has nothing to join")
+            stop(f"channel {name}: net {net} has nothing to join")
         box(METAL4, min(xs) - 0.25, ly - 0.15, max(xs) + 0.25, ly + 0.15, net)
     return y + len(order) * CHANNEL_PITCH
 
@@ -625,7 +637,7 @@ for net, trunks in TRUNKS.items():
     for x, places in trunks:
         ys = trunk_reach.get((net, x))
         if not ys:
-            raise SystemExit(f"trunk of {net} at {x} reaches nothing")
+            stop(f"trunk of {net} at {x} reaches nothing")
         half = WIDE_TRUNKS.get(net, TRACK_WIDTH) / 2
         box(METAL3, x - half, min(ys) - 0.25, x + half, max(ys) + 0.25, net)
         label_at.setdefault(net, (x, max(ys)))
@@ -633,7 +645,7 @@ for net, trunks in TRUNKS.items():
 # ports, labelled on Metal3 in the top cell
 for net in PORTS:
     if net not in label_at:
-        raise SystemExit(f"port {net} has no trunk to carry its label")
+        stop(f"port {net} has no trunk to carry its label")
     x, y = label_at[net]
     box((METAL3[0], PIN), x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     top.shapes(layer((METAL3[0], PIN))).insert(pya.DText(net, pya.DTrans(pya.DVector(grid(x), grid(y)))))
@@ -665,7 +677,7 @@ problems = check_spacing()
 for problem in problems:
     print(problem)
 if problems:
-    raise SystemExit(f"{len(problems)} routing conflicts")
+    stop(f"{len(problems)} routing conflicts")
 
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 options = pya.SaveLayoutOptions()
