@@ -1,11 +1,4 @@
-# Draws the ota cell from cells/ota.spice with the kit's PCells (klayout -zz -r scripts/ota_layout.py).
-#
-# Every transistor is split into units (one PCell each) that sit in rows. A row
-# has its gate tracks (Metal2) below the units, one Metal2 track per source or
-# drain net across or above the units, and a tap strip under a Metal1 rail on
-# top, which doubles as the substrate or well tie. Vertical Metal3 trunks, one
-# per net, join the rows, and Metal4 lines in two channels bring the MIM plates
-# to the trunks. A new device list needs new UNITS, rows and trunk positions.
+# Draws the ota cell from cells/ota.spice with the kit's PCells (klayout -zz -r scripts/ota_layout.py)
 
 import os
 import re
@@ -198,25 +191,19 @@ def place(cell, x, y):
 class Unit:
     """One PCell of a row, with the nets of its strips and gate."""
 
-    def __init__(self, device, kind, rail):
+    def __init__(self, device, rail, template):
         self.device = device
         if device is None:
             self.nets = {"d": rail, "g": rail, "s": rail}
         else:
             drain, gate, source, _ = DEVICES[device]["nets"]
             self.nets = {"d": drain, "g": gate, "s": source}
-        self.kind = kind
-
-    def make(self, template):
         fingers, finger_width = UNITS[template]
         model = DEVICES[template]["model"]
         name = "pmos" if model.endswith("pmos") else "nmos"
         length = DEVICES[template]["params"]["l"]
         self.cell = pcell(name, model=model, w=f"{fingers * finger_width:.3f}u", l=length, ng=str(fingers))
-        self.active = cell_boxes(self.cell, ACTIV)[-1]
-        for item in cell_boxes(self.cell, ACTIV):
-            if item.width() > self.active.width():
-                self.active = item
+        self.active = max(cell_boxes(self.cell, ACTIV), key=lambda item: item.width())
         self.strips = [s for s in cell_boxes(self.cell, METAL1) if s.height() > 0.5 * self.active.height()]
         self.gates = cell_boxes(self.cell, GATPOLY)
         self.width = self.active.width()
@@ -234,9 +221,7 @@ class Row:
         self.units = []
         for token in pattern.split():
             device = legend[token]
-            unit = Unit(device, kind, rail)
-            unit.make(device or dummy)
-            self.units.append(unit)
+            self.units.append(Unit(device, rail, device or dummy))
         nets = []
         for unit in self.units:
             for terminal in ("s", "d"):
@@ -260,7 +245,6 @@ class Row:
                 gates.append(unit.nets["g"])
         self.gate_tracks = {net: FIRST_GATE_TRACK - TRACK_PITCH * k for k, net in enumerate(gates)}
         self.total = sum(u.width for u in self.units) + UNIT_GAP * (len(self.units) - 1)
-        tallest = max(u.height for u in self.units)
         highest_track = max(self.tracks.values(), default=0.0) + 0.145
         self.rail_y = max(tallest, highest_track) + RAIL_OFFSET
         self.depth = -(min(self.gate_tracks.values()) - TRACK_WIDTH / 2)
@@ -486,7 +470,7 @@ TRUNKS = {
     "vss": [(-54.5, NMOS_ROWS + ["nbias", "decaps", "caps"]), (53.0, NMOS_ROWS + ["switch"])],
     "vdd": [(-47.0, PMOS_ROWS + ["decaps"]), (47.0, PMOS_ROWS)],
     "vbpc": [(-45.5, CASCODES + ["pbias", "decaps"])],
-    "vbp": [(45.5, LOADS + CASCODES + ["pbias", "decaps"])],
+    "vbp": [(45.5, LOADS + ["pbias", "decaps"]), (12.5, CASCODES + ["pbias"])],
     "vbnc": [(-41.0, ["nbias", "ncascode", "decaps"]), (38.2, ["switch", "ncascode"])],
     "vbn": [(-38.0, ["nbias"] + SINKS + ["decaps"]), (37.0, ["switch"] + SINKS)],
     "nbx": [(-32.0, ["nbias"] + SINKS)],
@@ -534,7 +518,9 @@ def stack(names, y, rail_from, rail_to):
     return y - ROW_SPACE
 
 
-CAP_CHANNEL = ["vss", "fp", "outp", "cms", "rop", "ros", "ron", "ros2", "outn", "fn"]
+# Nets of one line share it where their spans do not overlap: the folding nodes
+# and the outputs then see the same neighbours on both sides of the axis.
+CAP_CHANNEL = ["vss", ("fp", "fn"), ("outp", "outn"), "cms", "rop", "ros", "ron", "ros2"]
 DECAP_CHANNEL = ["vss", "vbn", "vbnc", "vbpc", "vbp", "vdd"]
 CHANNEL_PITCH = 0.8
 
@@ -565,21 +551,22 @@ def mim(device, x, y, mirrored=False):
 
 def channel(name, order, y, feet):
     """Metal4 lines, one per net, from the stubs of the caps to the trunks."""
-    for k, net in enumerate(order):
+    for k, nets in enumerate(order):
         ly = y + k * CHANNEL_PITCH
-        xs = []
-        for foot_net, x, foot_y in feet:
-            if foot_net == net:
-                box(METAL3, x - 0.15, foot_y, x + 0.15, ly + 0.2, net)
+        for net in ([nets] if isinstance(nets, str) else nets):
+            xs = []
+            for foot_net, x, foot_y in feet:
+                if foot_net == net:
+                    box(METAL3, x - 0.15, foot_y, x + 0.15, ly + 0.2, net)
+                    via(3, x, ly, net)
+                    xs.append(x)
+            for x in trunks_of(net, name):
                 via(3, x, ly, net)
+                reach(net, x, ly)
                 xs.append(x)
-        for x in trunks_of(net, name):
-            via(3, x, ly, net)
-            reach(net, x, ly)
-            xs.append(x)
-        if len(xs) < 2:
-            stop(f"channel {name}: net {net} has nothing to join")
-        box(METAL4, min(xs) - 0.25, ly - 0.15, max(xs) + 0.25, ly + 0.15, net)
+            if len(xs) < 2:
+                stop(f"channel {name}: net {net} has nothing to join")
+            box(METAL4, min(xs) - 0.25, ly - 0.15, max(xs) + 0.25, ly + 0.15, net)
     return y + len(order) * CHANNEL_PITCH
 
 

@@ -3,9 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
-
-db = pytest.importorskip("klayout.db")
 
 ROOT = Path(__file__).resolve().parent.parent
 LUB = ROOT / "scripts" / "check_lub.py"
