@@ -6,7 +6,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_GDS := build/gds/ota.gds
 DRC_DIR := build/drc
 
-.PHONY: layout drc layout-png layout-rules
+.PHONY: layout drc layout-png layout-rules layout-wiring
 
 layout: $(LAYOUT_GDS)
 
@@ -29,3 +29,7 @@ layout-png: $(LAYOUT_GDS)
 layout-rules: $(LAYOUT_GDS)
 	$(PYTHON) scripts/check_lub.py $(LAYOUT_GDS)
 	$(PYTHON) scripts/check_wide_metal.py $(LAYOUT_GDS)
+
+# wiring on the nets that set the loop, from the netlist of signoff run signoff/ota.toml
+layout-wiring:
+	$(PYTHON) scripts/net_wiring.py build/signoff/ota/netlists/ota.spice fp fn outp outn dp dn tail cms

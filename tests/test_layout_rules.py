@@ -122,3 +122,42 @@ def test_garbled_gds_fails(tmp_path, script):
     code, figures = run(script, garbled)
     assert code == 2
     assert not figures
+
+
+# wiring capacitance per net of an extracted netlist
+
+WIRING = ROOT / "scripts" / "net_wiring.py"
+
+
+def test_wiring_adds_each_capacitor_to_both_of_its_nets(tmp_path):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(
+        ".subckt ota a b vss\n"
+        "X0 a b vss vss sg13_lv_nmos w=1u l=0.13u\n"
+        "XC1 a vss cap_cmim w=5u l=5u\n"
+        "C0 a b 1e-15\n"
+        "C1 a vss 2.5f $ **FLOATING\n"
+        "C2 vss b 0.5p\n"
+        ".ends\n")
+    result = subprocess.run([sys.executable, str(WIRING), str(netlist), "a", "b", "vss"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0
+    assert result.stdout.split("\n")[:3] == ["a_fF = 3.5", "b_fF = 501.0", "vss_fF = 502.5"]
+
+
+@pytest.mark.parametrize("text", ["C0 a b 1x\n", "C0 a 1f\n"])
+def test_wiring_fails_on_a_garbled_capacitor(tmp_path, text):
+    netlist = tmp_path / "bad.spice"
+    netlist.write_text(text)
+    result = subprocess.run([sys.executable, str(WIRING), str(netlist)], capture_output=True, text=True)
+    assert result.returncode == 2
+
+
+def test_wiring_fails_on_a_missing_netlist_or_net(tmp_path):
+    absent = subprocess.run([sys.executable, str(WIRING), str(tmp_path / "absent.spice")],
+                            capture_output=True, text=True)
+    assert absent.returncode == 2
+    netlist = tmp_path / "one.spice"
+    netlist.write_text("C0 a b 1f\n")
+    unknown = subprocess.run([sys.executable, str(WIRING), str(netlist), "c"], capture_output=True, text=True)
+    assert unknown.returncode == 2
