@@ -570,26 +570,35 @@ def channel(name, order, y, feet):
     return y + len(order) * CHANNEL_PITCH
 
 
-# small caps: Cc and Cr pairs between the two folding-node MIMs, mirrored
+# caps are placed from the axis outwards, left and right mirrored, with the
+# plate's own pins on its upper edge
+CAP_GAP = 2.6
+PIN_ROOM = 0.6 + 3.6
+
+def side(name):
+    return microns(DEVICES[name]["params"]["w"]), microns(DEVICES[name]["params"]["l"])
+
+
+# small caps: Cr, Cc and the folding-node MIMs, p side left
 feet = []
-caps_y = 0.0
-x = 0.0
-for left, right in [("XCrp", "XCrn"), ("XCcp", "XCcn"), ("XC2p", "XC2n")]:
-    width = microns(DEVICES[left]["params"]["w"])
-    x += 1.4 if x == 0.0 else 2.6
-    feet += mim(left, -x - width, caps_y)
-    feet += mim(right, x, caps_y, mirrored=True)
-    x += width
-y = caps_y + 14.0 + 0.6 + 3.6
+x = CAP_GAP / 2
+small = [("XCrp", "XCrn"), ("XCcp", "XCcn"), ("XC2p", "XC2n")]
+for left, right in small:
+    width = side(left)[0]
+    feet += mim(left, -x - width, 0.0)
+    feet += mim(right, x, 0.0, mirrored=True)
+    x += width + CAP_GAP
+y = max(side(left)[1] for left, _ in small) + PIN_ROOM
 y = channel("caps", CAP_CHANNEL, y, feet) + 1.0
 
-# decoupling MIMs, 2 x 2 in one row
+# decoupling MIMs in one row, PMOS lines left and NMOS lines right
 feet = []
-decap = 25.0
-decaps_y = y
-for k, device in enumerate(["XCdbp", "XCdbpc", "XCdbnc", "XCdbn"]):
-    feet += mim(device, -2 * decap - 3.9 + k * (decap + 2.6), decaps_y, mirrored=k >= 2)
-y = decaps_y + decap + 0.6 + 3.6
+decaps = ["XCdbp", "XCdbpc", "XCdbnc", "XCdbn"]
+x = -(sum(side(name)[0] for name in decaps) + CAP_GAP * (len(decaps) - 1)) / 2
+for k, name in enumerate(decaps):
+    feet += mim(name, x, y, mirrored=k >= len(decaps) // 2)
+    x += side(name)[0] + CAP_GAP
+y += max(side(name)[1] for name in decaps) + PIN_ROOM
 y = channel("decaps", DECAP_CHANNEL, y, feet) + 1.0
 
 # NMOS rows inside the outer substrate ring
