@@ -92,6 +92,8 @@ PORTS, DEVICES = read_schematic(SCHEMATIC, "ota")
 
 # Units of each transistor: fingers per unit and finger width. The units of a
 # device add up to its schematic width, and LVS merges them back into one.
+# Keep the schematic's finger width: LVS would pass a narrower one, but the
+# model's narrow-width shift moved the output common mode by 4 to 6 mV.
 UNITS = {
     "XM0": (2, 4.0), "XM9": (2, 4.0), "XM10": (2, 4.0),
     "XMBP": (2, 4.0), "XMBCP": (2, 4.0),
@@ -101,7 +103,7 @@ UNITS = {
     "XM3a": (2, 4.0), "XM4a": (2, 4.0), "XMBN": (2, 3.6),
     "XM5": (2, 4.0), "XM6": (2, 4.0),
     "XM3b": (1, 2.0), "XM4b": (1, 2.0),
-    "XMBNX": (2, 4.0), "XMBCC": (2, 4.0), "XMBNC": (1, 2.0), "XMBCM": (1, 4.5),
+    "XMBNX": (1, 16.0), "XMBCC": (1, 16.0), "XMBNC": (1, 2.0), "XMBCM": (1, 4.5),
     "XSr1": (1, 1.0), "XSr2": (1, 1.0), "XSr3": (1, 1.0), "XSr4": (1, 1.0),
     "XSr5": (1, 1.0), "XSr6": (1, 1.0), "XSr7": (1, 1.0), "XSr8": (1, 1.0),
     "XPc1": (1, 2.0), "XPc2": (1, 2.0), "XPc3": (1, 1.0),
@@ -410,7 +412,7 @@ NCASCODE_LEGEND = {"a": "XM5", "b": "XM6", "d": None}
 SHARE = symmetric("d a b b a a b b a a b b a a")
 SHARE_LEGEND = {"a": "XM3b", "b": "XM4b", "d": None}
 
-NBIAS = "d x x c c k m d"
+NBIAS = "d x c k m d"
 NBIAS_LEGEND = {"x": "XMBNX", "c": "XMBCC", "k": "XMBNC", "m": "XMBCM", "d": None}
 
 SWITCH = "d 1 3 2 4 9 q 0 6 8 5 7 r s t u d"

@@ -42,6 +42,6 @@ for (number, datatype), colour, stipple, name in SHOWN:
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-view.zoom_box(view.box().enlarged(pya.DVector(2.0, 2.0)))
+view.zoom_box(view.active_cellview().cell.dbbox().enlarged(pya.DVector(1.0, 1.0)))
 view.save_image_with_options(PNG, 700, 1060, 0, 0, 0, pya.DBox(), False)
 print(f"wrote {PNG}: {os.path.getsize(PNG) // 1024} kB")
