@@ -196,7 +196,7 @@ redesign's.
 
 - **Cells stacked at the origin.** The first probe placed every PCell at
   (0, 0) because `DTrans(x, y)` with integer arguments is read as a rotation
-  code. Placements now use `DTrans(DVector(x, y))`.
+  code and a mirror flag. Placements now use `DTrans(DVector(x, y))`.
 - **A failing script looked successful.** `klayout -zz` exits with 0 when a
   script raises SystemExit with a message, so a conflict stopped the script
   while make went on. The script now prints the error and calls sys.exit(1).
