@@ -10,6 +10,7 @@ all: typical
 
 include mk/logic.mk
 include mk/bias.mk
+include mk/layout.mk
 
 # Python packages that the model and the command benches import
 deps:
