@@ -14,7 +14,7 @@ include mk/layout.mk
 
 # Python packages that the model and the command benches import
 deps:
-	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy scipy pytest
+	@$(PYTHON) -c "import numpy, scipy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q numpy scipy pytest klayout
 
 build: deps sequencer
 
@@ -30,14 +30,16 @@ typical: build
 	for bench in $(TT_BENCHES); do grep -h '^row ' build/typical/$$bench.log || echo "$$bench: no row printed"; done; \
 	exit $$status
 
-test: deps pytest check-sequencer signoff pending
+test: deps pytest check-sequencer layout-rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q
 
-signoff: build
+# every configuration in signoff/, each run whole even when one before it failed
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: build layout
 	signoff lock
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
