@@ -1,14 +1,28 @@
 # Hold settling and the trim code
 
 The settling bench (benches/settling.py) runs track_hold_core with the
-clock, bias and switches of the macro and drives run and prech on the
-sequencer's schedule, which leaves the sequencer's flip-flops out of runs at
-a 10 ps step. After precharge it holds the differential histories 0 to +0.5,
-+0.5 to 0, 0 to -0.5, -0.5 to +0.5 and +0.5 to -0.5 V. Each is timed from
-clk falling to the last exit from 0.25 mV (0.05% of 0.5 V) around the value
-on the ADC capacitor 0.45 ns after clk rises, just before the ADC switch
-opens. The bench prints each history, the worst as settle_ns, and the delay
-from clk falling to the S3 gate standing 0.75 vdd above the output.
+clock, bias and switches of the macro and drives run and prech itself,
+which leaves the sequencer's flip-flops out of runs at a 10 ps step. The
+run starts from an operating point with pd low, clk high (track) and
+precharge on, so the bias and the OTA's lines start at their settled
+levels instead of returning from power-down. Precharge ends 5 ns in, two
+zero samples follow, and then the histories 0 to +0.5, +0.5 to 0, 0 to
+-0.5, -0.5 to +0.5 and +0.5 to -0.5 V differential. Each is timed from clk
+falling to the last exit from 0.25 mV (0.05% of 0.5 V) around the value on
+the ADC capacitor 0.45 ns after clk rises, just before the ADC switch
+opens.
+
+For each history the bench prints the settling time, the end of slewing
+(the first instant after the peak rate at which the output moves at less
+than 80% of it, read from 0.3 ns after S3 closes so that the charge
+sharing at the start of hold does not count), the error 6 ns after clk
+falls and the delay from clk falling to the S3 gate standing 0.75 vdd above
+the output. The worst history is settle_ns.
+
+Two periods of zero samples end the same way once the bias has settled, so
+the bench compares every bias line at the end of both track phases and
+fails the run if one moved by more than 1 mV. A run that starts off its
+bias levels moves tens of mV.
 
 ## Trim code
 
