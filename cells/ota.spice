@@ -107,20 +107,6 @@ XMpd9 vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
 XMpd10 vbnc pd vss vss sg13_lv_nmos w=1u l=0.13u
 XMpd11 vbq pd vss vss sg13_lv_nmos w=1u l=0.13u
 
-* wire loads
-Ccw_outp outp vss 15f
-Ccw_outn outn vss 15f
-Ccw_fp fp vss 10f
-Ccw_fn fn vss 10f
-Ccw_dp dp vss 8f
-Ccw_dn dn vss 8f
-Ccw_gp gp vss 5f
-Ccw_gn gn vss 5f
-Ccw_tail tail vss 10f
-Ccw_cms cms vss 5f
-Ccw_vbn vbn vss 20f
-Ccw_vbp vbp vss 15f
-Ccw_ref ref vss 5f
 .ends ota
 
 * Booster of one PMOS cascode: NMOS-input folded cascode, since its input
@@ -136,8 +122,4 @@ XMC2 x vbbc f2 vdd sg13_lv_pmos w=10u l=0.15u ng=2
 XML1 x x vss vss sg13_lv_nmos w=20u l=0.3u ng=4                ; low Vdsat, the output falls to 0.15 V at ss_hot code 7
 XML2 out x vss vss sg13_lv_nmos w=20u l=0.3u ng=4
 
-* wire loads
-Ccw_f1 f1 vss 3f
-Ccw_f2 f2 vss 3f
-Ccw_x x vss 3f
 .ends booster
