@@ -120,17 +120,21 @@ def target(where):
 
 
 def search(codes):
-    """Lowest code within the target, by bisection; the fastest code if none is."""
+    """Lowest code within the target, by bisection; the fastest code tried if none is.
+
+    Settling falls as the code rises up to the codes where the output stacks
+    run out of headroom at the window edges (code 7 at ss_hot), so the top
+    code is not tried first.
+    """
     low, high = 0, 7
-    if codes.worst(high) > target(codes.where):
-        return high
     while low < high:
         middle = (low + high) // 2
         if codes.worst(middle) <= target(codes.where):
             high = middle
         else:
             low = middle + 1
-    codes.worst(low)
+    if codes.worst(low) > target(codes.where):
+        return min(codes, key=codes.worst)
     return low
 
 
