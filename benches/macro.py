@@ -149,7 +149,7 @@ def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0
         f"Vinn inn_source 0 {negative}",
         f"Rinp inp_source inp {SOURCE_OHMS}",
         f"Rinn inn_source inn {SOURCE_OHMS}",
-        *(core_lines(settled) if core else ["Xdut inp inn outp outn clk pd trim0 trim1 trim2 ready vdd 0 track_hold"]),
+        *(core_lines(settled, pd_release) if core else ["Xdut inp inn outp outn clk pd trim0 trim1 trim2 ready vdd 0 track_hold"]),
         "",
         "* ADC load: its switch is bootstrapped by the ADC and opens 0.5 ns after clk rises",
         f"Vadc adc_on 0 pulse({{supply}} 0 {FIRST_RISE + ADC_HOLD - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
@@ -176,12 +176,12 @@ def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0
     return "\n".join(lines)
 
 
-def core_lines(settled=False):
+def core_lines(settled=False, release=RELEASE):
     """run and prech as the sequencer makes them, or for a settled start.
 
-    The sequencer raises run and prech at edge 2 and ends prech at edge 4.
-    A settled start has run high throughout and prech from the operating
-    point until SETTLED_PRECH_END, in the first track phase.
+    The sequencer raises prech at the release and run at edge 2, and ends
+    prech at edge 4. A settled start has run high throughout and prech from
+    the operating point until SETTLED_PRECH_END, in the first track phase.
     """
     if settled:
         return [
@@ -196,7 +196,7 @@ def core_lines(settled=False):
     return [
         f"Vrun run_source 0 pwl(0 0 {run_at:.4e} 0 {run_at + EDGE:.4e} {{supply}})",
         f"Rrun run_source run {SOURCE_OHMS}",
-        f"Vprech prech_source 0 pwl(0 0 {run_at:.4e} 0 {run_at + EDGE:.4e} {{supply}} "
+        f"Vprech prech_source 0 pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{supply}} "
         f"{prech_end:.4e} {{supply}} {prech_end + EDGE:.4e} 0)",
         f"Rprech prech_source prech {SOURCE_OHMS}",
         "Xdut inp inn outp outn clk pd run prech trim0 trim1 trim2 vdd 0 track_hold_core",

@@ -92,7 +92,10 @@ XRpb pm pn vss rppd w=1u l=3.7u
 XSpn pn prech vss vss sg13_lv_nmos w=80u l=0.13u ng=8          ; 10 ohm, 1% of the divider
 XPc1 outp prech pm vss sg13_lv_nmos w=20u l=0.5u ng=4          ; long L conducts at mid-supply in ss_cold
 XPc2 outn prech pm vss sg13_lv_nmos w=20u l=0.5u ng=4
-XPc3 cms prech vbp vss sg13_lv_nmos w=2u l=0.5u
+XPc3 cms prech vbp vss sg13_lv_nmos w=10u l=0.5u ng=2
+XPc4 cms prechb vbp vdd sg13_lv_pmos w=10u l=0.5u ng=2         ; the outputs lift cms above vdd at release, where only a PMOS conducts
+XIpn prechb prech vss vss sg13_lv_nmos w=1u l=0.13u
+XIpp prechb prech vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * power-down clamps
 XMpd1 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -2,9 +2,9 @@
 //
 // pd resets every flop at once and holds the root clock high, so nothing
 // toggles in power-down. After pd falls a two-flop synchroniser on the root
-// clock raises run at edge 2, absorbing a first edge that may be short. run
-// opens the kit clock gate for the count, which drops prech at edge 4 and
-// raises ready at edge 6, and then saturates.
+// clock raises run at edge 2, absorbing a first edge that may be short. prech
+// rises with the release itself. run opens the kit clock gate for the count,
+// which drops prech at edge 4 and raises ready at edge 6, and then saturates.
 
 module sequencer (
     input  logic clk,
@@ -58,10 +58,12 @@ module sequencer (
             stage <= {stage[2:0], sync[1]};
     end
 
-    // Every output is qualified with run, so that a state left by a supply
-    // ramp with pd low can never raise prech or ready ahead of run.
+    // The CMFB capacitors are precharged from the release on, while the
+    // bias comes up and before clockgen runs. ready is qualified with run,
+    // so that a state left by a supply ramp with pd low can never raise it
+    // ahead of run.
     assign run   = sync[1];
-    assign prech = sync[1] & ~stage[1];
+    assign prech = enable & ~stage[1];
     assign ready = sync[1] & stage[3];
 
 endmodule

@@ -8,8 +8,9 @@ While pd is high every flop is held in reset and the root clock is held high by 
 
 | edge after release | event |
 |---|---|
+| 0 | pd falls, prech rises |
 | 1 | first synchroniser flop sets |
-| 2 | run and prech rise |
+| 2 | run rises |
 | 4 | prech falls, normal sampling begins |
 | 6 | ready rises, the sample ending at this edge is valid |
 
@@ -17,7 +18,9 @@ All outputs change just after a rising edge of clk, in track. Asserting pd clear
 
 A release can come at any time. If it comes less than a few hundred ps before a rising edge, that edge may be short or missing on the root clock, and the first flop may go metastable. The second flop only samples it a full period later. The schedule then counts from the next edge, so ready comes between five and six periods after the release (126 to 151 ns at 40 MHz).
 
-prech and ready are ANDed with run. A state left by a supply ramp with pd low (not allowed in use, since pd must be high while vdd ramps) therefore cannot raise prech or ready ahead of run, and every such state reaches the end state within six edges.
+prech rises with the release itself rather than with run. The CMFB capacitors are then held at their levels while the bias comes up, before clockgen runs. With prech from edge 2 only, the outputs rising at the release lifted the CMFB sense node above vdd, the precharge spent most of its two periods pulling it back, and the first valid sample at ss_cold was 0.10% off (wakeup bench at ss_cold, code 2, schematic).
+
+ready is ANDed with run. A state left by a supply ramp with pd low (not allowed in use, since pd must be high while vdd ramps) therefore cannot raise ready ahead of run, and every such state reaches the end state within six edges.
 
 ## Clocking
 
@@ -32,7 +35,7 @@ The synchroniser runs on the root clock, not on the gated one, because the gate'
 | clk | in | sample clock, 40 MHz |
 | pd | in | power-down, active high, asynchronous |
 | run | out | enables clockgen |
-| prech | out | CMFB precharge, high from edge 2 to edge 4 |
+| prech | out | CMFB precharge, high from the release to edge 4 |
 | ready | out | first valid sample from edge 6 |
 | vdd, vss | supply | |
 
