@@ -11,8 +11,8 @@ XM3 fp vbn vss vss sg13_lv_nmos w=490u l=2.5u ng=49           ; I0 + I1 = 570 uA
 XM4 fn vbn vss vss sg13_lv_nmos w=490u l=2.5u ng=49
 
 * NMOS cascodes
-XM5 outp vbnc fp vss sg13_lv_nmos w=320u l=0.5u ng=32         ; I1 = 320 uA, L 0.5 keeps the folding pole above 2.5x the crossover
-XM6 outn vbnc fn vss sg13_lv_nmos w=320u l=0.5u ng=32
+XM5 outp vbnc fp vss sg13_lv_nmos w=400u l=0.5u ng=40         ; I1 = 320 uA, L 0.5 keeps the folding pole above 2.5x the crossover
+XM6 outn vbnc fn vss sg13_lv_nmos w=400u l=0.5u ng=40
 
 * gain-boosted PMOS cascodes
 XM7 outp gp dp vdd sg13_lv_pmos w=240u l=0.13u ng=24          ; short, its gate is the booster's load; wide for the booster's headroom at ss_hot
@@ -33,8 +33,8 @@ XRrn ref refn vdd rppd w=0.5u l=20u
 * output load
 * The resistor in series puts a zero near 1 GHz, which keeps the phase margin
 * at the top codes, where the input pair's gm outgrows the folding pole.
-XCLp clp vss cap_cmim w=20u l=20u                              ; 0.6 pF, with Cc and Cs the load is twice the first cut's
-XCLn cln vss cap_cmim w=20u l=20u
+XCLp clp vss cap_cmim w=22u l=22u                              ; 0.73 pF, with Cc and Cs the load is twice the first cut's; 0.6 pF left 59 deg at ff_hot code 7
+XCLn cln vss cap_cmim w=22u l=22u
 XRzp outp clp vss rppd w=2u l=1.7u                             ; 250 ohm
 XRzn outn cln vss rppd w=2u l=1.7u
 
@@ -52,11 +52,11 @@ XMBGN vbpg vbq vss vss sg13_lv_nmos w=10u l=0.3u ng=2          ; 20 uA
 * back from power-down in some 150 ns, so three times as much again comes
 * from the tail line and the diode is four times as wide.
 XMBN nbx vbn vss vss sg13_lv_nmos w=280u l=2.5u ng=28          ; 320 uA at the sinks' density
-XMBNX vbn vbnc nbx vss sg13_lv_nmos w=320u l=0.5u ng=32        ; at M5's density, so nbx follows the folding node
+XMBNX vbn vbnc nbx vss sg13_lv_nmos w=400u l=0.5u ng=40        ; at M5's density, so nbx follows the folding node
 XMBNT vbn vbt vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24         ; 240 uA, 3x the tail diode
 
 * cascode gate: a copy of M5 over a triode device
-XMNC1 vbnc vbnc ncx vss sg13_lv_nmos w=80u l=0.5u ng=8         ; 80 uA line at M5's density
+XMNC1 vbnc vbnc ncx vss sg13_lv_nmos w=100u l=0.5u ng=10        ; 80 uA line at M5's density
 XMNC2 ncx vbnc vss vss sg13_lv_nmos w=5u l=0.25u               ; triode, puts the folding node near the sinks' Vdsat + 60 mV
 
 * booster bias
