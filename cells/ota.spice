@@ -87,9 +87,9 @@ XSr8 ros2 p1 cms vss sg13_lv_nmos w=2u l=0.5u
 * vcmo. The OTA is not regulated while prech is high and drives some 10 uA
 * into each output, which would pull the bias block's 6.5 kohm vcmo tens of
 * mV off and leave Cc as far off after precharge.
-XRpa vdd pm vss rppd w=1u l=3.7u                               ; 1 kohm, vdd/2 from 500 ohm during precharge
-XRpb pm pn vss rppd w=1u l=3.7u
-XSpn pn prech vss vss sg13_lv_nmos w=80u l=0.13u ng=8          ; 10 ohm, 1% of the divider
+XRpa vdd pm vss rppd w=2u l=3.7u                               ; 500 ohm, vdd/2 from 250 ohm during precharge; at 500 ohm the OTA pulled it 10 mV low
+XRpb pm pn vss rppd w=2u l=3.7u
+XSpn pn prech vss vss sg13_lv_nmos w=160u l=0.13u ng=16        ; 5 ohm, 1% of the divider
 XPc1 outp prech pm vss sg13_lv_nmos w=20u l=0.5u ng=4          ; long L conducts at mid-supply in ss_cold
 XPc2 outn prech pm vss sg13_lv_nmos w=20u l=0.5u ng=4
 XPc3 cms prech vbp vss sg13_lv_nmos w=10u l=0.5u ng=2

@@ -1,31 +1,43 @@
 # OTA
 
-The OTA is a PMOS-input folded cascode (cells/ota.spice). The input pair
-M1/M2 works near weak inversion at 150 uA each for 2 mS, the NMOS sinks
-M3/M4 carry I0 + I1 = 350 uA, and the output branches carry I1 = 200 uA, so
-the cascodes M5/M6 stay on while the whole tail slews into one side. The
-PMOS loads M9/M10 and their cascodes M7/M8 share the tail's bias. Bias
-currents come from the bias block as 20 uA units into the diodes MBP, MBPC,
-MBN and MBNC.
+The OTA is a PMOS-input folded cascode with gain-boosted PMOS cascodes and
+switched-capacitor common-mode feedback (cells/ota.spice). At tt and trim
+code 1 the tail M0 gives 2I0 = 500 uA to the input pair M1/M2 (560 um at
+L 0.2 um, near weak inversion for gm and noise). The NMOS sinks M3/M4 carry
+I0 + I1 = 570 uA, so each output branch keeps I1 = 320 uA, above 1.25 I0,
+while the whole tail slews into one side. The sinks are long (L 2.5 um) for
+the resistance of the folding node, which stays free of boosters, so the
+loop keeps the underdamped pair that the settling model describes. The
+NMOS cascodes M5/M6 (L 0.5 um) set the folding pole.
 
-The common-mode feedback is switched-capacitor. Cc (60 fF) senses the
-outputs onto the node cms, which drives 30% of each sink (M3b/M4b, short
-devices so that their gates do not swamp Cc). In hold each Cr (30 fF) is
-charged to vcmo - vbncm, and in track it is put across Cc. In steady state
-Cc therefore holds vcmo - vbncm, so the sinks carry their nominal current
-when the outputs sit at vcmo. vbncm comes from a cascoded replica of M3b
-at its share of the sink, and the bias diodes of the loads and sinks are
-cascoded too, so that every mirror works at the Vds of the device it
-copies. During start-up the sequencer's prech signal connects the Cc plates
-straight to vcmo and vbncm.
+The PMOS cascodes M7/M8 are gain-boosted. Each booster is an NMOS-input
+folded cascode, since its input sits near vdd - 0.2 V and its output near
+0.2 to 0.5 V. Its reference is the drain of the load diode MBP, which is
+cascoded by MBPX at the same length, so the loads' Vds tracks their Vdsat
+plus 20 to 40 mV at every corner. A 10 kohm resistor feeds each booster's
+reference input, which keeps the kick of one booster off the other.
 
-Each bias line carries about 1 pF of MIM to its rail. The big tail, load
-and sink devices couple every hold step into their gates, and without the
-capacitors the 20 uA diodes took about 5 ns to pull the lines back.
+The loads are split into a fixed half M9/M10 at vbp and a CMFB half
+M9c/M10c at cmg. Cc (290 fF) senses the outputs onto cms, which the top
+level joins to cmg. In hold each Cr (290 fF, equal to Cc) is charged to
+vcmo - vbp, and in track it is put across Cc, so Cc converges to
+vcmo - vbp and the CMFB half carries exactly the fixed half's current when
+the outputs sit at vcmo.
 
-A 294 fF MIM capacitor at each folding node sets the non-dominant pole near
-three times the loop's unity-gain frequency. The loop is then underdamped by
-design, with a damping of 0.88 in unity feedback at tt.
+Each output carries a 0.73 pF MIM behind 250 ohm. With Cc and the
+flip-around Cs it doubles the first cut's load, which brings the hold noise
+within budget, and the resistor's zero near 1 GHz keeps the phase margin at
+the top codes, where the input pair's gm outgrows the folding pole.
+
+Every current comes from the bias block's five 80 uA lines (at tt, code 1)
+into the diodes MBT (tail), MBP (loads), MBB (boosters), MBN and MNC1
+(sinks and NMOS cascodes). The sink line also takes 240 uA from a copy of
+the tail diode, because the sinks put about 15 pF on vbn and the line's own
+80 uA returned it from power-down too slowly.
+
+`make sizing` (walltrack/sizing.py) gives the currents and the settling
+budget from the model. It reads the load and the trim law that the netlist
+uses.
 
 ## Ports
 
@@ -33,83 +45,136 @@ design, with a damping of 0.88 in unity feedback at tt.
 |---|---|
 | inp, inn | inputs (the top plates of the opposite side's Cs) |
 | outp, outn | outputs |
-| cms, cmg | CMFB sense node and sink gates, joined at the top level |
+| cms, cmg | CMFB sense node and load gates, joined at the top level |
 | vcmo | output common-mode level from the bias block |
-| vbp, vbpc, vbn, vbnc | bias diodes, fed by the bias block's 20 uA outputs |
+| vbp, vbt, vbb, vbn, vbnc | bias diodes of the loads, tail, boosters, sinks and NMOS cascodes, each fed by an 80 uA line |
 | p1, p2, prech | track, hold and precharge phases |
 | pd, pdb | power-down, clamps every bias node to its off rail |
 | vdd, vss | supply |
 
+## Start-up
+
+While prech is high, from the release of pd to edge 4, the outputs are held
+at vdd/2 by a divider of the OTA's own (two 500 ohm resistors) and cms at vbp, so Cc starts
+at its steady-state charge. The divider is used instead of vcmo because the
+unregulated OTA drives some 10 uA into each output, which would pull the
+bias block's vcmo tens of mV off. The switch on cms is a transmission gate.
+The outputs rise at the release and lift cms above vdd through Cc, where
+only a PMOS conducts.
+
 ## Results
 
-Figures from the `loop` bench (schematic, all eight trim codes at each
-corner, `signoff sim signoff/track_hold.toml loop --corner C`).
+Figures are from the schematic. The loop bench runs every trim code at each
+corner (`signoff sim signoff/track_hold.toml loop --corner C --samples 0`),
+the headroom bench the corner's recorded code and code 7 at ss_hot, and the
+noise bench the recorded code at 85 C.
 
-| corner | gain, dB | phase margin, deg | CM phase margin, deg | op CM error, mV |
-|---|---|---|---|---|
-| tt | 42.7 to 43.9 | 73.0 to 73.6 | 91.1 to 91.9 | -3.3 to 2.7 |
-| ss_hot | 40.8 to 41.5 | 74.3 to 75.2 | 91.0 to 91.7 | -9.7 to 0.2 |
-| ss_cold | 43.4 to 44.5 | 73.8 to 75.0 | 90.7 to 91.4 | 2.3 to 8.4 |
-| ff_hot | 42.6 to 43.6 | 71.4 to 71.7 | 90.7 to 91.7 | -10.3 to -5.4 |
+| corner | gain, dB | phase margin, deg | CM phase margin, deg | op CM error, mV | damping in hold | booster bandwidth, MHz | NMOS half, dB |
+|---|---|---|---|---|---|---|---|
+| tt | 49.5 to 51.1 | 67.1 to 70.7 | 88.1 to 90.2 | -3.8 to -1.0 | 0.86 to 0.90 | 555 to 1522 | 50.3 to 51.6 |
+| ss_hot | 46.8 to 48.5 | 70.7 to 73.1 | 88.7 to 90.6 | -3.4 to -1.6 | 0.94 to 0.97 | 507 to 1224 | 47.9 to 49.2 |
+| ss_cold | 50.5 to 52.5 | 72.2 to 73.8 | 87.5 to 89.0 | -4.6 to -4.3 | 0.99 | 467 to 1165 | 51.7 to 53.2 |
+| ff_hot | 48.1 to 50.2 | 61.4 to 66.9 | 89.1 to 92.2 | -4.1 to 2.7 | 0.75 to 0.81 | 570 to 1698 | 48.9 to 50.7 |
 
-The gain misses the specification's 46 dB at every corner. The phase margins
-hold with a wide margin.
+The PMOS half, boosted, gives 71 to 90 dB, so the NMOS half sets the gain.
+Every figure meets its row. The gain misses the 48 dB of the plan at ss_hot
+(46.8 dB at code 7, 47.5 dB at its recorded code 2), and the phase margin
+misses the plan's 65 degrees at ff_hot from code 3 up (61.4 degrees at
+code 7).
 
-## Attempts at the gain row
+| bench, corner | figure |
+|---|---|
+| headroom, ss_hot, code 2 | 44.3 dB at both window edges; M5/M6 90 mV under the PSP model's Vdsat |
+| headroom, ss_hot, code 7 | 38.0 dB at both window edges; no corner records code 7 |
+| noise, tt, code 1, 85 C | 200.5 uVrms, noise factor 4.16 |
+| noise, ff_hot, code 0, 85 C | 218.3 uVrms, noise factor 3.21 |
 
-The NMOS half of the output resistance sets the gain. An sg13_lv NMOS gives
-gm/gds of only about 21 at L = 0.5 um, and about 27 at L = 1.5 um, even with
-0.4 V across it. Lengthening the cascode further adds gate capacitance at the
-folding node, which is already set by MIM for the damping. The table lists
-what was tried.
+## Attempts
 
-| attempt | change | gain at tt | other effect | run |
-|---|---|---|---|---|
-| 1 | first sizing, sinks L 0.5 um, NMOS cascodes L 0.15 um, PMOS loads L 0.5 um | 35.0 dB | PMOS load cascode in triode until its bias diode was resized | scratch OTA deck with ideal bias currents, not kept |
-| 2 | sinks L 1.5 um, NMOS cascodes L 0.75 um, PMOS loads L 1 um and cascodes L 0.3 um, input pair L 0.3 um | 45.3 dB | 27 dB at the window edges at ss_hot, cascodes in triode | same scratch deck, then the `headroom` bench at ss_hot |
-| 3 | output stacks widened for the window edges, then the CMFB and bias changes below (present design) | 41.5 dB (worst code) | 36.4 dB at the window edges at ss_hot code 2 | `loop` and `headroom` benches |
-| 4 | gain-boosted NMOS cascodes | 54.6 dB (worst code) | settling slower at every corner, taken out | `loop` and `settling` benches |
+### Gain
 
-A wider NMOS cascode (W 240 um instead of 120 um) gave no more gain because
-it took Vds from the cascode.
+The first cut's OTA, without boosters, reached 35.0, 45.3, 41.5 and (with
+boosted NMOS cascodes) 54.6 dB at tt in four attempts. The boosted NMOS
+cascodes left a 0.3 to 1.5 mV tail with a 3 to 4 ns time constant in the
+settling bench (7.7 ns at tt, 11.7 ns at ss_hot at code 7), which is the
+real slowest pole of a booster at the folding node, so that version was
+dropped. The present design boosts only the PMOS cascodes and lengthens the
+sinks to L 2.5 um, which gives 46.8 to 52.5 dB over every corner and code.
 
-Attempt 4 boosted the NMOS cascodes. The folding nodes sit near 0.2 V, below
-the gate of an NMOS amplifier, so PMOS followers lift them, and an unboosted
-replica of the stack sets the reference. The loop bench gave 51.9 to
-56.6 dB at every corner and code with phase margins of 77 degrees or more,
-which meets the gain row. In the settling bench at code 7, though, it left a
-0.3 to 1.5 mV tail with a 3 to 4 ns time constant (7.7 ns at tt, 11.7 ns at
-ss_hot, against 5.2 and 7.5 ns without it), and the booster's output
-capacitors (none, 37 fF or 150 fF) did not change it. Settling is the
-harder row, so the booster was taken out again. Its netlist is in the
-history of cells/ota.spice.
+### Phase margin at ff_hot
+
+At ff_hot the reference gives about 1.35 times its tt current, and code 7
+three times that of code 1, so the input pair's gm, and with it the
+unity-feedback crossover, outgrows the folding pole. Loop bench at ff_hot,
+every code, schematic:
+
+| attempt | change | worst phase margin |
+|---|---|---|
+| 1 | output MIM 0.6 pF behind 250 ohm | 59.1 deg (code 7) |
+| 2 | series resistor 150, 200, 350 and 450 ohm | 58.6, 59.1, 58.2 and 56.7 deg (code 7); 250 ohm is the best |
+| 3 | NMOS cascodes 200 and 240 um instead of 320 um, output MIM 0.66 pF | 58.1 and 59.2 deg |
+| 4 | output MIM 0.66 pF and 0.73 pF | 60.2 and 61.2 deg |
+| 5 | output MIM 0.73 pF and NMOS cascodes 400 um (present design) | 61.4 deg |
+
+The larger load slows the linear phase. At tt, code 1 now settles in
+6.85 ns against the budget's 6.5 ns, and code 2, which settles in 5.57 ns,
+would draw about 3.1 mA, over the supply row's 3 mA. tt therefore keeps
+code 1.
+
+### First valid sample at ss_hot
+
+With the precharge from the release, the sample that ready announces was
+still 0.056% off at ss_hot when pd is released 0.1 ns before a rising edge
+(wakeup bench, code 2, 0.6 pF output MIM), and 0.065% with the 0.73 pF MIM.
+The output common mode starts about 17 mV low per side after precharge and
+the CMFB removes the error by a factor of about 0.65 a period; at ss_hot,
+with the output stacks near their limit, the held difference follows it.
+Runs of the wakeup deck at ss_hot, code 2, release 0.1 ns before an edge,
+schematic, with the error of the sample at edge 6 (ready's sample is at
+edge 7):
+
+| attempt | change | edge 6 | edge 7 |
+|---|---|---|---|
+| 1 | none (0.6 pF output MIM) | -0.089% | -0.056% |
+| 2 | precharge switches on the outputs as transmission gates | -0.113% | -0.069% |
+| 3 | vcmo divider at half its resistance as well | -0.094% | -0.056% |
+| 4 | output precharge switches 8 um instead of 20 um | -0.121% | -0.074% |
+| 5 | cms precharge gate 4 um as well | -0.342% | -0.190% |
+| 6 | Cr twice Cc | -0.343% | -0.212% |
+| 7 | precharge divider 500 ohm per resistor instead of 1 kohm (0.73 pF MIM) | -0.021% | -0.014% |
+| 8 | precharge divider 250 ohm per resistor | +0.009% | +0.005% |
+
+The OTA drives its imbalance into the divider while precharge holds the
+outputs, and 1 kohm resistors let that pull the precharge level 10 mV under
+vdd/2. The present design takes attempt 7, which draws about 1.1 mA from
+vdd during precharge only.
 
 ## Headroom at the window edges
 
-The `headroom` bench (`make headroom`) holds the outputs at both edges of the
+The headroom bench (`make headroom`) holds the outputs at both edges of the
 window, vcmo +- 0.25 V, and prints Vds - Vdsat of each output device and the
-gain there. At ss_hot and code 2 the worst device is 0.05 V into triode (the
-PSP model's Vdsat), and the gain at the edges is 36.4 dB, against 40 dB in
-the plan. The two stacks have 0.29 V each at 1.08 V, and the cascode biases
-(MBPC, MBNC) are sized to split it evenly at the edges.
+gain there. The recorded codes are at most 2, so the stacks are sized for
+code 2 at ss_hot, where the edges keep 44.3 dB. At code 7 the NMOS cascode
+is 147 mV under the PSP model's Vdsat and the booster's output falls to
+0.24 V, and the gain at the edges is 38.0 dB. The trim search no longer
+tries the top code first for that reason.
 
 ## Design failures
 
-- The first bias for the PMOS cascodes (MBPC, W 0.5 um, L 1 um) could not
-  carry 20 uA and pulled vbpc to -0.1 V, putting M7/M8 in triode (33 dB).
-  MBPC became W 5 um, L 0.5 um.
-- With 19% of the sink on the CMFB, the hold operating point sat up to
-  16.5 mV from vcmo at ff_hot. The CMFB share went to 30%.
-- With M3b/M4b at L 1.5 um, their gates put about 1 pF on the sense node
-  against 120 fF of Cc. The common-mode loop crossed at 27 to 47 MHz, and
-  each flip left a common-mode error that crept into the held difference
-  for several ns (10.8 ns of settling at tt, code 7). At L 0.5 um the loop
-  crosses at 66 to 123 MHz and the same run settles in 4.9 ns.
-- The short CMFB devices did not carry their share at vbn (60 mV of
-  common-mode error). They now take their level from their own cascoded
-  replica, and the other bias diodes were cascoded, which brings every
-  corner and code within 8.5 mV of vcmo.
-- After that, ss_hot and ff_hot still settled in 11.9 and 10.0 ns at code 7
-  with a slow 1 to 2 mV creep. The creep was the bias lines recovering from
-  the kick of each step. About 1 pF on each line brought ss_hot to 7.5 ns
-  (settling bench at code 7 with the capacitors added, schematic).
+- With the precharge from edge 2 to edge 4 and an NMOS switch on cms, the
+  outputs rising after the release lifted cms to about 1.5 V through Cc.
+  The NMOS switch, with its gate at vdd, could not pull it back within the
+  two periods, the CMFB half of the loads stayed off and dragged the outputs
+  down, and the first valid sample at ss_cold was 5.1% off (wakeup bench at
+  ss_cold, code 7 as then recorded). The precharge now starts at the release
+  and the cms switch is a transmission gate (0.001% at ss_cold, code 2).
+- The trim search tried code 7 first and took it whenever it missed the
+  target. At ss_hot code 7 runs out of headroom at the window edges and
+  settles in 9.98 ns, against 4.79 ns at code 5, so the search recorded the
+  slowest code there. It now bisects from the middle.
+- With 19% of the sink on the CMFB (first cut), the hold operating point sat
+  up to 16.5 mV from vcmo at ff_hot. The CMFB now acts on half of the loads.
+- In the first cut, CMFB devices at L 1.5 um put about 1 pF on the sense
+  node against 120 fF of Cc. The common-mode loop crossed at 27 to 47 MHz,
+  and each flip left a common-mode error that crept into the held
+  difference for several ns.
