@@ -85,11 +85,12 @@ XSr8 ros2 p1 cms vss sg13_lv_nmos w=2u l=0.5u
 * precharge of Cc at start-up
 * The outputs are precharged to a divider of the OTA's own rather than to
 * vcmo. The OTA is not regulated while prech is high and drives some 10 uA
-* into each output, which would pull the bias block's 6.5 kohm vcmo tens of
+* into each output, which would pull the bias block's 11 kohm vcmo tens of
 * mV off and leave Cc as far off after precharge.
-XRpa vdd pm vss rppd w=2u l=3.7u                               ; 500 ohm, vdd/2 from 250 ohm during precharge; at 500 ohm the OTA pulled it 10 mV low
+XSpp pt prechb vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10        ; about 30 ohm, as XSpn, so that pm stays at vdd/2
+XRpa pt pm vss rppd w=2u l=3.7u                                ; 500 ohm, vdd/2 from 250 ohm during precharge; at 500 ohm the OTA pulled it 10 mV low
 XRpb pm pn vss rppd w=2u l=3.7u
-XSpn pn prech vss vss sg13_lv_nmos w=160u l=0.13u ng=16        ; 5 ohm, 1% of the divider
+XSpn pn prech vss vss sg13_lv_nmos w=40u l=0.13u ng=4
 XPc1 outp prech pm vss sg13_lv_nmos w=20u l=0.5u ng=4          ; long L conducts at mid-supply in ss_cold
 XPc2 outn prech pm vss sg13_lv_nmos w=20u l=0.5u ng=4
 XPc3 cms prech vbp vss sg13_lv_nmos w=10u l=0.5u ng=2
@@ -98,14 +99,12 @@ XIpn prechb prech vss vss sg13_lv_nmos w=1u l=0.13u
 XIpp prechb prech vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * power-down clamps
+* The booster outputs and the lines vbpg and vbbc are left unclamped. A
+* clamp to vdd there fed 0.1 to 0.3 uA each into the NMOS below at ff_hot.
 XMpd1 vbp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMpd2 vbt pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMpd3 vbb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMpd4 vbpg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMpd5 vbbc pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMpd6 cmg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMpd7 gp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMpd8 gn pdb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMpd9 vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
 XMpd10 vbnc pd vss vss sg13_lv_nmos w=1u l=0.13u
 XMpd11 vbq pd vss vss sg13_lv_nmos w=1u l=0.13u
