@@ -1,4 +1,4 @@
-* bias_release: reference and outputs after power-down release, codes 0, 1 and 7
+* bias_release: reference and outputs after power-down release, codes 0, 1, 2 and 7
 
 * supply, power-down and trim
 Vsup vsrc 0 {vdd}
@@ -37,7 +37,7 @@ save @n.xbias.xmn2.nsg13_lv_nmos[ids] i(vmn0) i(vmn1) i(vmn2) i(vmp0) i(vmp1) v(
 let release = 20.1e-9
 let tolerance = 5e-4
 
-foreach code 1 0 7
+foreach code 1 0 2 7
   let bit0 = $code % 2
   let bit1 = floor($code / 2) % 2
   let bit2 = floor($code / 4) % 2

@@ -29,12 +29,29 @@ XMSDF sd pdb vss vss sg13_lv_nmos w=1u l=0.13u ; stops the detector leaking from
 XMSI vcpb2 s si vss sg13_lv_nmos w=0.5u l=0.5u ; injector, weak enough that the core comes up without overshoot
 XMSF si pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
+* start-up boost
+* While s is still high after the release, nt is pulled up and ptp down
+* through resistors, so both lines leave the rails within a few ns instead
+* of slewing on their feeds, and the segment outputs reach the OTA's diodes
+* at several times their current. The detector ends the boost when the core
+* conducts.
+XLBA boostb s vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; boost = s and pdb
+XLBB boostb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XLBC boostb s lbx vss sg13_lv_nmos w=0.5u l=0.13u
+XLBD lbx pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XLBE boost boostb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XLBF boost boostb vss vss sg13_lv_nmos w=1u l=0.13u
+XBN boostn boostb vdd vdd sg13_lv_pmos w=2u l=0.13u ; narrow, since it leaks with vdd across it in power-down
+XRBN boostn nt vss rppd w=1u l=8u ; with the switch, a few hundred uA into the NMOS line's diode
+XBP boostp boost vss vss sg13_lv_nmos w=1u l=0.13u
+XRBP ptp boostp vss rppd w=1u l=6u ; and out of the PMOS line's diode
+
 * feeds of the two distribution lines
 XMFP fp vbp vdd vdd sg13_lv_pmos w=10u l=0.25u ng=10 ; 2.5 times XMP1, 40 uA at tt
 XMFPC vcn vcpb fp vdd sg13_lv_pmos w=20u l=0.25u ng=20 ; as XMP1C
-XMFNC vcp q2 fm vss sg13_lv_nmos w=18u l=0.5u ng=6 ; three XMN2C
-XMFNB fm n2 ffn vss sg13_lv_nmos w=18u l=0.5u ng=6 ; three XMN2, 48 uA at tt
-XMFF ffn pdb vss vss sg13_lv_nmos w=3u l=0.13u
+XMFNC vcp q2 fm vss sg13_lv_nmos w=15u l=0.5u ng=5 ; 2.5 XMN2C
+XMFNB fm n2 ffn vss sg13_lv_nmos w=15u l=0.5u ng=5 ; 2.5 XMN2, 40 uA at tt, kept small because its gates slow the core
+XMFF ffn pdb vss vss sg13_lv_nmos w=2.5u l=0.13u
 
 * NMOS line
 * The feed enters at vcn and XRLN drops about 0.2 V down to nt, which sets
@@ -46,9 +63,9 @@ XMNFI nfi pdb vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ; three half units of the s
 
 * PMOS line
 XRLP ptp vcp vss rppd w=1u l=19u ; 5 kOhm
-XMPHI phi pd vdd vdd sg13_lv_pmos w=14.4u l=0.13u ng=4 ; 3.6 half units of the source header, sets the sources to 80 uA
-XMPBI pci ptp phi vdd sg13_lv_pmos w=40.32u l=0.35u ng=4 ; 3.6 half units of the source bottom device
-XMPCI ptp vcp pci vdd sg13_lv_pmos w=40.32u l=0.35u ng=4 ; 3.6 half units of the source cascode
+XMPHI phi pd vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 ; three half units of the source header, fingers as wide as the outputs'
+XMPBI pci ptp phi vdd sg13_lv_pmos w=33.6u l=0.35u ng=3 ; three half units of the source bottom device
+XMPCI ptp vcp pci vdd sg13_lv_pmos w=33.6u l=0.35u ng=3 ; three half units of the source cascode
 
 * trim enables, en = trim and pdb
 XLA0 enb0 trim0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; logic at minimum size, static
@@ -74,37 +91,41 @@ XLF2 en2 enb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * A switched-off segment has both gates at its rail. Its footer or header
 * is off too, so the nodes inside the stack never charge from the output
 * after the release, which gave a 0.1% tail of several hundred ns.
+* Only the pass device that sits with a reverse Vgs in the off state grows
+* with its segment (the PMOS on the NMOS side, the NMOS on the PMOS side).
+* The other one has Vgs = 0 when off and leaks at ff_hot, and at the
+* larger sizes that leakage bent the trim law by 0.3%.
 XSN0 gn0 en0 nt vss sg13_lv_nmos w=2u l=0.13u ; passes nt near 0.3 V, carries gate charge only
 XSND0 gn0 enb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XSCN0 cn0 en0 vcn vss sg13_lv_nmos w=2u l=0.13u ; transmission gate, vcn reaches 0.55 V at ss_cold
 XSCNP0 cn0 enb0 vcn vdd sg13_lv_pmos w=4u l=0.13u
 XSCND0 cn0 enb0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XSP0 gp0 enb0 ptp vdd sg13_lv_pmos w=4u l=0.13u ; transmission gate, ptp sits mid-supply
-XSPN0 gp0 en0 ptp vss sg13_lv_nmos w=2u l=0.13u
+XSPN0 gp0 en0 ptp vss sg13_lv_nmos w=2u l=0.5u ; L 0.5 conducts 16 times better than 0.13 at 0.55 V at ss_cold
 XSPU0 gp0 en0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XSCP0 cp0 en0 vcp vss sg13_lv_nmos w=2u l=0.13u
+XSCP0 cp0 en0 vcp vss sg13_lv_nmos w=2u l=0.5u
 XSCPP0 cp0 enb0 vcp vdd sg13_lv_pmos w=4u l=0.13u
 XSCPU0 cp0 en0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XSN1 gn1 en1 nt vss sg13_lv_nmos w=2u l=0.13u
 XSND1 gn1 enb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XSCN1 cn1 en1 vcn vss sg13_lv_nmos w=2u l=0.13u
-XSCNP1 cn1 enb1 vcn vdd sg13_lv_pmos w=4u l=0.13u
+XSCNP1 cn1 enb1 vcn vdd sg13_lv_pmos w=8u l=0.13u
 XSCND1 cn1 enb1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XSP1 gp1 enb1 ptp vdd sg13_lv_pmos w=4u l=0.13u
-XSPN1 gp1 en1 ptp vss sg13_lv_nmos w=2u l=0.13u
+XSPN1 gp1 en1 ptp vss sg13_lv_nmos w=4u l=0.5u
 XSPU1 gp1 en1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XSCP1 cp1 en1 vcp vss sg13_lv_nmos w=2u l=0.13u
+XSCP1 cp1 en1 vcp vss sg13_lv_nmos w=4u l=0.5u
 XSCPP1 cp1 enb1 vcp vdd sg13_lv_pmos w=4u l=0.13u
 XSCPU1 cp1 en1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XSN2 gn2 en2 nt vss sg13_lv_nmos w=2u l=0.13u
 XSND2 gn2 enb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XSCN2 cn2 en2 vcn vss sg13_lv_nmos w=2u l=0.13u
-XSCNP2 cn2 enb2 vcn vdd sg13_lv_pmos w=4u l=0.13u
+XSCNP2 cn2 enb2 vcn vdd sg13_lv_pmos w=16u l=0.13u
 XSCND2 cn2 enb2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XSP2 gp2 enb2 ptp vdd sg13_lv_pmos w=4u l=0.13u
-XSPN2 gp2 en2 ptp vss sg13_lv_nmos w=2u l=0.13u
+XSPN2 gp2 en2 ptp vss sg13_lv_nmos w=8u l=0.5u
 XSPU2 gp2 en2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XSCP2 cp2 en2 vcp vss sg13_lv_nmos w=2u l=0.13u
+XSCP2 cp2 en2 vcp vss sg13_lv_nmos w=8u l=0.5u
 XSCPP2 cp2 enb2 vcp vdd sg13_lv_pmos w=4u l=0.13u
 XSCPU2 cp2 en2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
