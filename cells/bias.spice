@@ -26,7 +26,7 @@ XMSP s pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; preset
 XMSU s vss vdd vdd sg13_lv_pmos w=0.15u l=6u ; weak pull-up, under 1.2 uA
 XMSD s n2 sd vss sg13_lv_nmos w=3u l=0.5u ; detector, half of XMN2 at its length, sinks several times the pull-up
 XMSDF sd pdb vss vss sg13_lv_nmos w=1u l=0.13u ; stops the detector leaking from the preset in power-down
-XMSI vcpb2 s si vss sg13_lv_nmos w=0.5u l=0.5u ; injector, weak enough that the core comes up without overshoot
+XMSI vcpb2 s si vss sg13_lv_nmos w=0.5u l=0.5u ; injector, weak enough not to drive the core past its level by itself
 XMSF si pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * start-up boost

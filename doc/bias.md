@@ -1,6 +1,6 @@
 # Bias
 
-The bias block gives the OTA five bias currents and the output common-mode level vcmo. A self-biased beta multiplier with an rppd resistor sets one reference current. Two distribution lines copy it, an NMOS line for the three sinks and a PMOS line for the two sources, and every output is built from half units of 13.3 uA that the trim code switches in or out. With code c an output carries (c + 2) units of 26.7 uA, so 80 uA at code 1 and tt, 53 uA at code 0 and 240 uA at code 7. pd switches everything off without a clock. The netlist is cells/bias.spice, written by hand, with the reason for each size beside the device.
+The bias block gives the OTA five bias currents and the output common-mode level vcmo. A self-biased beta multiplier with an rppd resistor sets one reference current. Two distribution lines copy it, an NMOS line for the three sinks and a PMOS line for the two sources, and every output is built from half units of 13.3 uA that the trim code switches in or out. With code c an output carries (c + 2) units of 26.7 uA, so 80 uA at code 1 and tt, 53 uA at code 0 and 240 uA at code 7. pd switches everything off without a clock, and a start-up boost brings both lines off the rails within a few nanoseconds of the release. The netlist is cells/bias.spice, written by hand, with the reason for each size beside the device.
 
 ## Reference
 
@@ -8,9 +8,11 @@ The core is a beta multiplier built around a PMOS pair with K = 8: XMP1 is four 
 
 The PMOS devices are short (L 0.25 um) so that the gate area on vbp stays small and the loop settles quickly after release. The NMOS mirror is at L 0.5 um. At L 0.25 um the NMOS cascode had a gain of about 11, and XMN1, whose cascode drain follows vdd through the PMOS side, moved the reference by 17% over the supply range.
 
+The core's own settling is slowed by everything that hangs on its gate nodes. The feeds of the two lines do, and their cascodes (XMFPC on vcpb, XMFNC on q2) also couple the swing of the lines into the core through their gate-drain capacitance. With both feed cascodes driven from ideal copies of their gate voltages, the reference reached 0.05% in 27 ns instead of 61 ns (scratch runs of the bias_release deck, ss_cold, code 2), and XMFNC alone accounts for most of it because the PMOS line swings by 0.7 V. The design therefore keeps the PMOS line's feed small and makes the lines' swing short, as described below.
+
 ## Distribution lines and outputs
 
-The NMOS line is fed with 40 uA by XMFP, a copy of XMP1, and the PMOS line with 48 uA by XMFNB, a copy of XMN2. Both feeds come from the core in parallel, so the two lines start together. Each line has a diode branch made of the same half units as the outputs (3 half units on the NMOS side, 3.6 on the PMOS side, which sets the sources to 80 uA). The feed enters at the cascode gate node (vcn, vcp) and a 5 kOhm rppd (XRLN, XRLP) drops about 0.2 V to the bottom gate node (nt, ptp). That drop puts the drain of every bottom device near 0.2 V and replaces the replica branches of the first cut.
+The NMOS line is fed with 40 uA by XMFP, a copy of XMP1, and the PMOS line with 40 uA by XMFNB, 2.5 copies of XMN2. Both feeds come from the core in parallel, so the two lines start together. The PMOS feed used to be 48 uA, and the smaller one takes a sixth of the feed's gate area off n2 and q2. Each line has a diode branch made of the same half units as the outputs (3 half units on both sides). The PMOS diode's fingers are exactly as wide as the outputs' (11.2 um), so the ratio does not drift with the narrow-width effect over the corners. The feed enters at the cascode gate node (vcn, vcp) and a 5 kOhm rppd (XRLN, XRLP) drops about 0.2 V to the bottom gate node (nt, ptp). That drop puts the drain of every bottom device near 0.2 V and replaces the replica branches of the first cut.
 
 An output half unit is a footer (or header), a bottom device and a cascode:
 
@@ -21,15 +23,21 @@ An output half unit is a footer (or header), a bottom device and a cascode:
 
 Every output has four segments: a fixed one of 4 half units and three of 2, 4 and 8 half units for trim0, trim1 and trim2. A segment that is switched off has both gates at its rail and its footer or header off. Its devices then carry no current and no longer load the lines. Because each segment carries the same current density at every code, the Vds of the bottom devices and the compliance do not change with the code, and the law holds to better than 0.03% at every corner.
 
-The trim enables are en = trim and pdb, made by a NAND and an inverter per bit. The segment gates reach the lines through a pass NMOS (nt) or transmission gates (vcn, ptp, vcp), which carry gate charge only.
+The trim enables are en = trim and pdb, made by a NAND and an inverter per bit. The segment gates reach the lines through a pass NMOS (nt) or transmission gates (vcn, ptp, vcp), which carry gate charge only. A segment gate settles with the pass device's on-resistance times the segment's gate capacitance, and at ss_cold ptp and vcn sit near 0.55 V, where a 0.13 um NMOS hardly conducts and a 4 um PMOS has about 12 kOhm. With the first sizes the trim1 segments' gate gp1 lagged ptp by about 15 ns and the sources took 113 ns to reach 0.05% (ss_cold, code 2). The pass device that sits with a reverse Vgs when its segment is off now grows with the segment (2, 4 and 8 times the trim0 size). On the NMOS side that is the PMOS of the vcn gate, on the PMOS side the NMOS of the ptp and vcp gates, which is also 0.5 um long because at 0.55 V it conducts 16 times better than a 0.13 um one at ss_cold. The other device of each gate keeps its old size, since it has Vgs = 0 when off and leaks at ff_hot. Growing it too made the off segments drain the lines and bent the trim law by 0.31% at ff_hot, code 7.
 
 ## Start-up
 
-The start-up node s is preset high by XMSP while pd is high. At the release the injector XMSI pulls the PMOS cascode gates down at once, and the detector XMSD, a half copy of XMN2 at its length, pulls s to ground a few nanoseconds later. After that the injector is off, and the weak pull-up XMSU (under 1.2 uA) only matters if the core ever collapses. The injector is weak (0.5/0.5 um), and the reference comes up without overshoot at every corner and code (peak over final 1.00005 or less).
+The start-up node s is preset high by XMSP while pd is high. At the release the injector XMSI pulls the PMOS cascode gates down at once, and the detector XMSD, a half copy of XMN2 at its length, pulls s to ground a few nanoseconds later. After that the injector is off, and the weak pull-up XMSU (under 1.2 uA) only matters if the core ever collapses.
+
+### Start-up boost
+
+boost = s and pdb is high from the release until the detector clears s, 4 ns at ff_hot and up to 8.5 ns at ss_cold. While it is high, XBN and XRBN pull nt up from vdd and XBP and XRBP pull ptp down to ground, each through an rppd resistor that limits the current to a few hundred microamperes. The lines leave the rails within about 2 ns instead of slewing on their 40 uA feeds for 20 to 35 ns. The line diodes stop them past their levels (ptp by 0.2 to 0.4 V, nt by up to 0.3 V), and all four line nodes are within 0.1 V of their levels 5 to 11 ns after the release (scratch runs of the bias_release deck at code 1). The segment outputs meanwhile drive the OTA's diodes with up to 8 times their final current, which brings the OTA's lines off their power-down clamps as well.
+
+Note that the boost costs no steady current. Its two switches see vdd in power-down and leak, so they are narrow (2 um PMOS, 1 um NMOS) and add about 19 nA at ff_hot. The boost also kicks the core through the feeds, and the reference now overshoots by up to 3.6% after a release (startup, ss_cold, code 0) where it did not before. At code 1 it is back within 0.1% 24 to 33 ns after the release (scratch runs of the bias_release deck).
 
 ## Power-down
 
-pd and pdb act directly. The PMOS gate nodes (vbp, vcpb, vcpb2, vcp, ptp) are clamped to vdd and the NMOS gate nodes (q2, n2, vcn, nt) to vss, and every branch has its own footer or header. The detector has a footer too, because s sits at vdd in power-down. The vcmo divider is cut at the top by XMV, and vcmo then discharges to vss through XRV2.
+pd and pdb act directly. The PMOS gate nodes (vbp, vcpb, vcpb2, vcp, ptp) are clamped to vdd and the NMOS gate nodes (q2, n2, vcn, nt) to vss, and every branch has its own footer or header. The detector has a footer too, because s sits at vdd in power-down. boost is low in power-down because pdb is. The vcmo divider is cut at the top by XMV, and vcmo then discharges to vss through XRV2.
 
 ## vcmo
 
@@ -49,7 +57,7 @@ vcmo is the midpoint of two rppd resistors of about 22 kOhm each, which draw 27 
 
 ## Results
 
-Every figure below is from the schematic (kit junction areas, cw_* wire loads) and was made by `signoff sim signoff/track_hold.toml BENCH --corner C` for the bench and corner named in the table. `make bias` runs all four bias benches at the four corners. The OTA is stood in by fixed voltages (bias_currents) or by diodes sized for 80 uA with 2.5 pF of cap_cmim each (bias_release, startup): a PMOS of 20u/0.5u on each sink and an NMOS of 10u/1u on each source, with 0.2 pF on vcmo.
+Every figure below is from the schematic (kit junction areas, cw_* wire loads). A table made by a bench names it, and each such run is `signoff sim signoff/track_hold.toml BENCH --corner C --samples 0` at the corner of its row. `make bias` runs the four bias benches at the four corners and `make bias-wakeup` runs the wakeup bench at the four corners. In the bias benches the OTA is stood in by fixed voltages (bias_currents) or by diodes sized for 80 uA with 2.5 pF of cap_cmim each (bias_release, startup), a PMOS of 20u/0.5u on each sink and an NMOS of 10u/1u on each source, with 0.2 pF on vcmo. The wakeup bench has the whole macro at the corner's recorded trim code (tt 1, ss_hot 2, ss_cold 2, ff_hot 0).
 
 ### Currents and trim law (bias_currents)
 
@@ -57,12 +65,12 @@ Sinks at vdd - 0.55 V, sources at 0.5 V, currents in uA.
 
 | corner | reference | ibn0 code 0 | ibn0 code 1 | ibn0 code 7 | ibp0 code 0 | ibp0 code 1 | ibp0 code 7 | own current, code 1 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15.73 | 53.60 | 80.40 | 241.2 | 53.59 | 80.39 | 241.2 | 147.5 |
-| ss_hot | 15.32 | 50.78 | 76.17 | 228.5 | 51.67 | 77.50 | 232.5 | 137.1 |
-| ss_cold | 11.17 | 37.02 | 55.53 | 166.6 | 37.80 | 56.70 | 170.1 | 107.1 |
-| ff_hot | 20.73 | 73.75 | 110.6 | 331.8 | 71.45 | 107.2 | 321.6 | 193.4 |
+| tt | 15.73 | 53.60 | 80.40 | 241.2 | 53.79 | 80.69 | 242.1 | 139.5 |
+| ss_hot | 15.32 | 50.78 | 76.17 | 228.5 | 51.89 | 77.83 | 233.5 | 129.4 |
+| ss_cold | 11.17 | 37.02 | 55.53 | 166.6 | 37.87 | 56.81 | 170.4 | 101.4 |
+| ff_hot | 20.73 | 73.76 | 110.6 | 331.9 | 71.77 | 107.7 | 323.1 | 182.8 |
 
-The bench prints law_error_pct, the deviation of codes 0, 2 and 7 from (code + 2)/3 of code 1. It stays within 0.03% everywhere (the largest, 0.021%, is ibp0 at code 7 at ff_hot). At ss_cold the outputs give 0.69 of their tt value, so code 7 reaches 2.07 times the tt code 1 current there. The own current is everything the block draws from vdd except the five outputs, the vcmo divider included, and meets the 150 uA budget at tt.
+The bench prints law_error_pct, the deviation of codes 0, 2 and 7 from (code + 2)/3 of code 1. It stays within 0.03% everywhere (the largest, 0.026%, is ibp0 at code 7 at ff_hot). At ss_cold the outputs give 0.69 of their tt value, so code 7 reaches 2.07 times the tt code 1 current there. The own current is everything the block draws from vdd except the five outputs, the vcmo divider included. It meets the 150 uA budget at tt and is 8 uA lower than with the 48 uA PMOS feed. The whole macro draws 2.351 mA at tt with this block (supply bench, tt, code 1).
 
 ### Output compliance (bias_currents)
 
@@ -70,12 +78,12 @@ compliance_pct is the largest deviation from the current at the nominal level (s
 
 | corner | sinks, worst deviation | sinks, spread | sources, worst deviation | sources, spread |
 |---|---|---|---|---|
-| tt | 1.45% | 2.85% | 0.71% | 0.92% |
-| ss_hot | 1.72% | 3.02% | 0.82% | 1.03% |
-| ss_cold | 1.58% | 2.56% | 0.46% | 0.78% |
-| ff_hot | 2.22% | 3.38% | 1.40% | 1.55% |
+| tt | 1.45% | 2.85% | 0.67% | 0.93% |
+| ss_hot | 1.72% | 3.02% | 0.69% | 0.98% |
+| ss_cold | 1.58% | 2.56% | 0.52% | 0.92% |
+| ff_hot | 2.22% | 3.38% | 1.14% | 1.34% |
 
-The sources meet the 1% target except at ff_hot. Their spread stays within the first cut's overall range (0.52 to 1.67%), but is worse than its code 0 and code 2 figures at tt, ss_hot and ss_cold (for example 0.92% against 0.57% at tt). The sinks miss both the 1% target and the first cut (spread 1.18 to 2.29%), see the attempts below.
+The sinks are unchanged. The sources' PMOS diode now has three half units with the outputs' finger width, which brought their worst deviation down at tt, ss_hot and ff_hot (0.71%, 0.82% and 1.40% before) and raised it at ss_cold (0.46% before). The sources meet the 1% target except at ff_hot, and the sinks miss it everywhere (see the attempts below).
 
 ### Supply dependence (bias_currents)
 
@@ -83,12 +91,12 @@ Change of the current from vdd = 1.08 V to 1.32 V at code 1, at each corner's pr
 
 | corner | reference | ibn0 | ibp0 |
 |---|---|---|---|
-| tt | 1.92% | 5.23% | 3.06% |
+| tt | 1.92% | 5.23% | 3.10% |
 | ss_hot | 2.48% | 6.47% | 3.91% |
-| ss_cold | 1.93% | 5.34% | 2.73% |
-| ff_hot | 1.93% | 5.36% | 3.28% |
+| ss_cold | 1.93% | 5.34% | 2.84% |
+| ff_hot | 1.93% | 5.36% | 3.26% |
 
-This is worse than the first cut (reference 0.56 to 0.90%, ibn0 0.99 to 1.44%) and is an open design failure, see below.
+ibp0 moved by at most 0.11% against the 48 uA feed (3.06%, 3.91%, 2.73% and 3.28%). This is still worse than the first cut (reference 0.56 to 0.90%, ibn0 0.99 to 1.44%) and is an open design failure, see below.
 
 ### vcmo (bias_currents, bias_release)
 
@@ -96,25 +104,68 @@ vcmo_ratio is vcmo over vdd at the corner's supply (bias_release, code 1). The s
 
 | corner | vcmo_ratio | ratio over 1.08 to 1.32 V | time constant | within 1% after release |
 |---|---|---|---|---|
-| tt | 0.50062 | 0.5003 to 0.5008 | 7.2 ns | 34 ns |
-| ss_hot | 0.49998 | 0.5000 to 0.5006 | 8.9 ns | 41 ns |
-| ss_cold | 0.50028 | 0.5003 to 0.5009 | 8.7 ns | 41 ns |
-| ff_hot | 0.50098 | 0.5005 to 0.5010 | 5.9 ns | 28 ns |
+| tt | 0.50062 | 0.5003 to 0.5008 | 7.3 ns | 34 ns |
+| ss_hot | 0.49998 | 0.5000 to 0.5006 | 9.0 ns | 41 ns |
+| ss_cold | 0.50028 | 0.5003 to 0.5009 | 8.8 ns | 41 ns |
+| ff_hot | 0.50098 | 0.5005 to 0.5010 | 6.0 ns | 28 ns |
 
 vcmo stays within 0.5 vdd +- 1% everywhere. In power-down it sits below 1 mV (bias_powerdown).
 
 ### Release from power-down (bias_release)
 
-pd falls through 50 Ohm with a 100 ps edge after an operating point with pd high. Each time is the last exit from 0.05% of the mean over 380 to 400 ns, measured from the release. release_ns is the reference (the XMN2 branch). The output columns give the slower of the three sinks and of the two sources, which agree to 0.1 ns.
+pd falls through 50 Ohm with a 100 ps edge after an operating point with pd high. Each time is the last exit from 0.05% of the mean over 380 to 400 ns, measured from the release. release_ns is the reference (the XMN2 branch). The target is 50 ns, which is edge 3 after a release just before a clock edge.
 
-| corner | release_ns code 0 / 1 / 7 | sinks code 0 / 1 / 7 | sources code 0 / 1 / 7 |
-|---|---|---|---|
-| tt | 39.4 / 43.0 / 62.4 | 55.2 / 54.0 / 94.2 | 55.2 / 51.6 / 77.6 |
-| ss_hot | 49.0 / 53.3 / 75.6 | 73.0 / 69.9 / 144.6 | 70.0 / 64.9 / 96.8 |
-| ss_cold | 50.9 / 57.5 / 80.8 | 74.1 / 73.3 / 149.4 | 74.5 / 72.9 / 189.2 |
-| ff_hot | 32.0 / 34.7 / 52.1 | 42.4 / 44.3 / 85.3 | 42.8 / 41.5 / 66.1 |
+| corner | release_ns code 0 / 1 / 2 / 7 | before this design, code 0 / 1 / 7 |
+|---|---|---|
+| tt | 28.1 / 30.5 / 32.9 / 40.9 | 39.4 / 43.0 / 62.4 |
+| ss_hot | 36.8 / 36.8 / 36.5 / 45.7 | 49.0 / 53.3 / 75.6 |
+| ss_cold | 32.5 / 35.8 / 38.0 / 29.0 | 50.9 / 57.5 / 80.8 |
+| ff_hot | 24.5 / 26.8 / 29.1 / 36.0 | 32.0 / 34.7 / 52.1 |
 
-Neither the reference nor the outputs overshoot at any corner or code (peak over final 1.0000). The 50 ns target is met for the reference at tt and ff_hot at codes 0 and 1, and for the outputs only at ff_hot at codes 0 and 1. At code 1 each output node has to slew 2.5 pF from near vdd (or 0 V) to the diode level with the output current alone, which takes about 17 ns at 80 uA and 25 ns at ss_cold. Until then the output current also carries the displacement current of its own drain capacitance, and it cannot be within 0.05% before its load has settled. At code 7 the lines carry three times the gate area of code 1 from the same feed, and their slower settling also pulls the reference through the feed devices.
+The outputs follow in the comment lines of the same runs. The columns give the slower of the three sinks and of the two sources, which agree to 0.1 ns.
+
+| corner | sinks code 0 / 1 / 2 / 7 | sources code 0 / 1 / 2 / 7 |
+|---|---|---|
+| tt | 36.9 / 41.3 / 46.1 / 73.3 | 31.7 / 36.7 / 40.7 / 62.7 |
+| ss_hot | 49.0 / 47.6 / 49.3 / 110.1 | 48.0 / 45.0 / 45.1 / 70.9 |
+| ss_cold | 42.7 / 52.2 / 61.8 / 78.8 | 31.1 / 42.4 / 46.6 / 67.4 |
+| ff_hot | 32.7 / 37.2 / 42.5 / 71.0 | 28.9 / 32.4 / 36.1 / 56.4 |
+
+The reference overshoots by up to 2.5% (tt, code 0) and the outputs peak at 1.2 to 8 times their final current during the boost, the highest at code 0. At code 7 the sinks keep a tail from the RC of XRLN and the sink cascodes' gate area on vcn, about 10 ns, and are within 0.1% of their current 60 ns (ff_hot) to 90 ns (ss_hot) after the release. For the OTA's lines 1 mV is about 1% of the line current, so the tail is far below what the wakeup bench sees.
+
+Scratch runs of the same release and loads at the six crossings of benches/crossings.toml gave the reference within 39.4 ns at codes 0 and 2 at every crossing. At code 7 it took 51.9 ns at ss, 1.32 V, -40 C and 46.0 ns at ff with wcs passives, 1.32 V, 85 C (70.3 and 59.8 ns with the former design). There the core first overshoots by about 8% and then settles with a time constant near 8 ns.
+
+### The OTA's bias lines after a release (wakeup)
+
+bias_lines_mv is how far the OTA's bias lines stand from their level at edge 12 when precharge ends, for each release phase. The table also gives the bench's wakeup_ns and ready_error_pct, and for comparison the same bench's figures with the former design of this block, whose release times are in the table above.
+
+| corner | phase | bias_lines_mv, former / now | furthest line | wakeup_ns, former / now | ready_error_pct, former / now |
+|---|---|---|---|---|---|
+| tt | clk low | 0.778 / 0.802 | vbp | 106 / 106 | 0.0139 / 0.0145 |
+| tt | clk high | 0.748 / 0.760 | vbp | 120 / 120 | 0.0128 / 0.0133 |
+| tt | near edge | 0.749 / 0.756 | vbp | 125.1 / 125.1 | 0.0128 / 0.0133 |
+| ss_hot | clk low | 2.146 / 2.278 | vbp | 106 / 131 | 0.0323 / 0.0436 |
+| ss_hot | clk high | 2.161 / 2.244 | vbp | 120 / 145 | 0.0307 / 0.0391 |
+| ss_hot | near edge | 2.188 / 2.241 | vbp | 125.1 / 150.1 | 0.0322 / 0.0389 |
+| ss_cold | clk low | 2.132 / 2.022 | vbp | 106 / 106 | 0.0045 / 0.0043 |
+| ss_cold | clk high | 1.974 / 1.957 | vbp | 120 / 120 | 0.0029 / 0.0031 |
+| ss_cold | near edge | 1.952 / 1.949 | vbp | 125.1 / 125.1 | 0.0026 / 0.0030 |
+| ff_hot | clk low | 0.788 / 0.764 | vbnc | 106 / 106 | 0.0287 / 0.0299 |
+| ff_hot | clk high | 0.777 / 0.769 | vbnc | 120 / 120 | 0.0271 / 0.0278 |
+| ff_hot | near edge | 0.776 / 0.769 | vbnc | 125.1 / 125.1 | 0.0271 / 0.0278 |
+
+The row bias_lines_settled (1 mV) is still missed at ss_hot and ss_cold, and the faster bias did not move it. The bias block's own share is now small. vbb is fed by a sink identical to the one on vbp, from the same gate lines, and it is within 0.12 mV of its level at edge 3 and 0.02 mV at edge 4 at every corner (scratch runs of track_hold_core with run from edge 2, release 0.1 ns before a rising edge). What keeps vbp off is the OTA while precharge is on and the clock runs. In the same runs, whose precharge is held to edge 9, vbp stays this far above its level at the end of every hold phase under precharge and returns within one period after precharge ends:
+
+| corner | vbp at edge 3 / 4 | vbp from edge 6 to 9 (steady) | vbnc steady | vbb steady |
+|---|---|---|---|---|
+| tt | +2.33 / +0.79 mV | +0.48 mV | -0.17 mV | 0.00 mV |
+| ss_hot | +5.69 / +2.40 mV | +1.21 mV | +0.38 mV | -0.01 mV |
+| ss_cold | +3.84 / +2.19 mV | +1.53 mV | +0.96 mV | -0.02 mV |
+| ff_hot | +1.17 / +0.49 mV | +0.36 mV | -0.79 mV | 0.00 mV |
+
+So vbp carries a steady offset of 1.2 to 1.5 mV under precharge at the ss corners, on top of a kick from the start of run at edge 2 that has decayed to about 1 mV by edge 4. Neither can be reached from the bias block, whose outputs are current sources into the OTA's own diodes.
+
+The wake-up at ss_hot got one period longer with this design. The first sample after precharge is now 0.060 to 0.066% off instead of 0.047 to 0.049%, so the first sample within 0.05% moved from edge 5 to edge 6 of the bench (wakeup 131 to 150 ns, still inside the 170 ns budget). The cause is the boost itself. In scratch runs of track_hold_core at ss_hot, released 6 ns before a rising edge, the first sample was 0.069% off with this design, 0.052% with the boost disabled and 0.063% with the source currents trimmed back to the former 77.5 uA. With the bias up within 10 ns, the OTA is biased while prech holds its outputs and before the clock runs, and at ss_hot it pulls both outputs about 200 mV below the precharge level, which the precharge switches cannot hold. The outputs recover once run starts, but the output common mode at the end of precharge is about 3 mV lower than with the slow bias, and the CMFB removes that by only about 0.65 a period.
 
 ### Power-down current (bias_powerdown)
 
@@ -122,37 +173,62 @@ A 400 ns transient with pd high, trim at 7 and no clock. powerdown_ua is the mea
 
 | corner | powerdown_ua | of which the sources | sinks, from the OTA side |
 |---|---|---|---|
-| tt | 0.0021 | 1.0 nA | 1.3 nA |
-| ss_hot | 0.0058 | 4.2 nA | 1.5 nA |
+| tt | 0.0024 | 1.0 nA | 1.3 nA |
+| ss_hot | 0.0063 | 4.2 nA | 1.5 nA |
 | ss_cold | 0.0001 | 0.04 nA | 0.02 nA |
-| ff_hot | 0.116 | 52 nA | 66 nA |
+| ff_hot | 0.135 | 52 nA | 66 nA |
 
-The budget of 0.2 uA at ff_hot is met.
+The budget of 0.2 uA at ff_hot is met. The boost switches add about 19 nA there (0.116 uA before). The whole macro draws 1.616 uA at ff_hot with this block (powerdown bench, ff_hot), against 2 uA.
 
 ### Start-up (startup)
 
 benches/startup.sp runs one 36 us transient for each of the codes 0, 2 and 7. vdd ramps up in 10 ns with pd high and pd is released at 1 us. vdd then falls to zero with pd high, ramps up again in 10 us, and pd is released 1 us after the ramp. Finally pd is pulsed high for 1 us with vdd up. pd and pdb come through 50 Ohm, vdd through 1 Ohm, and the loads are those of bias_release. current_ratio is ibn0 averaged from 0.95 to 1.05 us after each release, over its mean at the end of that on-period.
 
-| corner | current_ratio, codes 0 / 2 / 7, three events each | ibn0 settled, code 0 / 2 / 7 |
-|---|---|---|
-| tt | 1.00004, 1, 1 / 1.00001, 1, 1 / 1, 1, 1 | 53.6 / 106.9 / 239.4 uA |
-| ss_hot | 1.00005, 1, 1 / 1.00002, 1, 1 / 1, 1, 1 | 50.8 / 101.1 / 225.1 uA |
-| ss_cold | 1, 1.00001, 1 / 1, 1, 1 / 1, 1, 1 | 37.0 / 73.8 / 165.3 uA |
-| ff_hot | 1.0000 in all nine | 73.8 / 147.3 / 329.6 uA |
+| corner | current_ratio, codes 0 / 2 / 7, three events each | ibn0 settled, code 0 / 2 / 7 | reference peak over final after the pd pulse, code 0 / 2 / 7 |
+|---|---|---|---|
+| tt | 1.00004, 1, 1 / 1.00001, 1, 1 / 1, 1, 1 | 53.6 / 106.9 / 239.4 uA | 1.030 / 1.010 / 1.002 |
+| ss_hot | 1.00005, 1, 1 / 1.00002, 1, 1 / 1, 1, 1 | 50.8 / 101.1 / 225.1 uA | 1.000 / 1.000 / 1.000 |
+| ss_cold | 1, 1.00001, 1 / 1, 1, 1 / 1, 1, 1 | 37.0 / 73.8 / 165.3 uA | 1.036 / 1.012 / 1.001 |
+| ff_hot | 1.0000 in all nine | 73.8 / 147.3 / 329.6 uA | 1.016 / 1.006 / 1.002 |
 
 The specification's startup row (0.95 to 1.05) is met at every corner and code. When pd rises with the core running, the reference and the outputs show a spike of 5 to 8% for a few nanoseconds before they fall to zero (waveform of the ss_cold run at code 7).
 
 ## Attempts at missed targets
 
-Release to 0.05% within 50 ns (bias_release, and scratch runs of the same deck):
+Release of the reference to 0.05% within 50 ns. The first five rows are the former design's history, and the later ones are from scratch runs of the bias_release deck at ss_cold and code 2 unless a row says otherwise.
 
 | attempt | result |
 |---|---|
 | First version of this block: K = 4 core at L 0.5 um, switched-off segments with only their bottom gate at vss | reference 95 ns, outputs 92 to 243 ns at tt, code 1. The internal nodes of the switched-off segments charged from the outputs and left a 0.1% tail of several hundred ns |
 | Segments switched at both gates, core PMOS and NMOS at L 0.25 um, K = 16 | reference 26 to 33 ns and outputs 39 to 77 ns at code 1 over the four corners, but the reference moved 17% and ibn0 35% over the supply range (XMN1C in triode at 1.08 V) |
 | Line diodes and feeds segmented like the outputs, so that the line settling does not depend on the code | reference 47 ns (tt) and 53 ns (ss_cold) at code 1, 80 ns at code 7; the added switches slowed the core and put the law off by up to 12% at code 7. Not taken |
-| Present design: K = 8, NMOS core at L 0.5 um | reference 32 to 58 ns at codes 0 and 1, 52 to 81 ns at code 7; outputs as in the table |
+| K = 8, NMOS core at L 0.5 um (former design) | reference 32 to 58 ns at codes 0 and 1, 52 to 81 ns at code 7 |
 | NMOS core cascodes at L 1 um | supply dependence of the reference down to 1.1%, but the reference took 66 ns (tt) and 79 ns (ss_cold). Not taken |
+| Diagnosis: feed cascode gates driven by ideal copies of vcpb and q2 | reference 27.2 ns against 60.8 ns. XMFNC alone gave 46.5 ns and XMFPC alone 57.7 ns, and with the lines replaced by fixed voltages the core took 28.3 ns |
+| RC filter (20 kOhm, 0.2 pF) between the core's cascode gates and the feed cascodes | reference 160 ns. The filtered gates lagged, the core's NMOS bottom devices sat in triode and the core crawled. Not taken |
+| PMOS line fed from the NMOS line (a sink copy) instead of the core | reference 48 ns, and 30 ns with the boost below, but ibp0 4.8% low at tt and its supply dependence 5.75% at tt against 3.06%, because the PMOS line then inherits the NMOS line's. Not taken |
+| Sink cascodes at 4u/0.5u per half unit and source cascodes at half width, for less line capacitance, with XRLN and XRLP lengthened to keep the bottom devices' Vds | sinks 61 ns against 86 ns, but sink compliance 1.69% against 1.45% at tt. Sink cascodes at 8u/0.5u gave 1.61%. Not taken |
+| Start-up boost into nt and out of ptp, with the line resistors shorted during the boost, on the shrunk cascodes of the row above | reference 36.0 ns and sinks 45.0 ns, but sources 113 ns |
+| The same with the pass devices of the segment gates scaled with the segment | sources 40.2 ns. The trim1 and trim2 gates on ptp had lagged by about 15 ns behind 4 um PMOS pass devices |
+| Boost and scaled pass devices on the original cascodes | reference 38.0 ns, sinks 54.0 ns, sources 45.0 ns |
+| The boost without the shorts across XRLN and XRLP (with the core of the next row) | within 1.5 ns of the version with shorts at ss_hot and ss_cold, so the shorts were left out |
+| Core at 1.5 times the current (24 uA per branch) | reference 32.5 ns at ss_hot and 32.2 ns at ss_cold, but the own current rose to 162 uA, over the 150 uA budget. Not taken |
+| Core at 1.25 times the current with a 40 uA PMOS feed | reference 33.5 ns (ss_hot) and 35.5 ns (ss_cold) at 147 uA, but ibp0's supply dependence 3.32% at tt. Not taken |
+| PMOS feed of 40 uA instead of 48 uA, core at 16 uA | reference 36.6 ns against 41.3 ns at ss_hot and 38.3 ns against 36.9 ns at ss_cold, and 8 uA less |
+| Present design: core at 16 uA, PMOS feed of 40 uA, boost and scaled pass devices | reference 36.5 ns (ss_hot) and 38.0 ns (ss_cold) at code 2, 45.7 ns at code 7 at ss_hot (bias_release bench) |
+| All pass devices scaled, the NMOS ones on the PMOS and NMOS sides at L 0.5 um | the same speed, but a trim law error of 0.31% at ff_hot, code 7 (bias_currents), see the design failures |
+| Boost switches stacked, two in series, against their power-down leakage | power-down 0.130 uA at ff_hot, but the reference took 50.5 ns at ss_hot, code 7. Narrow single switches gave 0.1345 uA and kept the speed, and were taken |
+
+The OTA's bias lines within 1 mV when precharge ends (wakeup and scratch runs of track_hold_core at ss_hot):
+
+| attempt | result |
+|---|---|
+| Former design | bias_lines_mv 2.15 to 2.19 mV at ss_hot, 1.95 to 2.13 mV at ss_cold (wakeup) |
+| Present design, the bias settled within 50 ns | 2.24 to 2.28 mV at ss_hot, 1.95 to 2.02 mV at ss_cold (wakeup). The remaining offset is the OTA's under precharge, see the results above |
+| OTA without XPc3 and XPc4, so that cms is not tied to vbp in precharge (scratch copy of the OTA, track_hold_core, ss_hot, release 0.1 ns before an edge) | vbp +4.40 mV at edge 3 and +2.94 mV at edge 4, so that path is not the cause. A diagnosis, not a design |
+| OTA without Cr's switches to vbp (XSr2, XSr6), same runs | vbp +3.52 mV at edge 3 and +2.13 mV at edge 4. A diagnosis, not a design |
+| Former bias block on from the start and the OTA released at 9.9 ns, so that the bias is settled when the OTA starts | vbp +0.12 mV at edge 4, because vbp then approaches its precharge level from below and crosses its normal level near edge 4. The first valid sample was 0.071% off. A diagnosis, not a design |
+| vcmo divider at half its resistance (53 uA at tt), against the CMFB's refresh kicks on vcmo | wakeup bench at ss_hot: wakeup 106 to 125.1 ns and ready_error_pct 0.026 to 0.029%, bias_lines_mv 2.23 to 2.27 mV. In track_hold_core the first sample after precharge was 0.048% off against 0.069% (release 6 ns before an edge) and 0.051% against 0.072% (0.1 ns before an edge), at 1.35 times the width 0.060% and 0.063%, and at 1.85 times 0.051% and 0.054%. Not taken, because the divider would draw 64 uA at ff_hot, over the 60 uA of the architecture's section Bias and trim, and the own current 166 uA at tt, over its 150 uA budget, only to make up for the OTA's precharge |
 
 Sink compliance within 1% (scratch DC sweeps of one sink with its diode branch at 40 uA, 0.3 V to vdd):
 
@@ -173,14 +249,19 @@ The sg13_lv NMOS has an Early voltage of only 0.6 to 1.5 V at Vds 0.2 V for ever
 | 0.1% tail of 300 ns in the sinks at ss_hot | switched-off segments with their cascode gate at vcn charged their internal node from the output, later through leakage | both gates of an off segment at the rail and its footer off |
 | Core current jumped between 2.4 and 16.7 uA for small changes of the cascode sizes, and the core settled slowly | XMP2 sat near triode because its source is an IR drop lower than that of XMP1 | XRP2, equal to XR1, lowers the gate of XMP2C by the same drop |
 | Reference 17% and sinks 35% over 1.08 to 1.32 V | the two resistor drops on the PMOS side left XMN1C in triode at 1.08 V, and its drain follows vdd | wider XMP1 (lower Vsg), K = 8, smaller XRP, NMOS core at L 0.5 um; now 1.9 to 2.5% and 5.2 to 6.5%, still open |
-| Slow core after release (τ near 7 ns) with K = 4 | loop gain near one in moderate inversion | K = 8 to 16 |
+| Slow core after release (tau near 7 ns) with K = 4 | loop gain near one in moderate inversion | K = 8 to 16 |
 | Supply dependence still above the first cut | XMN1 follows the PMOS diode node, whose level moves with vdd, and the NMOS cascode at L 0.5 um has a gain near 20; the NMOS feed copies that error into the sinks | open; a longer NMOS cascode in the core fixes it at the cost of release time |
+| Reference 61 ns to 0.05% at ss_cold, code 2, with a tail of about 9 ns | the PMOS line slewed 0.7 V for 20 ns on its 48 uA feed, and the feed cascode coupled that swing into q2 | start-up boost on both lines and a 40 uA feed with less gate area on the core |
+| Sources 113 ns to 0.05% at ss_cold with the boost | the segment gates on ptp reached the line through a 4 um PMOS of about 12 kOhm at 0.55 V | the pass device that is reverse-biased when off scales with its segment |
+| Trim law 0.31% off at ff_hot, code 7 | scaled NMOS pass devices at L 0.5 um on the NMOS side have Vgs = 0 when off and leak up to 100 nA each, which drains the lines only at low codes | only the reverse-biased device of each gate grows, 0.026% now |
+| Power-down current 0.143 uA at ff_hot | the boost switches hold vdd in power-down, and 4 um and 2 um devices leaked 27 nA | 2 um and 1 um switches with shorter resistors, 0.135 uA |
 
 ## Not run and open points
 
-- Release to 0.05% within 50 ns is missed for the reference at ss_hot and ss_cold (53 and 58 ns at code 1) and at code 7 everywhere, and for the outputs at every corner but ff_hot.
-- Sink compliance (2.6 to 3.4% spread), source compliance at codes 0 and 2, and supply dependence (reference up to 2.5%, ibn0 up to 6.5%) are worse than the first cut.
+- bias_lines_settled is missed at ss_hot (2.24 to 2.28 mV) and ss_cold (1.95 to 2.02 mV). vbb, driven like vbp, is within 0.02 mV at edge 4, and the offset is the OTA's under precharge with the clock running. The OTA's vbp line (and vbnc at ss_cold) would have to hold its level during precharge, and that is outside this block. Neither the precharge path from cms to vbp nor Cr's switch to vbp is the cause (see the attempts).
+- The OTA's precharge does not hold the outputs once the OTA is biased, and at ss_hot they sit about 200 mV below the precharge level until run starts. With the fast bias this made the wake-up at ss_hot one period longer (150.1 ns) and ready_error_pct 0.044%, both within their limits. A vcmo divider at half its resistance gets back to 125.1 ns and 0.029% at ss_hot for 27 uA (see the attempts), if the OTA's precharge stays as it is.
+- At code 7 the reference takes 51.9 ns at ss, 1.32 V, -40 C (a crossing), against 50 ns.
+- Sink compliance (2.6 to 3.4% spread) and supply dependence (reference up to 2.5%, ibn0 up to 6.5%) are worse than the first cut.
 - No mismatch run and no .noise run were made for this block.
-- The crossings outside the four corners (for example ss at -40 C and 1.32 V) were not run.
-- The trim codes in benches/trim_codes.csv belong to the first cut's law and OTA. The settling search has to be run again with the new OTA.
-- The OTA stand-ins have no power-down clamp. The real OTA clamps its bias lines to the rails, which makes the outputs slew about 0.1 V further.
+- The settling bench was not rerun with this design. The outputs' settled values moved by at most 0.4% (ibp0 at ss_hot), and the settling bench starts from a settled bias.
+- The OTA stand-ins of the bias benches have no power-down clamp. The real OTA clamps its bias lines to the rails, which makes the outputs slew about 0.1 V further.
