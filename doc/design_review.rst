@@ -4,8 +4,12 @@ Design review
 The plan of track_hold was reviewed before any design work by reviewers who
 had only the specification and the plan. Each fault below was shown with a
 failing case worked by hand. A second reading of the plan added the cases
-C1 to C4. The last column says what the named run showed; every figure
-there is from the schematic.
+C1 to C4. The first whole-macro cut was then run at every corner, and its
+waveforms and netlists were read (R10, R11), and the revised plan had a
+second review (R12 to R16). The last column says what the named run of the
+present design showed, at the trim code recorded for each corner (tt 1,
+ss_hot 2, ss_cold 2, ff_hot 0). Figures are from the schematic unless they
+say extracted.
 
 .. list-table::
    :header-rows: 1
@@ -22,21 +26,21 @@ there is from the schematic.
      - blocks
      - S3 is an NMOS bootstrapped one vdd share above the output. vcmi is
        0.20 V, so S1 is an NMOS that only sees up to 0.45 V.
-     - ``make switches`` (ss_cold): S1 298 ohm, S2 153 ohm, S3 183 ohm,
-       S4 1040 ohm, all inside their budgets, and 5.3 fF of S3 gate
-       capacitance. The settling bench runs at ss_cold.
+     - Switches bench at ss_cold with vcmi 0.25 V: S1 282 ohm, S2 153 ohm,
+       S3 183 ohm, S4 1040 ohm, all inside their budgets, and 5.3 fF of S3
+       gate capacitance. The settling bench at ss_cold: 7.40 ns.
    * - R2
      - The slew current halves at ss_cold and the old trim could not restore
        it, so ss_cold missed 9 ns.
      - blocks
      - 2I0 300 uA, gm1 2 mS, trim 1 + (code - 2)/6, clock to S3 budgeted at
        1.2 ns.
-     - The settling bench searches the code and prints ``clock_to_s3_ns``
-       and the supply current during the histories beside ``settle_ns``.
-       Clock to S3 is 0.85 ns at tt, 1.29 ns at ss_hot, 1.35 ns at ss_cold
-       and 0.62 ns at ff_hot. The bias block gives 0.70 of its tt current at
-       ss_cold and only 1.27 times it at code 7, and ss_cold settles in
-       11.4 ns at code 7 (doc/settling.md). Listed as open.
+     - The trim became (code + 2)/3 of the unit, three times the tt code at
+       code 7. ``make trim`` over every code: tt code 1 6.85 ns, ss_hot
+       code 2 7.37 ns, ss_cold code 2 7.40 ns, ff_hot code 0 7.17 ns, each
+       with a faster code above it. The settling bench prints the S3 delay
+       (0.86 ns at tt, 1.28 ns at ss_hot), the slew end and the supply
+       current of each history.
    * - R3
      - The ADC capacitor keeps the previous sample, so a repeated sample
        hides settling, and the default tolerance is wider than the band.
@@ -53,24 +57,26 @@ there is from the schematic.
      - The loop bench sets the CMFB gate from the refresh levels and the
        inputs at their hold common mode through inductors, and checks the
        outputs against vcmo.
-     - Loop bench at four corners and eight codes: outputs within -8.5 to
-       +8.5 mV of vcmo (row ``loop_operating_point``), phase margin 72.1 to
-       75.9 degrees, CM margin 89.7 to 95.5 degrees.
+     - Loop bench at four corners and eight codes: outputs within -4.6 to
+       +2.7 mV of vcmo (row ``loop_operating_point``), phase margin 61.4 to
+       73.8 degrees, CM margin 87.5 to 92.2 degrees. With mismatch (8
+       samples, ``make mismatch``) the outputs stand -11.5 to +12.4 mV from
+       vcmo, 7 of 256 runs outside 10 mV, which is listed as open.
    * - R5
      - Under constant-gm bias the output devices need more than the 0.29 V
        that each stack has at the window edges at 1.08 V.
      - blocks the function row at ss_hot
      - Wide output devices, cascode biases split for the edges.
-     - ``make headroom``: at ss_hot, code 2, the worst device is 0.05 V into
-       triode and the gain at the edges is 36.4 dB, short of the plan's
-       40 dB. Listed as open.
+     - Headroom bench at ss_hot: 44.3 dB at both window edges at the
+       recorded code 2, 38.0 dB at code 7, which no corner records.
+       Function bench at ss_hot: 0.86% FS.
    * - R6
      - In power-down the sequencer's flops see every clk edge, about 1 uA
        each at ff_hot.
      - blocks
      - The sequencer's root clock is clk OR pd, held high in power-down, and
        a kit clock gate passes edges to the count only after release.
-     - Powerdown bench at ff_hot: 0.74 uA with the clock running, 0.72 uA
+     - Powerdown bench at ff_hot: 1.60 uA with the clock running, 1.59 uA
        with it stopped, 0.16 uA of it in the sequencer. The wakeup bench
        releases pd in clk low, in clk high and 0.1 ns before a rising edge.
    * - R7
@@ -87,18 +93,17 @@ there is from the schematic.
        the sampled noise exceeds 250 uVrms.
      - blocks
      - gm1 2 mS, Cs 1.6 pF.
-     - Noise bench at 85 C: 285.6 to 305.7 uVrms over the corners, of
-       which about 100 uVrms is sampled in track (the ADC switch's own
-       kT/C, about 95 uVrms, is listed apart). The PMOS loads, the input
-       pair and the NMOS sinks lead the hold noise. Listed as open.
+     - Noise bench at 85 C: 200.5 uVrms at tt (85.8 sampled in track,
+       181.3 from the OTA in hold) and 218.3 uVrms at ff_hot, with each
+       device's share printed; the ADC switch's own kT/C is listed apart.
    * - R9
      - With only device capacitance at the folding node the damping is about
        2 and the paper's linear phase is undefined.
      - blocks the model row
      - MIM at the folding node for a damping near 0.85, and model phases
        for damping at and above 1.
-     - Loop bench: damping 0.84 to 0.90 in unity feedback. The model's
-       tests cover damping 0.6, 1.0 and 1.8.
+     - Loop bench: damping in hold 0.75 to 0.99 over every corner and
+       code. The model's tests cover damping 0.6, 1.0 and 1.8.
    * - C1
      - ready can announce samples that are still settling, and the wakeup
        row, which looks for the first good sample, still passes.
@@ -107,9 +112,8 @@ there is from the schematic.
        announces on to be within 0.05%, for each release phase, and reports
        the time from which all samples stay within it.
      - Row ``ready_valid`` (``wakeup.ready_error_pct``, at most 0.05%):
-       0.025% at tt and 0.043% at ff_hot, but 0.31% at ss_hot, where the
-       held samples drift until edge 11 while the OTA's bias lines return. The case
-       held for the design. Listed as open.
+       0.003 to 0.032% over the corners and release phases, with the
+       precharge from the release. Wake-up 106 to 125 ns.
    * - C2
      - Opposite full-scale samples were never tested, though the ADC
        capacitor keeps the last one.
@@ -135,3 +139,64 @@ there is from the schematic.
        benches/trim_codes.csv. Mismatch samples and every other bench at the
        corner use that code.
      - The settling bench fails when its search disagrees with the record.
+   * - R10
+     - tt, code 1, history +0.5 to -0.5 V: the ADC capacitor still holds
+       +0.49 V when hold starts, charge sharing leaves +0.19 V, and the
+       outputs slew for about 3.5 ns before the linear phase.
+     - blocks the stretch row
+     - Tail sized for that history, the budget split into clock 1.0,
+       slewing 2.5, linear 2.5 and common mode 0.5 ns.
+     - The settling bench prints each history's slew end and its error
+       6 ns after clk falls. At tt, code 1, slewing ends at {slew_tt} on
+       the full-scale reversals, over the 2.5 ns budget, and the worst
+       history settles in 6.85 ns, so the stretch row (6 ns) stays open.
+   * - R11
+     - vcmi 0.20 V with 0.25 V per side puts each input at -0.05 V at full
+       scale.
+     - blocks the input range
+     - vcmi 0.25 V, S1 24 um at L 0.3 um.
+     - Switches bench at ss_cold: S1 282 ohm at the top of its window
+       (0 to 0.5 V), against 400 ohm. Function bench at full scale:
+       {function_figures}.
+   * - R12
+     - The trim scales every OTA current at fixed sizes, so the top code at
+       ss_hot pushes the output stacks past the 0.29 V at each window edge.
+     - blocks gain and function at the upper codes
+     - Output stacks sized for the highest recorded code (code 2), trim
+       search that does not assume settling falls up to code 7.
+     - Headroom bench at ss_hot: 44.3 dB at the edges at code 2, 38.0 dB
+       at code 7. Loop bench over every code: gain 46.8 to 52.5 dB. The
+       settling search once recorded code 7 at ss_hot (9.98 ns, against
+       4.79 ns at code 5), which is why it now bisects.
+   * - R13
+     - A booster level that clears ss_hot rails at ss_cold.
+     - blocks the window-edge gain at ss_hot
+     - PMOS cascodes boosted, each booster's level from the cascoded load
+       diode (Vdsat plus 20 to 40 mV).
+     - Headroom bench at ss_hot (44.3 dB at both edges, booster outputs
+       0.36 to 0.39 V) and loop bench at ss_cold (gain 50.5 to 52.5 dB).
+   * - R14
+     - A booster at the folding node leaves a real slowest pole, which the
+       settling model does not describe.
+     - blocks the model row
+     - The folding node stays unboosted; the NMOS half reaches 49 dB by
+       length.
+     - Loop bench: NMOS half 50.3 to 51.6 dB at tt, damping in hold 0.75
+       to 0.99, booster closed-loop bandwidth 467 to 1698 MHz over every
+       corner and code. Settling bench: errors at 6 ns of 0.02 to 1.7 mV.
+       The model bench is not built yet.
+   * - R15
+     - Raising the load through Cs moves the unity-feedback crossover
+       close to the folding pole.
+     - blocks the phase margin row
+     - Output MIM (0.73 pF behind 250 ohm) instead of a larger Cs.
+     - Loop bench: phase margin 61.4 to 73.8 degrees over every corner and
+       code, the lowest at ff_hot code 7 (59.1 degrees with a 0.6 pF MIM).
+   * - R16
+     - Sinks and loads at the plan's bounds give a noise factor of about
+       3.1 and hold noise above its budget.
+     - blocks the noise row
+     - The load about doubled with an output MIM, the currents scaled with
+       it.
+     - Noise bench at 85 C: noise factor 3.21 to 4.16, total 200.5 uVrms
+       at tt and 218.3 uVrms at ff_hot, against a budget of 233 uVrms.

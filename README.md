@@ -16,13 +16,13 @@ from the sequencer's netlist, which is generated from its SystemVerilog.
                v          v       v    v
           +-----------+   +---------------------+
           | sequencer |-->|        bias         |  constant-gm reference,
-          |  (logic)  |   |  20 uA units, vcmo  |  start-up, trim, vcmo
+          |  (logic)  |   |  80 uA lines, vcmo  |  start-up, trim, vcmo
           +-----------+   +---------------------+
            |run  |prech        | bias, vcmo
            v     v             v
           +----------+   +----------------------+
-   clk -->| clockgen |-->|         ota          |  folded cascode,
-          +----------+   | switched-cap CMFB    |  switched-cap CMFB
+   clk -->| clockgen |-->|         ota          |  folded cascode, boosted
+          +----------+   | switched-cap CMFB    |  PMOS cascodes (drawn)
             p1 p1e p2    +----------------------+
                |            ^             |
    inp, inn -->+------------+-------------+----> outp, outn --> ADC switch, 0.5 pF
@@ -66,11 +66,11 @@ transistors, the logic bench and the sequencer's flow are not built yet.
 
 | pin | direction | function |
 |---|---|---|
-| inp, inn | in | differential input, 1 Vpp full scale around vcmi = 0.20 V |
+| inp, inn | in | differential input, 1 Vpp full scale around vcmi = 0.25 V |
 | outp, outn | out | held output around vcmo = vdd/2, valid until 0.5 ns after clk rises |
 | clk | in | 40 MHz sample clock, high = track, low = hold |
 | pd | in | power-down, active high, asynchronous, high while vdd ramps |
-| trim0, trim1, trim2 | in | static tail-current trim, current 1 + (code - 2)/6 of nominal |
+| trim0, trim1, trim2 | in | static trim of every OTA current, (code + 2)/3 of the code-1 current; benches/trim_codes.csv gives the code of each corner |
 | ready | out | high from the first sample that the schedule guarantees (edge 6 after release) |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -81,22 +81,28 @@ Two commands do all of the set-up on a fresh machine of this project's kind:
 - `make` builds the sequencer from its RTL and runs the whole macro at the
   typical corner, bench by bench, printing each figure and the rows it meets.
 - `make test` is what CI runs (`.ci/run` installs the Python packages first):
-  the unit tests of the settling model and the measurements, the check that
-  the committed sequencer netlist is the one synthesis gives, then
-  `signoff run signoff/track_hold.toml` over every corner, and the list of
-  open items.
+  the unit tests of the settling model, the measurements and the layout
+  rule scripts, the check that the committed sequencer netlist is the one
+  synthesis gives, the drawn OTA (`make layout`) with our own LU.b and
+  wide-metal checks, then `signoff run` on every configuration in signoff/
+  (the macro over every corner with the OTA extracted, and the OTA alone
+  with its DRC and LVS), and the list of open items.
 
-The project needs ngspice 45, Yosys with read_slang, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3.11 with numpy, scipy and pytest, and `signoff`, the
-sign-off tool that judges the benches against the specification's limits
-(`signoff help`). Only a run that ends in SIGNOFF PASS is signed off. Until
+The project needs ngspice 45, Yosys with read_slang, KLayout, the IHP SG13G2
+kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and klayout,
+and `signoff`, the sign-off tool that judges the benches against the
+specification's limits (`signoff help`). Only a run that ends in SIGNOFF PASS is signed off. Until
 then the run ends in SIGNOFF OPEN, and signoff/pending lists every row, cell
 and planted fault that is not met or not built yet, with its best figure.
 
 Other make targets: `make sizing` (the OTA targets from the settling model),
 `make switches` (switch on-resistance at ss_cold), `make headroom` (the OTA
-at the window edges at the hot corners) and `make trim` (the full trim-code
-search at each corner, which rewrites benches/trim_codes.csv).
+at the window edges at the hot corners), `make bias` (every bias bench at
+every corner), `make trim` (the trim-code search at each corner, which
+rewrites benches/trim_codes.csv), `make mismatch` (settling and the loop's
+operating point with 8 mismatch samples), `make crossings` (each block's
+shortest bench at the crossings of the specification's ranges), and
+`make drc`, `make layout-png` and `make layout-rules` for the drawn OTA.
 
 ## Layout of the repository
 
@@ -104,11 +110,11 @@ search at each corner, which rewrites benches/trim_codes.csv).
 |---|---|
 | cells | one subcircuit a block: ota, sampler, bias, clockgen, the generated sequencer, and the top level |
 | rtl | the sequencer in SystemVerilog |
-| scripts | synthesis script and the generator of cells/sequencer.spice |
+| scripts | synthesis script, the generator of cells/sequencer.spice, the OTA's layout script and our own layout rule checks |
 | benches | ngspice decks and the command benches that write them |
 | walltrack | the settling model (Python) and the waveform measurements |
 | tests | unit tests, with tests/cases for our own inputs |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the configurations of the macro and of the drawn OTA, the locked limits and the pending list |
 | doc | design notes of each block, the design review, and failures met with their fixes |
 
 The settling model follows H. Rezaee-Dehsorkh, N. Ravanshad, R. Lotfi and

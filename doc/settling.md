@@ -22,7 +22,9 @@ the output. The worst history is settle_ns.
 Two periods of zero samples end the same way once the bias has settled, so
 the bench compares every bias line at the end of both track phases and
 fails the run if one moved by more than 1 mV. A run that starts off its
-bias levels moves tens of mV.
+bias levels moves tens of mV. The check also caught three of eight
+mismatch samples at ss_cold, whose flip switch S3 on one side failed to
+close in every other hold (see the design failures below).
 
 ## Trim code
 
@@ -96,4 +98,13 @@ tt) is missed at 6.85 ns.
   differ by up to 3 mV between the two runs. The histories start about
   100 ns after release, while the OTA's bias lines are still returning
   (doc/bias.md), so the two operating-point paths leave different drifts.
-  The bench fails the row there, as it must, and the row is listed open.
+  The bench now starts from a settled bias, and the tight repeat agrees
+  within 0.05 ns at every corner.
+- Three of eight mismatch samples at ss_cold (seeds 4, 6 and 8) held
+  -0.7 V for a zero input in every other period. In those holds the
+  bootstrapped S3 of one side never closed: at the end of the previous hold
+  XMg, still on, fought the 1 um discharge stack, its gate stayed at
+  0.16 V through track, and XMturn (0.5 um) could not switch XMg off. XMturn
+  went to 1 um, the discharge stack and XMx1 to 2 um, and the three samples
+  then hold 0.001 V and +0.497 V for inputs 0 and +0.5 V (settling deck of
+  each sample at ss_cold, code 2, schematic).
