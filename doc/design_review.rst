@@ -147,7 +147,7 @@ say extracted.
      - Tail sized for that history, the budget split into clock 1.0,
        slewing 2.5, linear 2.5 and common mode 0.5 ns.
      - The settling bench prints each history's slew end and its error
-       6 ns after clk falls. At tt, code 1, slewing ends at {slew_tt} on
+       6 ns after clk falls. At tt, code 1, slewing ends at 2.91 ns on
        the full-scale reversals, over the 2.5 ns budget, and the worst
        history settles in 6.85 ns, so the stretch row (6 ns) stays open.
    * - R11

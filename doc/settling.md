@@ -50,6 +50,28 @@ budget of the architecture is 6.5 ns at tt, but code 2 there draws about
 No corner records more than code 2, and every corner has a faster code
 above its own.
 
+## Mismatch
+
+`make mismatch` runs the settling bench with 8 fixed-seed mismatch samples
+at ss_cold and ff_hot (the spec row settle_mismatch takes tt), and the loop
+bench's operating point with 8 samples at every corner and code. Schematic
+figures, at each corner's recorded code:
+
+| run | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| settle_ns, 8 samples | 6.31 to 7.42 ns | | 6.63 to 8.17 ns | 6.66 to 8.40 ns |
+| loop operating point, 8 samples, every code | -8.9 to 8.9 mV | -9.0 to 7.3 mV | -11.5 to 5.3 mV | -9.0 to 12.4 mV |
+| gain, 8 samples, every code | 49.3 to 51.3 dB | 46.4 to 48.6 dB | 50.2 to 52.8 dB | 47.7 to 50.3 dB |
+| phase margin, 8 samples, every code | 65.9 to 71.3 deg | 69.8 to 73.6 deg | 71.0 to 74.3 deg | 60.0 to 68.1 deg |
+
+Every settling sample meets 9 ns. The outputs' operating point leaves the
+10 mV of our own row loop_operating_point_mismatch in 7 of 256 runs (at
+ss_cold and ff_hot), with a spread of 4.4 to 5.7 mV (one sigma) at each
+corner. The switched-capacitor CMFB has no integrator, so the offset of the
+loads' and sinks' currents under mismatch appears at the outputs divided by
+the CMFB half's gm. This row is listed open. The first run of the settling
+samples at ss_cold found the flip-switch failure described below.
+
 ## Attempts at the settle row
 
 The first cut missed the 9 ns of the specification at ss_cold at every
