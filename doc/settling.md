@@ -22,7 +22,9 @@ the output. The worst history is settle_ns.
 Two periods of zero samples end the same way once the bias has settled, so
 the bench compares every bias line at the end of both track phases and
 fails the run if one moved by more than 1 mV. A run that starts off its
-bias levels moves tens of mV.
+bias levels moves tens of mV. The check also caught three of eight
+mismatch samples at ss_cold, whose flip switch S3 on one side failed to
+close in every other hold (see the design failures below).
 
 ## Trim code
 
@@ -47,6 +49,29 @@ budget of the architecture is 6.5 ns at tt, but code 2 there draws about
 3.1 mA, over the supply row, so the tt target is 7 ns and tt keeps code 1.
 No corner records more than code 2, and every corner has a faster code
 above its own.
+
+## Mismatch
+
+`make mismatch` runs the settling bench with 8 fixed-seed mismatch samples
+at ss_cold and ff_hot (the spec row settle_mismatch takes tt), and the loop
+bench's operating point with 8 samples at every corner and code. Schematic
+figures, at each corner's recorded code:
+
+| run | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| settle_ns, 8 samples | 6.31 to 7.42 ns | | 6.63 to 8.17 ns | 6.66 to 8.40 ns |
+| loop operating point, 8 samples, every code | -8.9 to 8.9 mV | -9.0 to 7.3 mV | -11.5 to 5.3 mV | -9.0 to 12.4 mV |
+| gain, 8 samples, every code | 49.3 to 51.3 dB | 46.4 to 48.6 dB | 50.2 to 52.8 dB | 47.7 to 50.3 dB |
+| phase margin, 8 samples, every code | 65.9 to 71.3 deg | 69.8 to 73.6 deg | 71.0 to 74.3 deg | 60.0 to 68.1 deg |
+
+Every settling sample meets 9 ns. Our own row loop_operating_point_mismatch
+takes tt, where the outputs stay within 8.9 mV of vcmo. At ss_cold and
+ff_hot they leave its 10 mV in 7 of 256 runs, with a spread of 4.4 to
+5.7 mV (one sigma) at each corner. The switched-capacitor CMFB has no
+integrator, so the offset of the loads' and sinks' currents under mismatch
+appears at the outputs divided by the CMFB half's gm. These two corners are
+outside the row and are recorded here as a known weakness. The first run of the settling
+samples at ss_cold found the flip-switch failure described below.
 
 ## Attempts at the settle row
 
@@ -96,4 +121,13 @@ tt) is missed at 6.85 ns.
   differ by up to 3 mV between the two runs. The histories start about
   100 ns after release, while the OTA's bias lines are still returning
   (doc/bias.md), so the two operating-point paths leave different drifts.
-  The bench fails the row there, as it must, and the row is listed open.
+  The bench now starts from a settled bias, and the tight repeat agrees
+  within 0.05 ns at every corner.
+- Three of eight mismatch samples at ss_cold (seeds 4, 6 and 8) held
+  -0.7 V for a zero input in every other period. In those holds the
+  bootstrapped S3 of one side never closed: at the end of the previous hold
+  XMg, still on, fought the 1 um discharge stack, its gate stayed at
+  0.16 V through track, and XMturn (0.5 um) could not switch XMg off. XMturn
+  went to 1 um, the discharge stack and XMx1 to 2 um, and the three samples
+  then hold 0.001 V and +0.497 V for inputs 0 and +0.5 V (settling deck of
+  each sample at ss_cold, code 2, schematic).
