@@ -58,28 +58,40 @@ def grid(value):
 
 # schematic
 
-def read_schematic(path, name):
-    devices = {}
-    ports = []
-    inside = False
+def read_subcircuits(path):
+    subcircuits = {}
+    current = None
     for raw in open(path):
         line = raw.split(";")[0].strip()
         if not line or line.startswith("*"):
             continue
         words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == name:
-            inside = True
-            ports = words[2:]
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or not words[0].upper().startswith("X"):
-            continue
-        params = dict(w.split("=") for w in words if "=" in w)
-        plain = [w for w in words[1:] if "=" not in w]
-        devices[words[0]] = {"model": plain[-1], "nets": plain[:-1], "params": params}
-    return ports, devices
+        if words[0].lower() == ".subckt":
+            current = subcircuits[words[1]] = {"ports": words[2:], "elements": []}
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None and words[0].upper().startswith("X"):
+            params = dict(w.split("=") for w in words if "=" in w)
+            plain = [w for w in words[1:] if "=" not in w]
+            current["elements"].append((words[0], plain[:-1], plain[-1], params))
+    return subcircuits
+
+
+def flatten(subcircuits, name):
+    """Devices of the cell with every subcircuit of our own opened, named
+    instance/device, with instance/net for the nets inside."""
+    devices = {}
+
+    def walk(cell, prefix, outer):
+        for element, nets, model, params in subcircuits[cell]["elements"]:
+            nets = [outer.get(net, prefix + net) for net in nets]
+            if model in subcircuits:
+                walk(model, prefix + element + "/", dict(zip(subcircuits[model]["ports"], nets)))
+            else:
+                devices[prefix + element] = {"model": model, "nets": nets, "params": params}
+
+    walk(name, "", {})
+    return devices
 
 
 def microns(text):
@@ -88,37 +100,31 @@ def microns(text):
     return float(match.group(1)) * scale.get(match.group(2), 1e6)
 
 
-PORTS, DEVICES = read_schematic(SCHEMATIC, "ota")
+SUBCIRCUITS = read_subcircuits(SCHEMATIC)
+PORTS = SUBCIRCUITS["ota"]["ports"]
+DEVICES = flatten(SUBCIRCUITS, "ota")
 
-# Units of each transistor: fingers per unit and finger width. The units of a
-# device add up to its schematic width, and LVS merges them back into one.
-# Keep the schematic's finger width: LVS would pass a narrower one, but the
-# model's narrow-width shift moved the output common mode by 4 to 6 mV.
-UNITS = {
-    "XM0": (2, 4.0), "XM9": (2, 4.0), "XM10": (2, 4.0),
-    "XMBP": (2, 4.0), "XMBCP": (2, 4.0),
-    "XM7": (2, 4.0), "XM8": (2, 4.0), "XMBPX": (2, 4.14),
-    "XMBPC": (1, 5.0), "XMpd1": (1, 1.0), "XMpd2": (1, 1.0),
-    "XM1": (2, 5.0), "XM2": (2, 5.0),
-    "XM3a": (2, 4.0), "XM4a": (2, 4.0), "XMBN": (2, 3.6),
-    "XM5": (2, 4.0), "XM6": (2, 4.0),
-    "XM3b": (1, 2.0), "XM4b": (1, 2.0),
-    "XMBNX": (1, 16.0), "XMBCC": (1, 16.0), "XMBNC": (1, 2.0), "XMBCM": (1, 4.5),
-    "XSr1": (1, 1.0), "XSr2": (1, 1.0), "XSr3": (1, 1.0), "XSr4": (1, 1.0),
-    "XSr5": (1, 1.0), "XSr6": (1, 1.0), "XSr7": (1, 1.0), "XSr8": (1, 1.0),
-    "XPc1": (1, 2.0), "XPc2": (1, 2.0), "XPc3": (1, 1.0),
-    "XMpd3": (1, 1.0), "XMpd4": (1, 1.0), "XMpd5": (1, 1.0), "XMpd6": (1, 1.0),
-}
+# Each transistor is cut into units of one or two of its own fingers, one
+# PCell each, and LVS merges them back. The finger width stays the
+# schematic's: LVS would pass a narrower one, but the model's narrow-width
+# shift moved the output common mode by 4 to 6 mV. The sinks and their diode
+# use single fingers so that the three interleave finely.
+SINGLE_FINGERS = {"XM3", "XM4", "XMBN"}
+
+
+def fingers(device):
+    return int(DEVICES[device]["params"].get("ng", "1"))
+
+
+def unit_shape(device):
+    """Fingers per unit and finger width in um."""
+    count = fingers(device)
+    per_unit = 1 if device in SINGLE_FINGERS or count % 2 else 2
+    return per_unit, microns(DEVICES[device]["params"]["w"]) / count
 
 
 def unit_count(device):
-    fingers, finger_width = UNITS[device]
-    width = microns(DEVICES[device]["params"]["w"])
-    count = round(width / (fingers * finger_width))
-    drawn = count * fingers * finger_width
-    if count < 1 or abs(drawn - width) > 0.01 * width:
-        stop(f"{device}: units of {fingers} x {finger_width} um do not make {width} um")
-    return count
+    return fingers(device) // unit_shape(device)[0]
 
 
 # drawing
@@ -186,61 +192,85 @@ def cell_boxes(cell, spec):
     return sorted(found, key=lambda item: item.left)
 
 
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(grid(x), grid(y)))))
+def place(cell, x, y, turn=None):
+    trans = pya.DTrans(pya.DVector(grid(x), grid(y)))
+    if turn is not None:
+        trans = trans * turn
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return trans
 
 
 class Unit:
-    """One PCell of a row, with the nets of its strips and gate."""
+    """One PCell of a row, with the nets of its strips and gate. A mirrored
+    unit has its source on the right."""
 
-    def __init__(self, device, rail, template):
+    def __init__(self, device, template, rail, mirrored):
         self.device = device
+        self.mirrored = mirrored
         if device is None:
             self.nets = {"d": rail, "g": rail, "s": rail}
         else:
             drain, gate, source, _ = DEVICES[device]["nets"]
             self.nets = {"d": drain, "g": gate, "s": source}
-        fingers, finger_width = UNITS[template]
+        per_unit, finger_width = unit_shape(template)
         model = DEVICES[template]["model"]
         name = "pmos" if model.endswith("pmos") else "nmos"
         length = DEVICES[template]["params"]["l"]
-        self.cell = pcell(name, model=model, w=f"{fingers * finger_width:.3f}u", l=length, ng=str(fingers))
+        self.cell = pcell(name, model=model, w=f"{per_unit * finger_width:.3f}u", l=length, ng=str(per_unit))
         self.active = max(cell_boxes(self.cell, ACTIV), key=lambda item: item.width())
-        self.strips = [s for s in cell_boxes(self.cell, METAL1) if s.height() > 0.5 * self.active.height()]
-        self.gates = cell_boxes(self.cell, GATPOLY)
         self.width = self.active.width()
         self.height = self.active.height()
+        strips = [s for s in cell_boxes(self.cell, METAL1) if s.height() > 0.5 * self.height]
+        self.strips = sorted(self.local(s.center().x) for s in strips)
+        self.gates = sorted((self.local(g.left), self.local(g.right)) for g in cell_boxes(self.cell, GATPOLY))
+        self.gates = [(min(a, b), max(a, b)) for a, b in self.gates]
+
+    def local(self, x):
+        """x in the cell, measured from the left edge of the placed active area."""
+        return self.active.right - x if self.mirrored else x - self.active.left
+
+    def place(self, x, y):
+        """Lower left corner of the active area at (x, y)."""
+        if self.mirrored:
+            place(self.cell, x + self.active.right, y - self.active.bottom, pya.DTrans.M90)
+        else:
+            place(self.cell, x - self.active.left, y - self.active.bottom)
 
 
 class Row:
     """Units in a line, with tracks below, across and above them and a rail on top."""
 
-    def __init__(self, name, kind, rail, pattern, legend, dummy, center=0.0, order=None):
+    def __init__(self, name, kind, rail, units, center=0.0, order=None):
         self.name = name
         self.kind = kind
         self.rail = rail
         self.center = center
         self.units = []
-        for token in pattern.split():
-            device = legend[token]
-            self.units.append(Unit(device, rail, device or dummy))
+        for k, (device, mirrored) in enumerate(units):
+            template = device
+            if device is None:
+                neighbours = units[k + 1:] + list(reversed(units[:k]))
+                template = next(d for d, _ in neighbours if d)
+            self.units.append(Unit(device, template, rail, mirrored))
         nets = []
         for unit in self.units:
             for terminal in ("s", "d"):
                 net = unit.nets[terminal]
                 if net != rail and net not in nets:
                     nets.append(net)
+        lines = [(net,) for net in nets]
         if order:
-            missing = set(nets) ^ set(order)
+            listed = [net for line in order for net in (line if isinstance(line, tuple) else (line,))]
+            missing = set(nets) ^ set(listed)
             if missing:
                 stop(f"row {name}: track order differs from its nets in {sorted(missing)}")
-            nets = list(order)
+            lines = [line if isinstance(line, tuple) else (line,) for line in order]
         # spread the tracks over the fingers where they fit, to cut their coupling
         tallest = max(u.height for u in self.units)
         pitch = TRACK_PITCH
-        if len(nets) > 1:
-            pitch = min(2 * TRACK_PITCH, max(TRACK_PITCH, (tallest - 2 * FIRST_TRACK) / (len(nets) - 1)))
-        self.tracks = {net: grid(FIRST_TRACK + pitch * k) for k, net in enumerate(nets)}
+        if len(lines) > 1:
+            pitch = min(2 * TRACK_PITCH, max(TRACK_PITCH, (tallest - 2 * FIRST_TRACK) / (len(lines) - 1)))
+        self.tracks = {net: grid(FIRST_TRACK + pitch * k) for k, line in enumerate(lines) for net in line}
         gates = []
         for unit in self.units:
             if unit.nets["g"] not in gates:
@@ -250,33 +280,35 @@ class Row:
         highest_track = max(self.tracks.values(), default=0.0) + 0.145
         self.rail_y = max(tallest, highest_track) + RAIL_OFFSET
         self.depth = -(min(self.gate_tracks.values()) - TRACK_WIDTH / 2)
-        self.top = self.rail_y + RAIL_WIDTH / 2
+        self.tallest = tallest
         self.left = center - self.total / 2
         self.right = center + self.total / 2
         self.y = None
+
+    @property
+    def top(self):
+        return self.rail_y + RAIL_WIDTH / 2
 
     def draw(self, y, rail_from, rail_to):
         self.y = y
         self.pins = {}
         x = self.left
         for unit in self.units:
-            self.draw_unit(unit, x - unit.active.left, y - unit.active.bottom)
+            self.draw_unit(unit, x, y)
             x += unit.width + UNIT_GAP
         if self.kind == "p":
-            tallest = max(u.height for u in self.units)
-            box(PSD, self.left - 0.18, y - 0.3, self.right + 0.18, y + tallest + 0.3)
+            box(PSD, self.left - 0.18, y - 0.3, self.right + 0.18, y + self.tallest + 0.3)
         ry = y + self.rail_y
         box(METAL1, rail_from, ry - RAIL_WIDTH / 2, rail_to, ry + RAIL_WIDTH / 2, self.rail)
         tap(rail_from, rail_to, ry, self.kind == "n")
         self.draw_tracks()
 
     def draw_unit(self, unit, x0, y0):
-        place(unit.cell, x0, y0)
-        bottom = y0 + unit.active.bottom
-        top_edge = y0 + unit.active.top
-        for index, strip in enumerate(unit.strips):
+        unit.place(x0, y0)
+        top_edge = y0 + unit.height
+        for index, local in enumerate(unit.strips):
             net = unit.nets["s" if index % 2 == 0 else "d"]
-            cx = x0 + strip.center().x
+            cx = x0 + local
             if net == self.rail:
                 box(METAL1, cx - 0.08, top_edge - 0.1, cx + 0.08, self.y + self.rail_y, net)
                 continue
@@ -289,18 +321,16 @@ class Row:
 
         # gate strap, contacts and the stub down to the gate track
         net = unit.nets["g"]
-        xs = [x0 + g.center().x for g in unit.gates]
-        strap_left = min(x0 + g.left for g in unit.gates)
-        strap_right = max(x0 + g.right for g in unit.gates)
-        strap_left = min(strap_left, xs[0] - 0.15)
-        strap_right = max(strap_right, xs[-1] + 0.15)
-        box(GATPOLY, strap_left, bottom - 0.56, strap_right, bottom - 0.16)
+        xs = [x0 + (left + right) / 2 for left, right in unit.gates]
+        strap_left = min(min(x0 + left for left, _ in unit.gates), xs[0] - 0.15)
+        strap_right = max(max(x0 + right for _, right in unit.gates), xs[-1] + 0.15)
+        box(GATPOLY, strap_left, y0 - 0.56, strap_right, y0 - 0.16)
         for cx in xs:
-            box(CONT, cx - 0.08, bottom - 0.44, cx + 0.08, bottom - 0.28)
-        box(METAL1, xs[0] - 0.08, bottom - 0.49, xs[-1] + 0.08, bottom - 0.23, net)
-        stub = x0 + unit.active.center().x
+            box(CONT, cx - 0.08, y0 - 0.44, cx + 0.08, y0 - 0.28)
+        box(METAL1, xs[0] - 0.08, y0 - 0.49, xs[-1] + 0.08, y0 - 0.23, net)
+        stub = x0 + unit.width / 2
         gy = self.y + self.gate_tracks[net]
-        box(METAL1, stub - 0.13, gy - 0.145, stub + 0.13, bottom - 0.23, net)
+        box(METAL1, stub - 0.13, gy - 0.145, stub + 0.13, y0 - 0.23, net)
         box(VIA1, stub - VIA / 2, gy - VIA / 2, stub + VIA / 2, gy + VIA / 2)
         self.pins.setdefault(("g", net), []).append(stub)
 
@@ -373,76 +403,151 @@ def reach(net, x, y):
     trunk_reach.setdefault((net, x), []).append(y)
 
 
-# row patterns, one letter per unit, d for a dummy
+# row patterns, built from the unit counts
 
-def swap(pattern, first="a", second="b"):
-    table = {first: second, second: first}
-    return " ".join(table.get(t, t) for t in pattern.split())
-
-
-def symmetric(half, middle=""):
-    """Half a row, an optional middle, and the half mirrored with a and b swapped."""
-    return " ".join(filter(None, [half, middle, swap(" ".join(reversed(half.split())))]))
+def alternate(first, second, count):
+    """a b b a a b b a ..., so that both devices share a centroid every four units."""
+    cycle = [first, second, second, first]
+    return [cycle[k % 4] for k in range(count)]
 
 
-# tail M0 (t) and loads M9 (a), M10 (b) on vbp; alternate rows swap a and b
-LOAD = symmetric("d t a b t a b t a t b a t b t a b t", "t")
-LOAD_LEGEND = {"t": "XM0", "a": "XM9", "b": "XM10", "d": None}
+def alternate_pairs(first, second, count):
+    """Two matched pairs in one half row: a c b e e b c a ..."""
+    (a, b), (c, e) = first, second
+    cycle = [a, c, b, e, e, b, c, a]
+    return [cycle[k % 8] for k in range(count)]
 
-# PMOS cascodes M7 (a), M8 (b), with MBPX (x) on the axis
-CASCODE_HALF = "d a b b a a b b a a b b a a b b a a b"
-CASCODE_TOP = symmetric(CASCODE_HALF + " x x")
-CASCODE_BOTTOM = symmetric(swap(CASCODE_HALF) + " x", "x")
-CASCODE_LEGEND = {"a": "XM7", "b": "XM8", "x": "XMBPX", "d": None}
 
-PBIAS = "d p p p p c c k e f c c p p p p d"
-PBIAS_LEGEND = {"p": "XMBP", "c": "XMBCP", "k": "XMBPC", "e": "XMpd1", "f": "XMpd2", "d": None}
+def mirrored_row(half, middle=(), pairs=None):
+    """Dummy, half a row, a middle, and the half mirrored with each device
+    exchanged for its partner, then a dummy."""
+    pairs = pairs or {}
+    right = [(pairs.get(device, device), True) for device in reversed(half)]
+    return [(None, False)] + [(d, False) for d in half] + [(d, False) for d in middle] + right + [(None, False)]
 
-# input pair M1 (a) and M2 (b), cross-coupled over two rows
-PAIR = "d a b a b a b d"
-PAIR_LEGEND = {"a": "XM1", "b": "XM2", "d": None}
 
-# sinks M3a (a), M4a (b), with MBN (n) on the axis; alternate rows swap a and b
-SINK = symmetric("d a b b a a b b a a b a", "n")
-SINK_LEGEND = {"a": "XM3a", "b": "XM4a", "n": "XMBN", "d": None}
+def spread(devices):
+    """Half of each device's units on either side of the axis, evenly mixed,
+    and the odd units in the middle."""
+    slots = []
+    for rank, device in enumerate(devices):
+        half = unit_count(device) // 2
+        slots += [((k + 0.5) / half, rank, device) for k in range(half)]
+    half = [device for _, _, device in sorted(slots)]
+    middle = [device for device in devices if unit_count(device) % 2]
+    return mirrored_row(half, middle)
 
-NCASCODE = symmetric("d" + " a b b a" * 5)
-NCASCODE_LEGEND = {"a": "XM5", "b": "XM6", "d": None}
 
-SHARE = symmetric("d a b b a a b b a a b b a a")
-SHARE_LEGEND = {"a": "XM3b", "b": "XM4b", "d": None}
+def both(first, second):
+    return {first: second, second: first}
 
-NBIAS = "d x c k m d"
-NBIAS_LEGEND = {"x": "XMBNX", "c": "XMBCC", "k": "XMBNC", "m": "XMBCM", "d": None}
 
-SWITCH = "d 1 3 2 4 9 q 0 6 8 5 7 r s t u d"
-SWITCH_LEGEND = {
-    "1": "XSr1", "2": "XSr2", "3": "XSr3", "4": "XSr4",
-    "5": "XSr5", "6": "XSr6", "7": "XSr7", "8": "XSr8",
-    "9": "XPc1", "0": "XPc2", "q": "XPc3",
-    "r": "XMpd3", "s": "XMpd4", "t": "XMpd5", "u": "XMpd6", "d": None,
-}
+def split(total, parts):
+    base, extra = divmod(total, parts)
+    return [base + (1 if k < extra else 0) for k in range(parts)]
+
+
+def booster(instance, devices):
+    return [f"{instance}/{device}" for device in devices]
+
+
+def booster_pairs():
+    pairs = {}
+    for name in DEVICES:
+        if name.startswith("XBp/"):
+            pairs.update(both(name, "XBn/" + name[4:]))
+    return pairs
+
+
+def units_of(*devices):
+    return [device for device in devices for _ in range(unit_count(device))]
+
+
+# sinks M3, M4 with their diode MBN in the middle, over four rows; alternate
+# rows start with M4
+SINK_ROWS = 4
+sink_counts = split(unit_count("XM3"), SINK_ROWS)
+diode_counts = split(unit_count("XMBN"), SINK_ROWS)
+SINKS = [f"sink{k + 1}" for k in range(SINK_ROWS)]
+
+
+def sink_row(k):
+    first, second = ("XM3", "XM4") if k % 2 == 0 else ("XM4", "XM3")
+    half = alternate(first, second, sink_counts[k])
+    return mirrored_row(half, ["XMBN"] * diode_counts[k], both("XM3", "XM4"))
+
+
+# NMOS cascodes with the cascoded sink diode MBNX in the middle
+NCASCODE = mirrored_row(alternate("XM5", "XM6", unit_count("XM5")), ["XMBNX"] * unit_count("XMBNX"), both("XM5", "XM6"))
+
+# input pair over two rows, the second starting with M2
+PAIR_ROWS = 2
+PAIRS = [f"pair{k + 1}" for k in range(PAIR_ROWS)]
+
+
+def pair_row(k):
+    first, second = ("XM1", "XM2") if k % 2 == 0 else ("XM2", "XM1")
+    return mirrored_row(alternate(first, second, unit_count("XM1") // PAIR_ROWS), (), both("XM1", "XM2"))
+
+
+# PMOS cascodes with each booster's PMOS half at its own end
+BOOSTER_PMOS = ["XMpd7"] + booster("XBp", ["XMC1", "XMC2"]) \
+    + alternate("XBp/XMS1", "XBp/XMS2", 2 * unit_count("XBp/XMS1"))
+CASCODE = mirrored_row(BOOSTER_PMOS + [None] + alternate("XM7", "XM8", unit_count("XM7")), (),
+                       {**both("XM7", "XM8"), **booster_pairs(), **both("XMpd7", "XMpd8")})
+
+# loads and CMFB loads, with the load diode and its cascode in the middle
+LOAD = mirrored_row(alternate_pairs(("XM9", "XM10"), ("XM9c", "XM10c"), 2 * unit_count("XM9")),
+                    [d for pair in zip(units_of("XMBP"), units_of("XMBPX")) for d in pair],
+                    {**both("XM9", "XM10"), **both("XM9c", "XM10c")})
+
+# tail with its diode and the sink line's feed
+TAIL = spread(["XM0", "XMBNT", "XMBT"])
+
+# booster bias and the PMOS clamps
+PBIAS = spread(["XMBB", "XMQP", "XMQC", "XMBG", "XMpd1", "XMpd2", "XMpd3", "XMpd4", "XMpd5", "XMpd6"])
+
+# each booster's NMOS half, the right one a mirror image of the left
+BOOSTER_NMOS = [(None, False)] + [(d, False) for d in alternate("XBp/XML1", "XBp/XML2", 2 * unit_count("XBp/XML1"))
+                                  + alternate("XBp/XMA1", "XBp/XMA2", 2 * unit_count("XBp/XMA1"))
+                                  + units_of("XBp/XMAT")] + [(None, False)]
+BOOSTER_NMOS_RIGHT = [(booster_pairs().get(d, d), True) for d, _ in reversed(BOOSTER_NMOS)]
+
+NBIAS = [(None, False)] + [(d, False) for d in units_of("XMNC1", "XMNC2", "XMQ", "XMQCN", "XMBGN",
+                                                        "XMpd9", "XMpd10", "XMpd11")] + [(None, False)]
+
+SWITCH = [(None, False)] + [(d, False) for d in units_of("XSr1", "XSr3", "XSr2", "XSr4", "XPc1", "XPc3", "XPc2",
+                                                         "XSr6", "XSr8", "XSr5", "XSr7", "XSpn")] + [(None, False)]
 
 ROWS = {
-    "load1": Row("load1", "p", "vdd", LOAD, LOAD_LEGEND, "XM0", order=["dp", "tail", "dn"]),
-    "load2": Row("load2", "p", "vdd", swap(LOAD), LOAD_LEGEND, "XM0", order=["dn", "tail", "dp"]),
-    "load3": Row("load3", "p", "vdd", LOAD, LOAD_LEGEND, "XM0", order=["dp", "tail", "dn"]),
-    "load4": Row("load4", "p", "vdd", swap(LOAD), LOAD_LEGEND, "XM0", order=["dn", "tail", "dp"]),
-    "cascode1": Row("cascode1", "p", "vdd", CASCODE_TOP, CASCODE_LEGEND, "XM7",
-                    order=["dp", "outp", "pbx", "vbp", "outn", "dn"]),
-    "cascode2": Row("cascode2", "p", "vdd", CASCODE_BOTTOM, CASCODE_LEGEND, "XM7",
-                    order=["dp", "outp", "pbx", "vbp", "outn", "dn"]),
-    "pbias": Row("pbias", "p", "vdd", PBIAS, PBIAS_LEGEND, "XMBP"),
-    "pair1": Row("pair1", "p", "tail", PAIR, PAIR_LEGEND, "XM1", order=["fp", "fn"]),
-    "pair2": Row("pair2", "p", "tail", swap(PAIR), PAIR_LEGEND, "XM1", order=["fn", "fp"]),
-    "sink1": Row("sink1", "n", "vss", SINK, SINK_LEGEND, "XM3a", order=["fp", "nbx", "fn"]),
-    "sink2": Row("sink2", "n", "vss", swap(SINK), SINK_LEGEND, "XM3a", order=["fn", "nbx", "fp"]),
-    "ncascode": Row("ncascode", "n", "vss", NCASCODE, NCASCODE_LEGEND, "XM5",
-                    order=["fp", "outp", "outn", "fn"]),
-    "share": Row("share", "n", "vss", SHARE, SHARE_LEGEND, "XM3b"),
-    "nbias": Row("nbias", "n", "vss", NBIAS, NBIAS_LEGEND, "XMBNX", center=-34.0),
-    "switch": Row("switch", "n", "vss", SWITCH, SWITCH_LEGEND, "XSr2", center=34.0),
+    "ncascode": Row("ncascode", "n", "vss", NCASCODE, order=["fp", "outp", "vbn", "nbx", "outn", "fn"]),
+    "cascode": Row("cascode", "p", "vdd", CASCODE,
+                   order=["dp", "outp", ("gp", "gn"), ("XBp/f1", "XBn/f1"), ("XBp/f2", "XBn/f2"),
+                          ("XBp/x", "XBn/x"), "outn", "dn"]),
+    "load": Row("load", "p", "vdd", LOAD, order=["dp", "ref", "vbp", "dn"]),
+    "tail": Row("tail", "p", "vdd", TAIL),
+    "pbias": Row("pbias", "p", "vdd", PBIAS),
 }
+for k in range(SINK_ROWS):
+    order = ["fp", "nbx", "fn"] if k % 2 == 0 else ["fn", "nbx", "fp"]
+    ROWS[SINKS[k]] = Row(SINKS[k], "n", "vss", sink_row(k), order=order)
+for k in range(PAIR_ROWS):
+    order = ["fp", "fn"] if k % 2 == 0 else ["fn", "fp"]
+    ROWS[PAIRS[k]] = Row(PAIRS[k], "p", "tail", pair_row(k), order=order)
+
+# columns beside the input pair's well: bias and switches below, each
+# booster's NMOS half on top, next to its PMOS half in the cascode row
+RING = 0.9
+WELL_MARGIN = 0.7
+X_PAIR = ROWS["pair1"].right + 1.2
+COLUMN_EDGE = X_PAIR + WELL_MARGIN + 1.6
+for name, units, side in [("nbias", NBIAS, -1), ("boosterp", BOOSTER_NMOS, -1),
+                          ("switch", SWITCH, 1), ("boostern", BOOSTER_NMOS_RIGHT, 1)]:
+    width = Row(name, "n", "vss", units).total
+    ROWS[name] = Row(name, "n", "vss", units, center=side * (COLUMN_EDGE + width / 2))
+LEFT_COLUMN = ["nbias", "boosterp"]
+RIGHT_COLUMN = ["switch", "boostern"]
+
 
 
 def check_units():
@@ -452,63 +557,89 @@ def check_units():
             if unit.device:
                 placed[unit.device] = placed.get(unit.device, 0) + 1
     for name, device in DEVICES.items():
-        if device["model"] == "cap_cmim":
+        if device["model"] in ("cap_cmim", "rppd"):
             continue
+        if fingers(name) % unit_shape(name)[0]:
+            stop(f"{name}: {fingers(name)} fingers do not split into units of {unit_shape(name)[0]}")
         if placed.get(name, 0) != unit_count(name):
             stop(f"{name}: {placed.get(name, 0)} units placed, {unit_count(name)} needed")
 
 
 check_units()
 
+
+def resistor_ends(device):
+    """Offsets of a rppd's two ends from its centre once it is turned on its side."""
+    width = microns(DEVICES[device]["params"]["w"])
+    length = microns(DEVICES[device]["params"]["l"])
+    cell = pcell("rppd", w=f"{width:.3f}u", l=f"{length:.3f}u")
+    ends = sorted(b.center().y - length / 2 for b in cell_boxes(cell, METAL1))
+    return cell, width, length, [-ends[1], -ends[0]]
+
+
+# the boosters' reference resistors lie along the top of the PMOS well, each
+# from its booster's reference trunk inwards
+REFERENCE_OUTER = 48.3
+REFERENCE_SPAN = resistor_ends("XRrp")[3][1] - resistor_ends("XRrp")[3][0]
+REFERENCE_INNER = REFERENCE_OUTER - REFERENCE_SPAN
+
 # trunks: Metal3 columns, each with the rows and cap channels that it serves
-PMOS_ROWS = ["load1", "load2", "load3", "load4", "cascode1", "cascode2", "pbias"]
-LOADS = ["load1", "load2", "load3", "load4"]
-CASCODES = ["cascode1", "cascode2"]
-PAIRS = ["pair1", "pair2"]
-SINKS = ["sink1", "sink2"]
-NMOS_ROWS = SINKS + ["ncascode", "share"]
+PMOS_ROWS = ["cascode", "load", "tail", "pbias"]
+NMOS_ROWS = SINKS[:SINK_ROWS // 2] + ["ncascode"] + SINKS[SINK_ROWS // 2:]
 
 TRUNKS = {
-    "vss": [(-54.5, NMOS_ROWS + ["nbias", "decaps", "caps"]), (53.0, NMOS_ROWS + ["switch"])],
-    "vdd": [(-47.0, PMOS_ROWS + ["decaps"]), (47.0, PMOS_ROWS)],
-    "vbpc": [(-45.5, CASCODES + ["pbias", "decaps"])],
-    "vbp": [(45.5, LOADS + ["pbias", "decaps"]), (12.5, CASCODES + ["pbias"])],
-    "vbnc": [(-41.0, ["nbias", "ncascode", "decaps"]), (38.2, ["switch", "ncascode"])],
-    "vbn": [(-38.0, ["nbias"] + SINKS + ["decaps"]), (37.0, ["switch"] + SINKS)],
-    "nbx": [(-32.0, ["nbias"] + SINKS)],
-    "vbncm": [(-21.0, ["pbias", "nbias"]), (21.0, ["pbias", "switch"])],
-    "pbx": [(-13.0, CASCODES + ["pbias"])],
-    "pdb": [(17.0, ["pbias"])],
-    "dp": [(-17.0, LOADS + CASCODES)],
-    "dn": [(14.0, LOADS + CASCODES)],
-    "tail": [(0.0, LOADS + PAIRS)],
+    "vss": [(-64.5, NMOS_ROWS + LEFT_COLUMN + ["caps"]), (64.5, NMOS_ROWS + RIGHT_COLUMN + ["caps"])],
+    "vdd": [(-58.5, PMOS_ROWS + ["caps"]), (58.5, PMOS_ROWS)],
+    "vbn": [(-55.5, NMOS_ROWS + ["nbias", "tail"])],
+    "vbnc": [(-54.3, ["ncascode", "nbias"])],
+    "pd": [(-53.1, ["nbias"])],
+    "vbq": [(-51.9, ["nbias", "boosterp", "pbias"]), (51.9, ["boostern", "pbias"])],
+    "vbpg": [(-50.7, ["nbias", "load", "pbias"])],
+    "vbbc": [(-49.5, ["nbias", "cascode", "pbias"])],
+    "refp": [(-REFERENCE_OUTER, ["boosterp", "reference"])],
+    "refn": [(REFERENCE_OUTER, ["boostern", "reference"])],
+    "ref": [(-REFERENCE_INNER, ["load", "reference"]), (REFERENCE_INNER, ["load", "reference"])],
+    "dp": [(-47.1, ["boosterp", "cascode", "load"])],
+    "dn": [(47.1, ["boostern", "cascode", "load"])],
+    "gp": [(-38.0, ["boosterp", "cascode"])],
+    "gn": [(38.0, ["boostern", "cascode"])],
+    "XBp/f1": [(-36.8, ["boosterp", "cascode"])],
+    "XBn/f1": [(36.8, ["boostern", "cascode"])],
+    "XBp/f2": [(-35.6, ["boosterp", "cascode"])],
+    "XBn/f2": [(35.6, ["boostern", "cascode"])],
+    "XBp/x": [(-34.4, ["boosterp", "cascode"])],
+    "XBn/x": [(34.4, ["boostern", "cascode"])],
+    "tail": [(0.0, PAIRS + ["tail"])],
     "inp": [(-2.5, PAIRS)],
     "inn": [(2.5, PAIRS)],
-    "fp": [(-6.5, PAIRS + NMOS_ROWS + ["caps"])],
-    "fn": [(6.5, PAIRS + NMOS_ROWS + ["caps"])],
-    "outp": [(-10.0, CASCODES + ["ncascode", "caps"]), (24.0, ["ncascode", "switch"])],
-    "outn": [(10.0, CASCODES + ["ncascode", "caps"]), (25.5, ["ncascode", "switch"])],
-    "cmg": [(40.6, ["share", "switch"])],
-    "cms": [(27.0, ["switch", "caps"])],
-    "vcmo": [(28.5, ["switch"])],
-    "rop": [(31.0, ["switch", "caps"])],
-    "ros": [(32.2, ["switch", "caps"])],
-    "ron": [(33.4, ["switch", "caps"])],
-    "ros2": [(34.6, ["switch", "caps"])],
-    "p1": [(35.8, ["switch"])],
-    "p2": [(39.4, ["switch"])],
-    "prech": [(41.8, ["switch"])],
-    "pd": [(43.0, ["switch"])],
+    "fp": [(-6.5, PAIRS + NMOS_ROWS)],
+    "fn": [(6.5, PAIRS + NMOS_ROWS)],
+    "outp": [(-10.0, ["ncascode", "cascode", "caps"]), (32.0, ["ncascode", "switch"])],
+    "outn": [(10.0, ["ncascode", "cascode", "caps"]), (33.2, ["ncascode", "switch"])],
+    "nbx": [(-13.5, NMOS_ROWS)],
+    "vbt": [(-14.5, ["tail", "pbias"])],
+    "vbb": [(-16.0, ["cascode", "pbias"])],
+    "cmg": [(14.5, ["load", "pbias"])],
+    "pdb": [(16.0, ["cascode", "pbias"])],
+    "rop": [(40.0, ["switch", "caps"])],
+    "ros": [(41.2, ["switch", "caps"])],
+    "ron": [(42.4, ["switch", "caps"])],
+    "ros2": [(43.6, ["switch", "caps"])],
+    "cms": [(44.8, ["switch", "caps"])],
+    "pm": [(46.0, ["switch", "caps"])],
+    "pn": [(47.2, ["switch", "caps"])],
+    "vcmo": [(48.4, ["switch"])],
+    "p1": [(49.6, ["switch"])],
+    "p2": [(50.8, ["switch"])],
+    "prech": [(53.2, ["switch"])],
+    "vbp": [(56.0, ["switch", "load", "pbias"])],
 }
 WIDE_TRUNKS = {"vdd": 1.0, "vss": 1.0}
 
-# floorplan, bottom to top: small caps, decaps, NMOS rows, bias rows beside the
-# input pair, PMOS well
-RING = 0.9
+# floorplan, bottom to top: caps, NMOS rows, the input pair's well between
+# the columns, PMOS well
 X_OUTER = max(r.right for r in ROWS.values()) + 1.4
 X_PWELL = max(ROWS[name].right for name in PMOS_ROWS) + 1.2
-X_PAIR = ROWS["pair1"].right + 1.2
-WELL_MARGIN = 0.7
 
 
 def stack(names, y, rail_from, rail_to):
@@ -520,10 +651,13 @@ def stack(names, y, rail_from, rail_to):
     return y - ROW_SPACE
 
 
-# Nets of one line share it where their spans do not overlap: the folding nodes
-# and the outputs then see the same neighbours on both sides of the axis.
-CAP_CHANNEL = ["vss", ("fp", "fn"), ("outp", "outn"), "cms", "rop", "ros", "ron", "ros2"]
-DECAP_CHANNEL = ["vss", "vbn", "vbnc", "vbpc", "vbp", "vdd"]
+def stack_height(names):
+    return sum(ROWS[name].depth + ROWS[name].top for name in names) + ROW_SPACE * (len(names) - 1)
+
+
+# Nets of one line share it where their spans do not overlap: the outputs
+# and the output load's nodes then see the same neighbours on both sides.
+CAP_CHANNEL = ["vss", ("clp", "cln"), ("outp", "outn"), "cms", "rop", "ros", "ron", "ros2", ("vdd", "pn"), "pm"]
 CHANNEL_PITCH = 0.8
 
 
@@ -549,6 +683,22 @@ def mim(device, x, y, mirrored=False):
     via(4, bottom_x, plate_top + 0.6, bottom_net)
     via(3, bottom_x, plate_top + 0.6, bottom_net)
     return [(top_net, top_x, island), (bottom_net, bottom_x, plate_top + 0.6)]
+
+
+def resistor(device, x, y, flipped=False):
+    """A rppd on its side, centred on (x, y), with both ends brought up to
+    Metal3. Returns the ends as feet, the first net on the left unless flipped."""
+    cell, width, length, ends = resistor_ends(device)
+    place(cell, x + length / 2, y - width / 2, pya.DTrans.R90)
+    nets = DEVICES[device]["nets"][:2]
+    if flipped:
+        nets = nets[::-1]
+    feet = []
+    for net, offset in zip(nets, ends):
+        via(1, x + offset, y, net)
+        via(2, x + offset, y, net)
+        feet.append((net, x + offset, y))
+    return feet
 
 
 def channel(name, order, y, feet):
@@ -577,53 +727,58 @@ def channel(name, order, y, feet):
 CAP_GAP = 2.6
 PIN_ROOM = 0.6 + 3.6
 
+
 def side(name):
     return microns(DEVICES[name]["params"]["w"]), microns(DEVICES[name]["params"]["l"])
 
 
-# small caps: Cr, Cc and the folding-node MIMs, p side left
+# Cr, Cc and the output load, p side left
 feet = []
 x = CAP_GAP / 2
-small = [("XCrp", "XCrn"), ("XCcp", "XCcn"), ("XC2p", "XC2n")]
+small = [("XCrp", "XCrn"), ("XCcp", "XCcn"), ("XCLp", "XCLn")]
 for left, right in small:
     width = side(left)[0]
     feet += mim(left, -x - width, 0.0)
     feet += mim(right, x, 0.0, mirrored=True)
     x += width + CAP_GAP
 y = max(side(left)[1] for left, _ in small) + PIN_ROOM
-y = channel("caps", CAP_CHANNEL, y, feet) + 1.0
 
-# decoupling MIMs in one row, PMOS lines left and NMOS lines right
-feet = []
-decaps = ["XCdbp", "XCdbpc", "XCdbnc", "XCdbn"]
-x = -(sum(side(name)[0] for name in decaps) + CAP_GAP * (len(decaps) - 1)) / 2
-for k, name in enumerate(decaps):
-    feet += mim(name, x, y, mirrored=k >= len(decaps) // 2)
-    x += side(name)[0] + CAP_GAP
-y += max(side(name)[1] for name in decaps) + PIN_ROOM
-y = channel("decaps", DECAP_CHANNEL, y, feet) + 1.0
+# The output load's series resistors and the precharge divider sit over Cc
+# and Cr, between the stubs of their plates.
+feet += resistor("XRzp", -25.0, y - 2.0, flipped=True)
+feet += resistor("XRzn", 25.0, y - 2.0)
+feet += resistor("XRpa", -6.0, y - 2.0)
+feet += resistor("XRpb", 6.0, y - 2.0)
+y = channel("caps", CAP_CHANNEL, y, feet) + 1.0
 
 # NMOS rows inside the outer substrate ring
 ring_bottom = y + RING
 y = ring_bottom + 0.6
-y = stack(["share", "sink1", "ncascode", "sink2"], y, lambda r: -X_OUTER, lambda r: X_OUTER)
+y = stack(NMOS_ROWS, y, lambda r: -X_OUTER, lambda r: X_OUTER)
 
-# input pair in its own well, bias NMOS and switches beside it
+# input pair in its own well, the columns beside it
 band = y + 1.5
 pair_ring_bottom = band + 0.8 + WELL_MARGIN
 top_pair = stack(PAIRS, pair_ring_bottom + 0.6, lambda r: -X_PAIR, lambda r: X_PAIR)
 pair_ring_top = top_pair + 0.6
 ring(-X_PAIR, pair_ring_bottom, X_PAIR, pair_ring_top, "tail", False)
 box(NWELL, -X_PAIR - WELL_MARGIN, pair_ring_bottom - WELL_MARGIN, X_PAIR + WELL_MARGIN, pair_ring_top + WELL_MARGIN)
-top_bias = stack(["nbias"], band, lambda r: -X_OUTER, lambda r: r.right + 0.3)
-top_switch = stack(["switch"], band, lambda r: r.left - 0.3, lambda r: X_OUTER)
-y = max(pair_ring_top + WELL_MARGIN, top_bias, top_switch)
+column_top = max(pair_ring_top + WELL_MARGIN, band + max(stack_height(LEFT_COLUMN), stack_height(RIGHT_COLUMN)))
+stack(LEFT_COLUMN, column_top - stack_height(LEFT_COLUMN), lambda r: -X_OUTER, lambda r: r.right + 0.3)
+stack(RIGHT_COLUMN, column_top - stack_height(RIGHT_COLUMN), lambda r: r.left - 0.3, lambda r: X_OUTER)
+y = column_top
 
-# PMOS well with its own ring
+# PMOS well with its own ring, the reference resistors along its top
 pwell_ring_bottom = y + 2.5 + WELL_MARGIN
-top_pmos = stack(["cascode2", "cascode1"] + LOADS + ["pbias"], pwell_ring_bottom + 0.6,
-                 lambda r: -X_PWELL, lambda r: X_PWELL)
-pwell_ring_top = top_pmos + 0.6
+top_pmos = stack(PMOS_ROWS, pwell_ring_bottom + 0.6, lambda r: -X_PWELL, lambda r: X_PWELL)
+strip = top_pmos + 1.6
+for device, sign in [("XRrp", -1), ("XRrn", 1)]:
+    ends = resistor(device, sign * (REFERENCE_OUTER + REFERENCE_INNER) / 2, strip, flipped=sign < 0)
+    for net, x, foot_y in ends:
+        if x not in trunks_of(net, "reference"):
+            stop(f"{device}: end {net} at {x:.2f} has no trunk")
+        reach(net, x, foot_y)
+pwell_ring_top = strip + 1.6
 ring(-X_PWELL, pwell_ring_bottom, X_PWELL, pwell_ring_top, "vdd", False)
 box(NWELL, -X_PWELL - WELL_MARGIN, pwell_ring_bottom - WELL_MARGIN, X_PWELL + WELL_MARGIN, pwell_ring_top + WELL_MARGIN)
 ring_top = pwell_ring_top + WELL_MARGIN + 1.5
