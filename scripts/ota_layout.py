@@ -7,7 +7,7 @@ import sys
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SCHEMATIC = os.path.join(ROOT, "cells", "ota.spice")
+SCHEMATIC = os.environ.get("OTA_SCHEMATIC", os.path.join(ROOT, "cells", "ota.spice"))
 GDS = os.environ.get("OTA_GDS", os.path.join(ROOT, "build", "gds", "ota.gds"))
 
 # kit layers (sg13g2.map and sg13g2.lyp)
@@ -577,69 +577,91 @@ def resistor_ends(device):
     return cell, width, length, [-ends[1], -ends[0]]
 
 
+# Trunk positions follow the rows: columns are counted outwards from the
+# pair's well, rails from the rings, and the output trunks run down the gap
+# between Cr and Cc. A resize then needs no new coordinates.
+PMOS_ROWS = ["cascode", "load", "tail", "pbias"]
+NMOS_ROWS = SINKS[:SINK_ROWS // 2] + ["ncascode"] + SINKS[SINK_ROWS // 2:]
+X_PWELL = max(ROWS[name].right for name in PMOS_ROWS) + 1.2
+X_OUTER = max(max(r.right for r in ROWS.values()) + 1.4, X_PWELL + WELL_MARGIN + 2.0)
+CAP_GAP = 2.6
+
+
+def side(name):
+    return microns(DEVICES[name]["params"]["w"]), microns(DEVICES[name]["params"]["l"])
+
+
+def column(slot):
+    return COLUMN_EDGE + 1.0 + 1.2 * slot
+
+
+OUTPUT_TRUNK = side("XCrp")[0] + CAP_GAP
+
 # the boosters' reference resistors lie along the top of the PMOS well, each
 # from its booster's reference trunk inwards
-REFERENCE_OUTER = 48.3
+REFERENCE_OUTER = column(6)
 REFERENCE_SPAN = resistor_ends("XRrp")[3][1] - resistor_ends("XRrp")[3][0]
 REFERENCE_INNER = REFERENCE_OUTER - REFERENCE_SPAN
 
 # trunks: Metal3 columns, each with the rows and cap channels that it serves
-PMOS_ROWS = ["cascode", "load", "tail", "pbias"]
-NMOS_ROWS = SINKS[:SINK_ROWS // 2] + ["ncascode"] + SINKS[SINK_ROWS // 2:]
 
 TRUNKS = {
-    "vss": [(-64.5, NMOS_ROWS + LEFT_COLUMN + ["caps"]), (64.5, NMOS_ROWS + RIGHT_COLUMN + ["caps"])],
-    "vdd": [(-58.5, PMOS_ROWS + ["caps"]), (58.5, PMOS_ROWS)],
-    "vbn": [(-55.5, NMOS_ROWS + ["nbias", "tail"])],
-    "vbnc": [(-54.3, ["ncascode", "nbias"])],
-    "pd": [(-53.1, ["nbias"])],
-    "vbq": [(-51.9, ["nbias", "boosterp", "pbias"]), (51.9, ["boostern", "pbias"])],
-    "vbpg": [(-50.7, ["nbias", "load", "pbias"])],
-    "vbbc": [(-49.5, ["nbias", "cascode", "pbias"])],
+    "vss": [(-X_OUTER + 2.6, NMOS_ROWS + LEFT_COLUMN + ["caps"]), (X_OUTER - 2.6, NMOS_ROWS + RIGHT_COLUMN + ["caps"])],
+    "vdd": [(-X_PWELL + 1.8, PMOS_ROWS + ["caps"]), (X_PWELL - 1.8, PMOS_ROWS)],
+
+    # left column: booster p, then the bias lines
+    "XBp/x": [(-column(0), ["boosterp", "cascode"])],
+    "XBp/f2": [(-column(1), ["boosterp", "cascode"])],
+    "XBp/f1": [(-column(2), ["boosterp", "cascode"])],
+    "gp": [(-column(3), ["boosterp", "cascode"])],
+    "dp": [(-column(5), ["boosterp", "cascode", "load"])],
     "refp": [(-REFERENCE_OUTER, ["boosterp", "reference"])],
+    "vbbc": [(-column(8), ["nbias", "cascode", "pbias"])],
+    "vbpg": [(-column(9), ["nbias", "load", "pbias"])],
+    "vbq": [(-column(10), ["nbias", "boosterp", "pbias"]), (column(10), ["boostern", "pbias"])],
+    "pd": [(-column(11), ["nbias"])],
+    "vbnc": [(-column(12), ["ncascode", "nbias"])],
+    "vbn": [(-column(13), NMOS_ROWS + ["nbias", "tail"])],
+
+    # right column: booster n, then the switches
+    "XBn/x": [(column(0), ["boostern", "cascode"])],
+    "XBn/f2": [(column(1), ["boostern", "cascode"])],
+    "XBn/f1": [(column(2), ["boostern", "cascode"])],
+    "gn": [(column(3), ["boostern", "cascode"])],
+    "dn": [(column(5), ["boostern", "cascode", "load"])],
     "refn": [(REFERENCE_OUTER, ["boostern", "reference"])],
-    "ref": [(-REFERENCE_INNER, ["load", "reference"]), (REFERENCE_INNER, ["load", "reference"])],
-    "dp": [(-47.1, ["boosterp", "cascode", "load"])],
-    "dn": [(47.1, ["boostern", "cascode", "load"])],
-    "gp": [(-38.0, ["boosterp", "cascode"])],
-    "gn": [(38.0, ["boostern", "cascode"])],
-    "XBp/f1": [(-36.8, ["boosterp", "cascode"])],
-    "XBn/f1": [(36.8, ["boostern", "cascode"])],
-    "XBp/f2": [(-35.6, ["boosterp", "cascode"])],
-    "XBn/f2": [(35.6, ["boostern", "cascode"])],
-    "XBp/x": [(-34.4, ["boosterp", "cascode"])],
-    "XBn/x": [(34.4, ["boostern", "cascode"])],
+    "vbp": [(column(7), ["switch", "load", "pbias"])],
+    "rop": [(column(11), ["switch", "caps"])],
+    "ros": [(column(12), ["switch", "caps"])],
+    "ron": [(column(13), ["switch", "caps"])],
+    "ros2": [(column(14), ["switch", "caps"])],
+    "cms": [(column(15), ["switch", "caps"])],
+    "pm": [(column(16), ["switch", "caps"])],
+    "pn": [(column(17), ["switch", "caps"])],
+    "vcmo": [(column(18), ["switch"])],
+    "p1": [(column(19), ["switch"])],
+    "p2": [(column(20), ["switch"])],
+    "prech": [(column(21), ["switch"])],
+
+    # near the axis
     "tail": [(0.0, PAIRS + ["tail"])],
     "inp": [(-2.5, PAIRS)],
     "inn": [(2.5, PAIRS)],
     "fp": [(-6.5, PAIRS + NMOS_ROWS)],
     "fn": [(6.5, PAIRS + NMOS_ROWS)],
-    "outp": [(-10.0, ["ncascode", "cascode", "caps"]), (32.0, ["ncascode", "switch"])],
-    "outn": [(10.0, ["ncascode", "cascode", "caps"]), (33.2, ["ncascode", "switch"])],
-    "nbx": [(-13.5, NMOS_ROWS)],
-    "vbt": [(-14.5, ["tail", "pbias"])],
-    "vbb": [(-16.0, ["cascode", "pbias"])],
-    "cmg": [(14.5, ["load", "pbias"])],
-    "pdb": [(16.0, ["cascode", "pbias"])],
-    "rop": [(40.0, ["switch", "caps"])],
-    "ros": [(41.2, ["switch", "caps"])],
-    "ron": [(42.4, ["switch", "caps"])],
-    "ros2": [(43.6, ["switch", "caps"])],
-    "cms": [(44.8, ["switch", "caps"])],
-    "pm": [(46.0, ["switch", "caps"])],
-    "pn": [(47.2, ["switch", "caps"])],
-    "vcmo": [(48.4, ["switch"])],
-    "p1": [(49.6, ["switch"])],
-    "p2": [(50.8, ["switch"])],
-    "prech": [(53.2, ["switch"])],
-    "vbp": [(56.0, ["switch", "load", "pbias"])],
+    "outp": [(-OUTPUT_TRUNK, ["ncascode", "cascode", "caps"]), (column(8), ["ncascode", "switch"])],
+    "outn": [(OUTPUT_TRUNK, ["ncascode", "cascode", "caps"]), (column(9), ["ncascode", "switch"])],
+    "nbx": [(0.0, NMOS_ROWS)],
+    "vbb": [(-10.5, ["cascode", "pbias"])],
+    "vbt": [(-12.5, ["tail", "pbias"])],
+    "cmg": [(10.5, ["load", "pbias"])],
+    "pdb": [(12.5, ["cascode", "pbias"])],
+    "ref": [(-REFERENCE_INNER, ["load", "reference"]), (REFERENCE_INNER, ["load", "reference"])],
 }
 WIDE_TRUNKS = {"vdd": 1.0, "vss": 1.0}
 
 # floorplan, bottom to top: caps, NMOS rows, the input pair's well between
 # the columns, PMOS well
-X_OUTER = max(r.right for r in ROWS.values()) + 1.4
-X_PWELL = max(ROWS[name].right for name in PMOS_ROWS) + 1.2
 
 
 def stack(names, y, rail_from, rail_to):
@@ -724,31 +746,34 @@ def channel(name, order, y, feet):
 
 # caps are placed from the axis outwards, left and right mirrored, with the
 # plate's own pins on its upper edge
-CAP_GAP = 2.6
 PIN_ROOM = 0.6 + 3.6
-
-
-def side(name):
-    return microns(DEVICES[name]["params"]["w"]), microns(DEVICES[name]["params"]["l"])
 
 
 # Cr, Cc and the output load, p side left
 feet = []
+plates = {}
 x = CAP_GAP / 2
 small = [("XCrp", "XCrn"), ("XCcp", "XCcn"), ("XCLp", "XCLn")]
 for left, right in small:
     width = side(left)[0]
-    feet += mim(left, -x - width, 0.0)
-    feet += mim(right, x, 0.0, mirrored=True)
+    plates[left] = mim(left, -x - width, 0.0)
+    plates[right] = mim(right, x, 0.0, mirrored=True)
     x += width + CAP_GAP
+for stubs in plates.values():
+    feet += stubs
 y = max(side(left)[1] for left, _ in small) + PIN_ROOM
 
-# The output load's series resistors and the precharge divider sit over Cc
-# and Cr, between the stubs of their plates.
-feet += resistor("XRzp", -25.0, y - 2.0, flipped=True)
-feet += resistor("XRzn", 25.0, y - 2.0)
-feet += resistor("XRpa", -6.0, y - 2.0)
-feet += resistor("XRpb", 6.0, y - 2.0)
+
+def between(device):
+    return (plates[device][0][1] + plates[device][1][1]) / 2
+
+
+# The output load's series resistors sit over Cc and the precharge divider
+# over Cr, each between the stubs of the plates below it.
+feet += resistor("XRzp", between("XCcp"), y - 2.0, flipped=True)
+feet += resistor("XRzn", between("XCcn"), y - 2.0)
+feet += resistor("XRpa", between("XCrp"), y - 2.0)
+feet += resistor("XRpb", between("XCrn"), y - 2.0)
 y = channel("caps", CAP_CHANNEL, y, feet) + 1.0
 
 # NMOS rows inside the outer substrate ring
