@@ -16,7 +16,7 @@ include mk/layout.mk
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q numpy scipy pytest klayout
 
-build: deps sequencer
+build: deps sequencer layout
 
 # whole macro at the typical corner, one bench at a time; a missed row stops
 # nothing, and the run fails only after every row has been printed

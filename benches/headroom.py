@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import VCMI, BenchError, corner, fail, recorded_code, run_ngspice
+from benches.macro import VCMI, BenchError, corner, fail, ota_devices, recorded_code, run_ngspice
 
 BETA = 0.85
 SWING = 0.5
@@ -74,12 +74,40 @@ Rtopn topn 0 1g
 def deck(where, code):
     bits = [(code >> bit) & 1 for bit in range(3)]
     trim = "\n".join(f"Vtrim{bit} trim{bit} 0 {{supply * {value}}}" for bit, value in enumerate(bits))
+    devices = ota_devices(where.netlist)
+
+    # A drawn device is one instance per finger, all at one operating point,
+    # so the first finger is probed and a conductance scaled by the count.
+    def probe(name, model, parameter):
+        return f"@n.xota.{devices[name][0]}.nsg13_lv_{model}[{parameter}]"
+
+    def total(name, model, parameter):
+        return f"{len(devices[name])} * {probe(name, model, parameter)}"
+
     margins = []
     for name, model in OUTPUT_DEVICES:
-        device = f"@n.xota.{name}.nsg13_lv_{model}"
-        margins += [f"let margin = abs({device}[vds]) - abs({device}[vdss])",
+        margins += [f"let margin = abs({probe(name, model, 'vds')}) - abs({probe(name, model, 'vdss')})",
                     f'echo "{name} $&margin"']
-    control = ["set num_threads=1"]
+
+    # gain halves at vcmo: the NMOS stack down from outp and the boosted PMOS stack up
+    halves = [
+        "alterparam swing=0", "reset", "op",
+        f"let gm1 = {total('xm1', 'pmos', 'gm')}",
+        f"let r13 = 1 / ({total('xm1', 'pmos', 'gds')} + {total('xm3', 'nmos', 'gds')})",
+        f"let ro5 = 1 / ({total('xm5', 'nmos', 'gds')})",
+        f"let gm5 = {total('xm5', 'nmos', 'gm')} + {total('xm5', 'nmos', 'gmb')}",
+        f"let r9 = 1 / ({total('xm9', 'pmos', 'gds')} + {total('xm9c', 'pmos', 'gds')})",
+        f"let ro7 = 1 / ({total('xm7', 'pmos', 'gds')})",
+        f"let gm7 = {total('xm7', 'pmos', 'gm')} + {total('xm7', 'pmos', 'gmb')}",
+        "let nmos_half = db(gm1 * (ro5 + r13 + gm5 * ro5 * r13))",
+        *[f'set {name} = "$&{name}"' for name in ("gm1", "r9", "ro7", "gm7", "nmos_half")],
+        "ac dec 10 1k 10k",
+        "let boost = mag(v(xota.gp) / v(xota.dp))",
+        "let a_boost = boost[0]",
+        "let pmos_half = db($gm1 * ($ro7 + $r9 + $gm7 * (1 + a_boost) * $ro7 * $r9))",
+        'echo "halves $nmos_half $&pmos_half $&a_boost"', "destroy all",
+    ]
+    control = ["set num_threads=1", *halves]
     for edge in (-SWING, SWING):
         control += [f"alterparam swing={edge}", "reset", "op",
                     f'echo "edge {edge:+.2f}"', *margins,
@@ -94,13 +122,15 @@ def deck(where, code):
 
 
 def parse(text):
-    """{edge: (margins by device, booster outputs, gain)} from the log."""
-    out, edge = {}, None
+    """{edge: (margins by device, booster outputs, gain)} and the gain halves at vcmo from the log."""
+    out, edge, halves = {}, None, None
     for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
-        if fields[0] == "edge":
+        if fields[0] == "halves" and len(fields) == 4:
+            halves = tuple(float(field) for field in fields[1:])
+        elif fields[0] == "edge":
             edge = float(fields[1])
             out[edge] = [{}, None, None]
         elif edge is not None and fields[0] in dict(OUTPUT_DEVICES) and len(fields) == 2:
@@ -114,7 +144,9 @@ def parse(text):
             raise BenchError(f"edge {edge:+.2f}: incomplete results in the log")
     if len(out) != 2:
         raise BenchError("the log does not hold both window edges")
-    return out
+    if halves is None:
+        raise BenchError("the log holds no gain halves")
+    return out, halves
 
 
 def main():
@@ -124,7 +156,10 @@ def main():
         codes.append(STRESS[where.name])
     for code in codes:
         text = run_ngspice(deck(where, code), where.folder / f"headroom_code{code}.sp")
-        for edge, (margins, boosters, gain) in parse(text).items():
+        edges, (nmos_half, pmos_half, boost) = parse(text)
+        print(f"# code {code}, outputs at vcmo: NMOS half {nmos_half:.2f} dB, PMOS half {pmos_half:.2f} dB, "
+              f"booster gain {boost:.1f}")
+        for edge, (margins, boosters, gain) in edges.items():
             print(f"# code {code}, outputs {edge:+.2f} V differential: Vds - Vdsat "
                   + ", ".join(f"{name} {1e3 * value:+.0f}" for name, value in margins.items())
                   + f" mV; booster outputs {boosters[0]:.3f} / {boosters[1]:.3f} V")

@@ -82,23 +82,11 @@ foreach code 0 1 2 3 4 5 6 7
   alter vtrim1 dc = $&level1
   alter vtrim2 dc = $&level2
 
-  * operating point and the small-signal figures of the output stacks
+  * operating point
+  * Only nodes are read here, since a drawn OTA has no devices under their
+  * schematic names. The headroom bench gives the gain halves.
   op
   let cm_error = 1000 * (0.5 * (v(outp) + v(outn)) - v(vcmo))
-  let gm1 = @n.xota.xm1.nsg13_lv_pmos[gm]
-  let r13 = 1 / (@n.xota.xm1.nsg13_lv_pmos[gds] + @n.xota.xm3.nsg13_lv_nmos[gds])
-  let ro5 = 1 / @n.xota.xm5.nsg13_lv_nmos[gds]
-  let gm5 = @n.xota.xm5.nsg13_lv_nmos[gm] + @n.xota.xm5.nsg13_lv_nmos[gmb]
-  let r9 = 1 / (@n.xota.xm9.nsg13_lv_pmos[gds] + @n.xota.xm9c.nsg13_lv_pmos[gds])
-  let ro7 = 1 / @n.xota.xm7.nsg13_lv_pmos[gds]
-  let gm7 = @n.xota.xm7.nsg13_lv_pmos[gm] + @n.xota.xm7.nsg13_lv_pmos[gmb]
-  let r_down = ro5 + r13 + gm5 * ro5 * r13
-  let nmos_half = db(gm1 * r_down)
-  set gm1 = "$&gm1"
-  set r9 = "$&r9"
-  set ro7 = "$&ro7"
-  set gm7 = "$&gm7"
-  set nmos_half = "$&nmos_half"
   echo "# code $code"
   echo "op_cm_error_mv = $&cm_error"
 
@@ -140,16 +128,13 @@ foreach code 0 1 2 3 4 5 6 7
   let fu = unity / 1e6
   let fp2 = wp2 / (2 * pi * 1e6)
 
-  * PMOS half with the booster's gain from the differential run
+  * booster gain from the differential run
   let boost = mag(v(xota.gp) / v(xota.dp))
   let a_boost = boost[0]
-  let r_up = $ro7 + $r9 + ($gm7 * (1 + a_boost)) * $ro7 * $r9
-  let pmos_half = db($gm1 * r_up)
   set delta = "$&delta"
   set fu = "$&fu"
   set fp2 = "$&fp2"
   set a_boost = "$&a_boost"
-  set pmos_half = "$&pmos_half"
   destroy all
 
   * booster closed loops, one at a time, with the outputs held
@@ -183,7 +168,6 @@ foreach code 0 1 2 3 4 5 6 7
   alter vaccm acmag = 1
   echo "# code $code: damping in hold $delta, unity-feedback crossover $fu MHz, second pole $fp2 MHz"
   echo "# code $code: booster closed-loop bandwidth $boost_p MHz (p side), $boost_n MHz (n side), booster gain $a_boost"
-  echo "# code $code: NMOS half $nmos_half dB, PMOS half $pmos_half dB"
   destroy all
 end
 .endc

@@ -215,6 +215,93 @@ def bias_nets():
     raise BenchError(f"{netlist} has no Xbias instance")
 
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def read_subcircuits(path):
+    """{name: (ports, [(instance, nets, model, params)])} of every subcircuit in a SPICE file."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split(";")[0].split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    subcircuits, current = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = subcircuits[words[1]] = (words[2:], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            current[1].append((words[0], plain[:-1], plain[-1], params))
+    return subcircuits
+
+
+def length(text):
+    match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", text)
+    if not match:
+        raise BenchError(f"{text!r} is no length")
+    return round(float(match.group(1)) * SCALE[match.group(2)] * 1e9)
+
+
+def flat_devices(subcircuits, name):
+    """[(path, key)] of the transistors and resistors of a subcircuit, its own subcircuits opened.
+
+    Paths join instance names with dots, as ngspice names the devices, and
+    inner nets with underscores, as an extracted netlist names them. The key
+    is what a drawn finger shares with its schematic device: model, sizes,
+    gate and bulk, and the two ends in either order.
+    """
+    found = []
+
+    def walk(cell, path, prefix, outer):
+        for instance, nets, model, params in subcircuits[cell][1]:
+            nets = [outer.get(net, prefix + net) for net in nets]
+            if model in subcircuits:
+                inner = dict(zip(subcircuits[model][0], nets))
+                walk(model, path + instance + ".", prefix + instance + "_", inner)
+            elif "mos" in model and len(nets) == 4 and "l" in params:
+                drain, gate, source, bulk = nets
+                found.append((path + instance, (model, (length(params["l"]),), (gate, bulk), frozenset((drain, source)))))
+            elif len(nets) == 3 and "w" in params and "l" in params:
+                sizes = (length(params["w"]), length(params["l"]))
+                found.append((path + instance, (model, sizes, (nets[2],), frozenset(nets[:2]))))
+
+    if name not in subcircuits:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    walk(name, "", "", {port: port for port in subcircuits[name][0]})
+    return found
+
+
+def ota_devices(netlist, schematic=ROOT / "cells" / "ota.spice"):
+    """{schematic device: [its instances in the simulated netlist]}, both in
+    the form that a probe such as @n.xota.NAME.nsg13_lv_nmos[gm] takes.
+
+    A drawn OTA comes back from extraction flat, under new names and with one
+    transistor for each finger, so each is found by its key. Dummies, whose
+    terminals are all on one net, belong to no device.
+    """
+    wanted = {}
+    for path, key in flat_devices(read_subcircuits(schematic), "ota"):
+        if key in wanted:
+            raise BenchError(f"{wanted[key]} and {path} of the schematic cannot be told apart")
+        wanted[key] = path
+    found = {path: [] for path in wanted.values()}
+    for path, key in flat_devices(read_subcircuits(netlist), "ota"):
+        if key in wanted:
+            found[wanted[key]].append(path)
+        elif len({*key[2], *key[3]}) > 1:
+            raise BenchError(f"{path} of the simulated OTA matches no schematic device")
+    missing = [path for path, instances in found.items() if not instances]
+    if missing:
+        raise BenchError(f"the simulated OTA lacks {', '.join(missing[:5])}")
+    return found
+
+
 def run_ngspice(deck_text, path, transient_op=False):
     """Run one deck in batch mode and return its log; any error fails the bench.
 

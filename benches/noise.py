@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import ROOT, VCMI, BenchError, corner, fail, measured, recorded_code, run_ngspice
+from benches.macro import ROOT, VCMI, BenchError, corner, fail, measured, ota_devices, recorded_code, run_ngspice
 
 BETA = 0.85
 SHARES = 14
@@ -110,11 +110,14 @@ def sampling_capacitor():
     raise BenchError(f"{netlist} has no XCsp with w and l")
 
 
-def by_device(shares):
-    """Noise power by device, the kit's inner model instance folded into its subcircuit's name."""
+def by_device(shares, names=None):
+    """Noise power by device, the kit's inner model instance folded into its
+    subcircuit's name, and a drawn device's fingers into its schematic name."""
+    names = names or {}
     out = {}
     for name, power in shares.items():
         device = re.sub(r"\.n(sg13_lv_(n|p)mos|r1)$", "", name)
+        device = names.get(device, device)
         out[device] = out.get(device, 0.0) + power
     return out
 
@@ -158,7 +161,9 @@ def main():
 
     # The ADC samples its own capacitor, so its switch's kT/C is its own and
     # is listed apart from the macro's noise.
-    devices = by_device(shares)
+    names = {f"n.xota.{instance}": f"n.xota.{device}"
+             for device, instances in ota_devices(where.netlist).items() for instance in instances}
+    devices = by_device(shares, names)
     adc = sum(power for device, power in devices.items() if device.startswith("n.xmadc"))
     ota = hold ** 2 - adc
     pair = devices.get("n.xota.xm1", 0.0) + devices.get("n.xota.xm2", 0.0)
