@@ -430,7 +430,8 @@ def mirrored_row(half, middle=(), pairs=None):
     exchanged for its partner, then a dummy."""
     pairs = pairs or {}
     right = [(pairs.get(device, device), True) for device in reversed(half)]
-    return [(None, False)] + [(d, False) for d in half] + [(d, False) for d in middle] + right + [(None, False)]
+    middle = [unit if isinstance(unit, tuple) else (unit, False) for unit in middle]
+    return [(None, False)] + [(d, False) for d in half] + middle + right + [(None, False)]
 
 
 def spread(devices):
@@ -473,15 +474,19 @@ def units_of(*devices):
 # sinks M3, M4 with their diode MBN in the middle, over four rows; alternate
 # rows start with M4
 SINK_ROWS = 4
-sink_counts = split(unit_count("XM3"), SINK_ROWS)
+sink_units, sink_extra = divmod(unit_count("XM3"), SINK_ROWS)
 diode_counts = split(unit_count("XMBN"), SINK_ROWS)
 SINKS = [f"sink{k + 1}" for k in range(SINK_ROWS)]
 
 
 def sink_row(k):
     first, second = ("XM3", "XM4") if k % 2 == 0 else ("XM4", "XM3")
-    half = alternate(first, second, sink_counts[k])
-    return mirrored_row(half, ["XMBN"] * diode_counts[k], both("XM3", "XM4"))
+    middle = ["XMBN"] * diode_counts[k]
+    if k < sink_extra:
+        # units left over from an odd count go either side of the axis
+        centre, odd = len(middle) // 2, len(middle) % 2
+        middle = middle[:centre] + [first] + middle[centre:centre + odd] + [(second, True)] + middle[centre + odd:]
+    return mirrored_row(alternate(first, second, sink_units), middle, both("XM3", "XM4"))
 
 
 # NMOS cascodes with the cascoded sink diode MBNX in the middle
