@@ -59,12 +59,16 @@ def grid(value):
 # schematic
 
 def read_subcircuits(path):
-    subcircuits = {}
-    current = None
+    lines = []
     for raw in open(path):
         line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    subcircuits = {}
+    current = None
+    for line in lines:
         words = line.split()
         if words[0].lower() == ".subckt":
             current = subcircuits[words[1]] = {"ports": words[2:], "elements": []}

@@ -1,90 +1,115 @@
 # OTA layout
 
-The ota cell is the drawn core of the macro. scripts/ota_layout.py reads
-cells/ota.spice, places the kit's PCells (library SG13_dev) one variant at a
-time and routes them by hand into build/gds/ota.gds. The cell measures
-115.0 x 174.7 um (20087 um² by the LVS run). The sampler, bias and clockgen
-blocks stay schematic.
+The ota cell is the drawn core of the macro: the folded-cascode OTA with its
+switched-capacitor CMFB, both gain boosters, the output load and the
+precharge divider. scripts/ota_layout.py reads the ota subcircuit of
+cells/ota.spice with its two booster instances opened, places the kit's
+PCells (library SG13_dev) one at a time and routes them by hand into
+build/gds/ota.gds. The cell measures 134.8 x 193.7 um (26107 um² by the LVS
+run). The sampler, bias and clockgen blocks stay schematic.
 
 ![ota layout](ota_layout.png)
 
-The picture (made by `make layout-png`) shows, from the bottom: the CMFB and
-folding-node MIMs, the four decoupling MIMs, the NMOS rows inside the
-substrate ring, the input pair in its own well between the NMOS bias row
-(left) and the CMFB switches (right), and the PMOS well on top.
+The picture (made by `make layout-png`) shows, from the bottom: the row of
+MIMs under the substrate ring, four sink rows around the NMOS cascode row,
+the input pair in its own well between two columns of NMOS rows, and the
+PMOS well on top with the cascodes, the loads, the tail and the booster bias.
 
 ## Floorplan
 
-Every transistor is cut into units of one or two fingers of its schematic
-finger width, and each unit is one PCell. The finger width must stay the
-schematic's, even though LVS only compares the total (see the failures
-below). The units of a device add up to
-its schematic width, and LVS merges them back into one device. Units sit in
-rows, listed here from the bottom up.
+Every transistor is cut into units of one or two of its own fingers, and
+each unit is one PCell. A device gets two-finger units unless its finger
+count is odd, and the sinks and their diode get single fingers so that the
+three interleave finely. The finger width stays the schematic's (w/ng), even
+though LVS only compares the total (see the failures below). Every unit
+count and every row pattern is computed from w, l and ng, so a resize of the
+OTA needs only `make layout`.
+
+Rows from the bottom up:
 
 | row | devices (units) | arrangement |
 |---|---|---|
-| share | M3b, M4b (13 each, 1 finger) | mirrored about the axis, M3b and M4b alternating in pairs |
-| sink1, sink2 | M3a, M4a (11 each per row), MBN (1 per row) | MBN on the axis; M3a and M4a in pairs, mirrored; the second row swaps M3a and M4a |
-| ncascode | M5, M6 (20 each) | abba groups, mirrored |
-| nbias (left) | MBNX, MBCC (one 16 um finger each), MBNC, MBCM | bias diodes and the CMFB replica |
-| pair1, pair2 | M1, M2 (3 each per row, 5 um fingers) | cross-coupled quad over two rows, own NWell on tail |
-| switch (right) | Sr1 to Sr8, Pc1 to Pc3, Mpd3 to Mpd6 | refresh switches of each side grouped, then the clamps |
-| cascode2, cascode1 | M7, M8 (18 each per row), MBPX (3 and 4) | MBPX on the axis; M7 and M8 in pairs, mirrored; the rows swap M7 and M8 |
-| load1 to load4 | M0 (15 per row), M9, M10 (10 each per row) | one M0 unit on the axis; the tail spread through each row; M9 and M10 mirrored; alternate rows swap them |
-| pbias | MBP, MBCP, MBPC, Mpd1, Mpd2 | bias diodes of the PMOS lines |
+| caps, under the ring | Cr, Cc, CL of each side, Rz over Cc, Rpa and Rpb over Cr | mirrored about the axis (Capacitors and resistors) |
+| sink1, sink2 | M3, M4 (12 each per row, plus one each in sink1), MBN (7 per row) | MBN in the middle, M3 and M4 in a b b a order, the right half a mirror image with the two exchanged; sink2 starts with M4 |
+| ncascode | M5, M6 (16 each), MBNX (16) | MBNX in the middle, M5 and M6 as in the sink rows |
+| sink3, sink4 | as sink1 and sink2 | |
+| pair1, pair2 | M1, M2 (14 each per row) | as the sinks, pair2 starting with M2; own NWell on tail |
+| nbias, left column | MNC1, MNC2, MQ, MQCN, MBGN, Mpd9 to Mpd11 | |
+| boosterp, left column | ML1, ML2, MA1, MA2, MAT of XBp | each pair in a b b a order |
+| switch, right column | Sr1 to Sr8, Pc1 to Pc3, Spn | the refresh switches of each side grouped |
+| boostern, right column | the same of XBn | mirror image of boosterp |
+| cascode | M7, M8 (12 each); Mpd7, MC1, MC2, MS1, MS2 of XBp at the left end, their XBn mirror at the right | a dummy between each booster and the cascodes |
+| load | M9, M10, M9c, M10c (10 each), MBP, MBPX (5 each) | loads in a c b e e b c a order, MBP and MBPX alternating in the middle |
+| tail | M0 (25), MBNT (12), MBT (4) | each device spread evenly over both halves, the odd M0 unit on the axis |
+| pbias | MBB, MQP, MQC, MBG, Mpd1 to Mpd6 | |
+| top of the PMOS well | Rrp, Rrn | on their side, each from its booster's reference trunk inwards |
 
 Each row ends in a dummy unit at both sides, with drain, gate and source on
-the row's rail, so that LVS drops it as a shorted device. The swap between
-rows makes each pair common-centroid in both directions: a unit of M9 at
-(x, y) in one row has a unit of M10 at (x, y') in the next and at (-x, y)
-in its own row.
+the row's rail, so that LVS drops it as a shorted device. In every pattern a
+unit of one device at -x has a unit of its partner at +x, and the rows that
+swap the order make each pair common-centroid in both directions. Units in
+the right half are drawn mirrored, so single-finger units face the axis the
+same way on both sides. The NMOS cascodes take their drains on the outer
+strips, so that neighbouring units of M5 and M6 face each other with outp and
+outn rather than with the folding nodes.
+
+Each booster sits beside the cascode that it drives. Its PMOS half (the
+current sources MS1, MS2, the cascodes MC1, MC2 and the clamp of its output)
+ends the cascode row, and its NMOS half (pair, tail and mirror) tops the
+column right below, inside the substrate ring. The two reference resistors
+(Rrp, Rrn) lie on their side along the top of the PMOS well, so their bodies
+are over the vdd well as the schematic asks.
+
+## Wiring
 
 A row has three kinds of wiring. Below the units, each gate net gets a
-Metal2 gate track, and each unit has a poly strap with contacts and a
-Metal1 stub down to its track. Across (or above) the units each source or
-drain net gets a Metal2 track, reached through a Via1 on its Metal1 strips.
-Alternate rows swap the order of their differential tracks, and the
-tracks are spread over the finger height where they fit (up to 1.2 um
-apart), to lower the coupling between neighbours. On top sits a tap strip
-under a Metal1 rail, which is the row's substrate tie (NMOS rows) or well
-tie (PMOS rows), and which takes every strip of the rail net directly.
+Metal2 gate track, and each unit has a poly strap with contacts and a Metal1
+stub down to its track. Across the units each source or drain net gets a
+Metal2 track, reached through a Via1 on its Metal1 strips. Nets of the two
+boosters share a track, since their spans do not overlap. Alternate rows
+swap the order of their differential tracks, and the tracks are spread over
+the finger height where they fit (up to 1.2 um apart). On top sits a tap
+strip under a Metal1 rail, which is the row's substrate tie (NMOS rows) or
+well tie (PMOS rows) and takes every strip of the rail net directly.
 
-Rows are joined by vertical Metal3 trunks, one or two per net at a fixed x,
-each listing the rows and cap channels that it serves. The MIMs bring both
-plates up to Metal3 stubs (the top plate through TopMetal1, TopVia1 and a
-Metal5 island, the bottom plate through a Metal5 tab), and Metal4 lines in
-two channels above the cap rows join the stubs to the trunks. Mirrored nets
-share a channel line where their spans do not overlap, so fp and fn (and
-outp and outn) see the same neighbours. Before the GDS is written the
-script checks that shapes of different nets on every metal keep 0.22 um
-apart, which catches a trunk placed over another net's stub.
+Rows are joined by vertical Metal3 trunks at fixed x, each listing the rows
+and cap channels that it serves. Trunk positions follow the geometry: the
+columns' trunks are counted outwards from the pair's well on a 1.2 um
+pitch, the supply trunks sit inside the rings, and the output trunks run
+down the gap between Cr and Cc, so a resize does not move a trunk onto
+another net. The MIMs bring both plates up to Metal3 stubs (the top plate
+through TopMetal1, TopVia1 and a Metal5 island, the bottom plate through a
+Metal5 tab), and the resistors bring both ends up to Metal3. Metal4 lines in
+a channel above the caps join these stubs to the trunks. Mirrored nets share
+a channel line where their spans do not overlap, so outp and outn (and clp
+and cln) see the same neighbours.
 
-To place a new device list, the script needs new entries in UNITS, the row
-patterns and their legends, the stacking order of the rows, and trunk
-positions. It stops when a device's units do not add up to its width, a
-device is missing from the rows, or a trunk or channel line connects
-nothing.
+The script stops, and writes no GDS, when a device's fingers do not split
+into its units, when a device is missing from the rows, when a trunk or a
+channel line connects nothing, or when shapes of two nets come closer than
+0.22 um on one metal. A new device needs a place in a row, and a new net a
+trunk.
 
-## Capacitors
+## Capacitors and resistors
 
-The CMFB capacitors (Cc, 6.3 um), the refresh capacitors (Cr, 4.4 um) and
-the folding-node MIMs (C2, 14 um) form one row, mirrored about the axis
-with the p side on the left: Cr innermost, then Cc, then C2. The right-hand
-caps are drawn as mirror images, pins included, so each pair has the same
-surroundings and the same wiring on both sides. The four 25 um decoupling
-MIMs form the row above, with the PMOS lines (vbp, vbpc) on the left and the
-NMOS lines (vbnc, vbn) on the right.
+Cr, Cc and the output load CL form one row under the substrate ring,
+mirrored about the axis with the p side on the left: Cr innermost, then Cc,
+then CL. The right-hand caps are drawn as mirror images, pins included, so
+each pair has the same surroundings and the same wiring on both sides. The
+series resistors Rzp and Rzn lie over Cc and the precharge divider (Rpa,
+Rpb) over Cr, each between the stubs of the plates below it. These four
+resistors are over the substrate, which is their schematic bulk (vss).
 
 ## Guard rings and ties
 
 The PMOS well carries an n-tap ring on vdd, the input pair's well an n-tap
 ring on tail, and a p-tap ring on vss encloses every transistor. Every row's
-rail is a tap strip that runs into its ring, so every N+ area outside a well
-lies within a few microns of a substrate tie (LU.b asks for 20 um). Wide
-lines are the Metal1 rails and rings (0.62 um), the vdd and vss trunks
-(1 um on Metal3) and the Metal5 plates of the MIMs, and the space beside
-them is measured on the finished GDS by our own script (Results).
+rail is a tap strip, and the rails of the full-width rows and of the outer
+column rows run into their ring, so every N+ area outside a well lies within
+a few microns of a substrate tie (LU.b asks for 20 um). Wide lines are the
+Metal1 rails and rings (0.62 um), the vdd and vss trunks (1 um on Metal3)
+and the Metal5 plates of the MIMs. Our own scripts measure LU.b and the space
+beside wide lines on the finished GDS (Results).
 
 ## Ports
 
@@ -93,21 +118,22 @@ the top cell. Positions in um from build/gds/ota.gds:
 
 | port | x | y | port | x | y |
 |---|---|---|---|---|---|
-| inp | -2.5 | 102.65 | vbp | 45.5 | 168.85 |
-| inn | 2.5 | 103.25 | vbpc | -45.5 | 167.65 |
-| outp | -10.0 | 126.74 | vbn | -38.0 | 95.29 |
-| outn | 10.0 | 128.62 | vbnc | -41.0 | 98.89 |
-| cms | 27.0 | 98.29 | p1 | 35.8 | 92.59 |
-| cmg | 40.6 | 101.89 | p2 | 39.4 | 93.19 |
-| vcmo | 28.5 | 95.29 | prech | 41.8 | 91.99 |
-| pdb | 17.0 | 161.95 | pd | 43.0 | 91.39 |
-| vdd | -47.0 | 170.65 | vss | -54.5 | 110.49 |
+| inp | -2.50 | 119.81 | vbp | 40.89 | 184.31 |
+| inn | 2.50 | 120.41 | vbt | -12.50 | 184.99 |
+| outp | -16.60 | 144.17 | vbb | -10.50 | 181.65 |
+| outn | 16.60 | 150.17 | vbn | -48.09 | 172.49 |
+| cms | 50.49 | 117.95 | vbnc | -46.89 | 114.65 |
+| cmg | 10.50 | 185.65 | p1 | 55.29 | 110.75 |
+| vcmo | 54.09 | 113.45 | p2 | 56.49 | 111.35 |
+| pdb | 12.50 | 177.75 | prech | 57.69 | 110.15 |
+| pd | -45.69 | 110.15 | vdd | -58.47 | 187.05 |
+| vss | -64.49 | 134.21 | | | |
 
 ## Running it
 
 | target | what it does |
 |---|---|
-| `make layout` | draws build/gds/ota.gds (`klayout -zz -r scripts/ota_layout.py` with KLAYOUT_PATH on the kit's klayout folder) |
+| `make layout` | draws build/gds/ota.gds (`klayout -zz -r scripts/ota_layout.py` with KLAYOUT_PATH on the kit's klayout folder); `make build` includes it |
 | `make drc` | the kit's run_drc.py (main and maximal decks, no density) on one thread, report under build/drc; fails on any violation |
 | `make layout-rules` | scripts/check_lub.py and scripts/check_wide_metal.py on the GDS |
 | `make layout-png` | doc/ota_layout.png from the GDS (scripts/ota_layout_png.py) |
@@ -128,69 +154,152 @@ lines wider than 5 um over 50 um. Both print their figure, exit 1 on a
 violation and 2 on a missing or unreadable GDS. tests/test_layout_rules.py
 draws cases on both sides of each limit.
 
+## Benches on the drawn OTA
+
+signoff/track_hold.toml gives the ota cell its layout, so every bench of the
+macro simulates the extracted OTA. Extraction gives one transistor for each
+finger, under new names (706 transistors and 52 dummies for the schematic's
+69), so a bench cannot probe a device by its schematic name. The command
+benches find the fingers of each schematic device with ota_devices()
+(benches/macro.py), which matches model, size, gate, bulk and the two channel
+ends in either order. The headroom bench probes the first finger and scales
+conductances by the finger count, and the noise bench adds the fingers'
+noise under the schematic name. The loop bench, a plain deck, reads only
+nodes, and the gain halves that it used to print from device conductances
+are now printed by the headroom bench. `--schematic` still runs any bench on
+the schematic.
+
+A run on the extracted OTA takes longer, since ngspice sees ten times the
+transistors. One corner of the loop bench took 6 to 8 minutes against about
+1 minute on the schematic, one settling transient about 4.6 minutes against
+1.1 to 1.6, and the noise bench 42 s against 6 s (runs of Results, one
+thread each).
+
 ## Results
 
-All figures are from the extracted layout unless a row says otherwise.
+All figures are from the layout of commit 32535b0, extracted with
+capacitance only, unless a row says schematic. The schematic carries no wire
+loads.
 
 | check | command | result |
 |---|---|---|
 | kit DRC | `make drc` | no violation |
 | DRC | `signoff run signoff/ota.toml` | no violation (density and antenna rules not run) |
-| LVS | `signoff run signoff/ota.toml` | 49 devices and 18 ports match |
-| extraction | `signoff run signoff/ota.toml` | 1418 fF of wiring capacitance (ota.wiring_fF), capacitance only |
+| LVS | `signoff run signoff/ota.toml` | 81 devices and 19 ports match |
+| extraction | `signoff run signoff/ota.toml` | 2244 fF of wiring capacitance (ota.wiring_fF) |
 | LU.b | `make layout-rules` | lu_b_violations = 0 |
 | wide-metal space | `make layout-rules` | wide_metal_violations = 0 |
 | rule-script tests | `python3 -m pytest -q tests/test_layout_rules.py` | 28 passed |
-| ota_gain row | `signoff run signoff/ota.toml` | not run: its bench (benches/ota_loop.sp) has not landed, listed in signoff/pending |
+| ota_gain row | `signoff run signoff/ota.toml -j 2` | met at every corner, worst 46.50 dB at ss_hot; SIGNOFF PASS |
 
-Wiring capacitance on the nets that set the loop (`make layout-wiring`,
-after `signoff run signoff/ota.toml`), against the wire loads that the
-schematic carried before it was drawn:
+### OTA gain
 
-| net | extracted, fF | schematic estimate, fF |
+The ota_gain row runs the ota_loop bench (the OTA alone with bench bias
+currents over the eight trim codes, in hold with its load), here with
+`signoff sim signoff/ota.toml ota_loop --corner C --samples 0` and the same
+with `--schematic`. Ranges are over the eight codes.
+
+| corner | extracted, dB | schematic, dB |
 |---|---|---|
-| fp, fn | 101.0, 99.0 | 5, 5 |
-| outp, outn | 111.6, 113.2 | 10, 10 |
-| dp, dn | 147.8, 146.6 | none |
-| tail | 120.9 | 5 |
-| cms | 23.4 | 3 |
+| tt | 49.47 to 51.02 | 49.47 to 51.02 |
+| ss_hot | 46.50 to 48.41 | 46.50 to 48.41 |
+| ss_cold | 50.53 to 52.49 | 50.53 to 52.49 |
+| ff_hot | 47.86 to 49.93 | 47.86 to 49.93 |
 
-The wiring is ten to twenty times the schematic's estimate, mostly because
-the devices are large (M3a and M4a alone fill two 112 um rows) and every net
-of an interdigitated row spans the whole row. The cascodes M7 and M8 also
-couple outp to dp and outn to dn through their own strips, which alternate
-source and drain. fp carries 2 fF more than fn. With the same track order in
-every row (the layout of commit b400d3c, same commands) it was 102.3 against
-97.8 fF, and swapping the order of the differential tracks in alternate
-rows halved the difference. The rest likely comes from the two single rows
-(ncascode and share). The redesign, with longer NMOS devices and twice the
-currents, will grow these figures, and its folding-node MIM can shrink by
-the wiring that the folding node already has.
+The two agree within 0.001 dB, as a capacitance-only extraction should at
+DC. The row's 46 dB is met at every corner, with 0.5 dB to spare at ss_hot.
 
-The loop bench of the macro (`loop`, all eight trim codes) was run on a copy
-of signoff/track_hold.toml that adds `[[cell]] name = "ota"` with
-`layout = "build/gds/ota.gds"`, so the OTA is the extracted netlist and the
-bias block stays schematic (`signoff sim COPY loop --corner C`). The
-schematic rows are `signoff sim signoff/track_hold.toml loop --corner C`,
-with the schematic's wire loads already removed. Ranges are over the eight
-codes.
+### Wiring on the loop's nets
 
-| corner | netlist | gain, dB | phase margin, deg | CM phase margin, deg | op CM error, mV | unity gain, MHz |
-|---|---|---|---|---|---|---|
-| tt | schematic | 41.51 to 42.30 | 73.8 to 74.3 | 89.6 to 90.4 | -0.67 to 4.35 | 216 to 382 |
-| tt | extracted | 41.51 to 42.30 | 72.2 to 73.0 | 91.2 to 92.0 | -0.66 to 4.35 | 199 to 353 |
-| ss_hot | schematic | 39.72 to 40.11 | 75.0 to 75.9 | 90.4 to 90.8 | -3.27 to 5.10 | 175 to 309 |
-| ss_hot | extracted | 39.72 to 40.11 | 73.5 to 74.6 | 92.0 to 92.4 | -3.26 to 5.11 | 161 to 287 |
-| ss_cold | schematic | 41.71 to 42.09 | 74.8 to 75.8 | 89.6 to 90.9 | 3.27 to 8.49 | 185 to 326 |
-| ss_cold | extracted | 41.71 to 42.09 | 73.2 to 74.5 | 91.1 to 92.5 | 3.28 to 8.49 | 171 to 303 |
-| ff_hot | schematic | 41.57 to 42.45 | 72.1 to 72.3 | 95.1 to 95.4 | -8.46 to -1.80 | 261 to 452 |
-| ff_hot | extracted | 41.57 to 42.45 | 70.7 to 71.1 | 96.7 to 96.9 | -8.45 to -1.79 | 238 to 415 |
+From `make layout-wiring` after `signoff run signoff/ota.toml`, with the
+largest couplings read from the same netlist:
 
-The drawn OTA keeps the schematic's DC gain and operating point. Its
-unity-gain frequency falls by 7 to 8% under the added wiring, which costs
-1.2 to 1.6 degrees of phase margin. Both gains miss the specification's
-46 dB, as the schematic does (the OTA's own notes), and that row is the
-redesign's.
+| net | wiring, fF | largest couplings, fF |
+|---|---|---|
+| fp, fn | 220.4, 218.2 | vss 63, tail 56, vbn 35, outp 23, the other folding node 17 |
+| outp, outn | 112.6, 114.7 | dp 28, fp 23, the other output 15, vss 13 |
+| dp, dn | 100.5, 98.0 | vdd 39, outp 28, the other side 11 |
+| tail | 222.4 | fp and fn 56 each, inp and inn 36 each, vdd 21 |
+| cms | 37.9 | |
+
+Most of it sits inside the devices: each drain strip of the pair runs 10 um
+between two source strips on tail, each drain strip of a cascode beside its
+source strips, and the sinks' strips beside their 2.5 um gates. The Metal2
+tracks add the rest, since every net of an interdigitated row spans the
+whole row (the sink rows are 118 to 126 um long). With the NMOS cascodes'
+sources on the outer strips (layout of commit 6e40742) fp carried 234.7 fF,
+27.1 fF of it to fn, and outp 98.4 fF. Drawing their drains outside moved
+about 14 fF from the folding nodes to the outputs (commit 622117f), which
+raised the phase margin at tt by 1.2 degrees (Macro loop). Two other trials changed little: a different
+track order in the ncascode row moved fp by at most 1 fF, and single-finger
+sinks turned so that drains face drains saved 2 fF.
+
+### Macro loop
+
+`signoff sim signoff/track_hold.toml loop --corner C --samples 0 --out
+build/layout_loop_C`, on the extracted OTA with the bias block as
+schematic, and the same with `--schematic` (out build/layout_loop_C_sch).
+Ranges are over the eight codes. The damping is the bench's two-pole fit in
+hold, fu the unity-feedback crossover and fp2 the second pole.
+
+| corner | netlist | gain, dB | phase margin, deg | CM phase margin, deg | op CM error, mV | damping | fu, MHz | fp2, MHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | schematic | 49.48 to 51.03 | 65.2 to 68.4 | 87.0 to 89.1 | -3.80 to -1.02 | 0.81 to 0.84 | 280 to 885 | 700 to 1898 |
+| tt | extracted | 49.48 to 51.03 | 63.6 to 65.6 | 88.6 to 90.3 | -3.80 to -1.02 | 0.76 to 0.78 | 254 to 792 | 556 to 1586 |
+| ss_hot | schematic | 46.65 to 48.41 | 68.5 to 70.9 | 87.9 to 89.7 | -3.37 to -1.64 | 0.87 to 0.90 | 212 to 674 | 606 to 1691 |
+| ss_hot | extracted | 46.65 to 48.41 | 66.7 to 68.2 | 89.2 to 90.7 | -3.37 to -1.64 | 0.81 to 0.83 | 193 to 607 | 478 to 1388 |
+| ss_cold | schematic | 50.50 to 52.45 | 70.5 to 71.8 | 86.6 to 88.1 | -4.56 to -4.26 | 0.93 | 234 to 749 | 704 to 2098 |
+| ss_cold | extracted | 50.50 to 52.45 | 68.4 to 68.9 | 87.9 to 89.1 | -4.56 to -4.26 | 0.85 to 0.86 | 214 to 674 | 549 to 1689 |
+| ff_hot | schematic | 47.80 to 49.94 | 59.1 to 64.3 | 87.8 to 91.0 | -4.16 to 2.47 | 0.70 to 0.76 | 336 to 1035 | 694 to 1715 |
+| ff_hot | extracted | 47.80 to 49.94 | 58.3 to 62.0 | 89.6 to 92.5 | -4.16 to 2.47 | 0.67 to 0.71 | 302 to 923 | 563 to 1480 |
+
+The drawn OTA keeps the schematic's DC gain and operating point. The wiring
+lowers the second pole by 14 to 22% and the crossover by 8 to 11%, so the
+phase margin falls by 0.8 to 2.9 degrees and the damping in hold by 0.03 to
+0.08. The phase margin row misses at ff_hot on both netlists: on the
+schematic at codes 6 and 7 (down to 59.1 degrees), on the extracted OTA at
+codes 3 to 7 (down to 58.3 degrees). The layout of commit 6e40742, with the
+cascodes' sources outside, gave 62.4 to 64.3 degrees at tt, 1.2 degrees
+less than the present one.
+
+### Settling at tt
+
+`signoff sim signoff/track_hold.toml settling --corner tt --samples 0 --out
+build/layout_settling` on the extracted OTA, and `--schematic` (out
+build/layout_settling_sch). The bench checks that the recorded code (1 at
+tt, benches/trim_codes.csv) is the lowest one within its 6.5 ns target at
+tt. On the extracted OTA code 1 took 6.692 ns, so the bench tried codes 3
+(4.138 ns) and 2 (5.201 ns) and stopped with "the search picks code 2 at
+tt, but code 1 is recorded", printing no figure. The schematic gave
+6.375 ns at code 1 (tight repeat 6.374 ns, code 0 8.794 ns). Each
+history's figures below were measured from the runs' own waveforms
+(settle_codeN.txt) with the bench's functions:
+
+| history | schematic, code 1 | extracted, code 1 | extracted, code 2 |
+|---|---|---|---|
+| 0 to +0.5 V | 5.872 ns | 6.163 ns | 4.889 ns |
+| +0.5 to 0 V | 4.516 ns | 4.968 ns | 4.150 ns |
+| 0 to -0.5 V | 5.884 ns | 6.160 ns | 4.883 ns |
+| -0.5 to +0.5 V | 6.366 ns | 6.692 ns | 5.201 ns |
+| +0.5 to -0.5 V | 6.375 ns | 6.687 ns | 5.192 ns |
+| slewing ends, worst history | 2.824 ns | 3.339 ns | 2.725 ns |
+| error 6 ns after clk falls, largest | +0.526 mV | -0.529 mV | +0.036 mV |
+
+The extracted waveform at code 1 follows the schematic's with no added
+ringing. It settles 0.32 ns later because slewing ends 0.52 ns later: the
+wiring adds to the capacitance that the slewing currents charge at the
+outputs, the folding nodes and the tail. Both netlists meet the
+specification's 9 ns at code 1, and the extracted OTA at code 2 meets the
+6 ns stretch row. The trim record comes from the schematic and needs the
+search (`make trim`) again on the extracted OTA.
+
+### Noise
+
+`signoff sim signoff/track_hold.toml noise --corner tt --samples 0` (85 C
+from the row): 207.12 uVrms on the extracted OTA against 205.42 uVrms on the
+schematic, with M1 and M2 at 10.3% of the hold noise each against 11.9%.
+This run checks that the bench reads the drawn OTA, and no other corner was
+run.
 
 ## Design failures met
 
@@ -217,19 +326,30 @@ redesign's.
   commit 27e6b81) the loop bench then gave an op CM error of -6.05 to
   -1.76 mV at tt and -12.08 to -6.60 mV at ff_hot, where three codes broke
   the macro's loop_operating_point row (at most 10 mV either way). The
-  schematic gives -0.67 to 4.35 and -8.46 to -1.80 mV. Splitting M3b and
-  M4b into single fingers in a copy of the schematic moved nothing at
-  ff_hot, so the fingers of the two cascodes were drawn at 16 um again, and
-  the extracted figures now agree with the schematic's within 0.01 mV.
-- **LVS refused the schematic.** The cw_* wire loads of cells/ota.spice are
+  schematic gave -0.67 to 4.35 and -8.46 to -1.80 mV. With the fingers drawn
+  at 16 um again the extracted figures agreed with the schematic's within
+  0.01 mV. The script now takes every finger width from w/ng.
+- **LVS refused the schematic.** The cw_* wire loads of cells/ota.spice were
   ideal capacitors. They were removed, since the drawn cell brings its own
   wiring.
+- **Benches voided on the extracted OTA.** With the layout key in
+  signoff/track_hold.toml the loop bench stopped with 88 ngspice errors
+  (`no such device or model name n.xota.xm1.nsg13_lv_pmos`), because it read
+  gm and gds of M1, M3, M5, M7 and M9 by their schematic names. The headroom
+  bench probes the output devices the same way, and the noise bench found no
+  noise from the input pair. The benches now find the fingers by their nets
+  and sizes (Benches on the drawn OTA).
+- **Rings and trunks met after a resize.** A trial netlist with wider loads
+  (24 fingers of 10 um at L = 0.5 um), a longer pair and Cr of 11 um stopped
+  the script with three conflicts. The load row, now the widest, put the
+  PMOS well's ring on the outer ring (vdd against vss on Metal1 and Metal3),
+  and the output trunk, which follows the width of Cr, landed on the nbx
+  trunk. The outer ring now keeps 2 um outside the PMOS well, and nbx runs on
+  the axis, where only rows below the pair's well use it. The trial layout
+  then passed the kit's DRC and both rule scripts.
 
 ## Not run
 
-- The ota_gain row (the OTA alone, over the trim range, in hold): its bench
-  benches/ota_loop.sp is written with the redesigned OTA and has not landed.
-- The macro's configuration still simulates the OTA's schematic: it has no
-  layout key for the ota cell yet.
-- Every bench of the macro other than `loop` on the extracted OTA.
 - Density and antenna rules, mismatch, and extraction with resistance.
+- Benches of the macro on the extracted OTA other than loop (every corner),
+  settling and noise (tt), and the trim search on the extracted OTA.
