@@ -230,9 +230,10 @@ whole row (the sink rows are 118 to 126 um long). With the NMOS cascodes'
 sources on the outer strips (layout of commit 6e40742) fp carried 234.7 fF,
 27.1 fF of it to fn, and outp 98.4 fF. Drawing their drains outside moved
 about 14 fF from the folding nodes to the outputs (commit 622117f), which
-raised the phase margin at tt by 1.2 degrees (Macro loop). Two other trials changed little: a different
-track order in the ncascode row moved fp by at most 1 fF, and single-finger
-sinks turned so that drains face drains saved 2 fF.
+raised the phase margin at tt by 1.2 degrees (Macro loop). Two other trials
+changed little: a different track order in the ncascode row moved fp by at
+most 1 fF, and single-finger sinks turned so that drains face drains saved
+2 fF.
 
 ### Macro loop
 
