@@ -367,7 +367,7 @@ def tap(x1, x2, y, substrate):
     if substrate:
         box(PSD, x1 - 0.1, y - TAP_WIDTH / 2 - 0.1, x2 + 0.1, y + TAP_WIDTH / 2 + 0.1)
     count = int((x2 - x1 - 1.0 - CONTACT) / 0.38) + 1
-    start = (x1 + x2) / 2 - (count - 1) * 0.38 / 2
+    start = grid((x1 + x2) / 2 - (count - 1) * 0.38 / 2)
     for i in range(count):
         cx = start + i * 0.38
         box(CONT, cx - CONTACT / 2, y - CONTACT / 2, cx + CONTACT / 2, y + CONTACT / 2)
@@ -378,7 +378,8 @@ def vertical_tap(x, y1, y2, substrate):
     if substrate:
         box(PSD, x - TAP_WIDTH / 2 - 0.1, y1 - 0.1, x + TAP_WIDTH / 2 + 0.1, y2 + 0.1)
     count = int((y2 - y1 - 0.14 - CONTACT) / 0.38) + 1
-    start = (y1 + y2) / 2 - (count - 1) * 0.38 / 2
+    # a centre between grid points would round to a 0.165 um contact, which the deck reads as a bar
+    start = grid((y1 + y2) / 2 - (count - 1) * 0.38 / 2)
     for i in range(count):
         cy = start + i * 0.38
         box(CONT, x - CONTACT / 2, cy - CONTACT / 2, x + CONTACT / 2, cy + CONTACT / 2)
@@ -493,8 +494,17 @@ def sink_row(k):
     return mirrored_row(alternate(first, second, sink_units), middle, both("XM3", "XM4"))
 
 
-# NMOS cascodes with the cascoded sink diode MBNX in the middle
-NCASCODE = mirrored_row(alternate("XM5", "XM6", unit_count("XM5")), ["XMBNX"] * unit_count("XMBNX"), both("XM5", "XM6"))
+# NMOS cascodes over two rows with the cascoded sink diode MBNX in the middle;
+# the second row starts with M6
+NCASCODE_ROWS = 2
+NCASCODES = [f"ncascode{k + 1}" for k in range(NCASCODE_ROWS)]
+cascode_counts = split(unit_count("XM5"), NCASCODE_ROWS)
+cascode_diodes = split(unit_count("XMBNX"), NCASCODE_ROWS)
+
+
+def ncascode_row(k):
+    first, second = ("XM5", "XM6") if k % 2 == 0 else ("XM6", "XM5")
+    return mirrored_row(alternate(first, second, cascode_counts[k]), ["XMBNX"] * cascode_diodes[k], both("XM5", "XM6"))
 
 # input pair over two rows, the second starting with M2
 PAIR_ROWS = 2
@@ -521,7 +531,8 @@ LOAD = mirrored_row(alternate_pairs(("XM9", "XM10"), ("XM9c", "XM10c"), 2 * unit
 TAIL = spread(["XM0", "XMBNT", "XMBT"])
 
 # booster bias and the PMOS clamps
-PBIAS = spread(["XMBB", "XMQP", "XMQC", "XMBG", "XMpd1", "XMpd2", "XMpd3", "XMpd4", "XMpd5", "XMpd6"])
+PBIAS = spread(["XMBB", "XMQP", "XMQC", "XMBG", "XMpd1", "XMpd2", "XMpd3", "XMpd4", "XMpd5", "XMpd6",
+                "XPc4", "XIpp"])
 
 # each booster's NMOS half, the right one a mirror image of the left
 BOOSTER_NMOS = [(None, False)] + [(d, False) for d in alternate("XBp/XML1", "XBp/XML2", 2 * unit_count("XBp/XML1"))
@@ -532,11 +543,12 @@ BOOSTER_NMOS_RIGHT = [(booster_pairs().get(d, d), True) for d, _ in reversed(BOO
 NBIAS = [(None, False)] + [(d, False) for d in units_of("XMNC1", "XMNC2", "XMQ", "XMQCN", "XMBGN",
                                                         "XMpd9", "XMpd10", "XMpd11")] + [(None, False)]
 
-SWITCH = [(None, False)] + [(d, False) for d in units_of("XSr1", "XSr3", "XSr2", "XSr4", "XPc1", "XPc3", "XPc2",
-                                                         "XSr6", "XSr8", "XSr5", "XSr7", "XSpn")] + [(None, False)]
+SWITCH = [(None, False)] + [(d, False) for d in units_of("XSr1", "XSr3", "XSr2", "XSr4", "XSr6", "XSr8", "XSr5",
+                                                         "XSr7", "XPc3", "XIpn")] + [(None, False)]
+
+PRECHARGE = [(None, False)] + [(d, False) for d in units_of("XPc1", "XSpn", "XPc2")] + [(None, False)]
 
 ROWS = {
-    "ncascode": Row("ncascode", "n", "vss", NCASCODE, order=["fp", "outp", "vbn", "nbx", "outn", "fn"]),
     "cascode": Row("cascode", "p", "vdd", CASCODE,
                    order=["dp", "outp", ("gp", "gn"), ("XBp/f1", "XBn/f1"), ("XBp/f2", "XBn/f2"),
                           ("XBp/x", "XBn/x"), "outn", "dn"]),
@@ -547,6 +559,9 @@ ROWS = {
 for k in range(SINK_ROWS):
     order = ["fp", "nbx", "fn"] if k % 2 == 0 else ["fn", "nbx", "fp"]
     ROWS[SINKS[k]] = Row(SINKS[k], "n", "vss", sink_row(k), order=order)
+for k in range(NCASCODE_ROWS):
+    order = ["fp", "outp", "vbn", "nbx", "outn", "fn"]
+    ROWS[NCASCODES[k]] = Row(NCASCODES[k], "n", "vss", ncascode_row(k), order=order if k % 2 == 0 else order[::-1])
 for k in range(PAIR_ROWS):
     order = ["fp", "fn"] if k % 2 == 0 else ["fn", "fp"]
     ROWS[PAIRS[k]] = Row(PAIRS[k], "p", "tail", pair_row(k), order=order)
@@ -558,11 +573,11 @@ WELL_MARGIN = 0.7
 X_PAIR = ROWS["pair1"].right + 1.2
 COLUMN_EDGE = X_PAIR + WELL_MARGIN + 1.6
 for name, units, side in [("nbias", NBIAS, -1), ("boosterp", BOOSTER_NMOS, -1),
-                          ("switch", SWITCH, 1), ("boostern", BOOSTER_NMOS_RIGHT, 1)]:
+                          ("switch", SWITCH, 1), ("precharge", PRECHARGE, 1), ("boostern", BOOSTER_NMOS_RIGHT, 1)]:
     width = Row(name, "n", "vss", units).total
     ROWS[name] = Row(name, "n", "vss", units, center=side * (COLUMN_EDGE + width / 2))
 LEFT_COLUMN = ["nbias", "boosterp"]
-RIGHT_COLUMN = ["switch", "boostern"]
+RIGHT_COLUMN = ["switch", "precharge", "boostern"]
 
 
 
@@ -597,7 +612,7 @@ def resistor_ends(device):
 # pair's well, rails from the rings, and the output trunks run down the gap
 # between Cr and Cc. A resize then needs no new coordinates.
 PMOS_ROWS = ["cascode", "load", "tail", "pbias"]
-NMOS_ROWS = SINKS[:SINK_ROWS // 2] + ["ncascode"] + SINKS[SINK_ROWS // 2:]
+NMOS_ROWS = SINKS[:SINK_ROWS // 2] + NCASCODES + SINKS[SINK_ROWS // 2:]
 X_PWELL = max(ROWS[name].right for name in PMOS_ROWS) + 1.2
 X_OUTER = max(max(r.right for r in ROWS.values()) + 1.4, X_PWELL + WELL_MARGIN + 2.0)
 CAP_GAP = 2.6
@@ -636,7 +651,7 @@ TRUNKS = {
     "vbpg": [(-column(9), ["nbias", "load", "pbias"])],
     "vbq": [(-column(10), ["nbias", "boosterp", "pbias"]), (column(10), ["boostern", "pbias"])],
     "pd": [(-column(11), ["nbias"])],
-    "vbnc": [(-column(12), ["ncascode", "nbias"])],
+    "vbnc": [(-column(12), NCASCODES + ["nbias"])],
     "vbn": [(-column(13), NMOS_ROWS + ["nbias", "tail"])],
 
     # right column: booster n, then the switches
@@ -646,18 +661,19 @@ TRUNKS = {
     "gn": [(column(3), ["boostern", "cascode"])],
     "dn": [(column(5), ["boostern", "cascode", "load"])],
     "refn": [(REFERENCE_OUTER, ["boostern", "reference"])],
+    "prech": [(column(4), ["switch", "precharge", "pbias"])],
     "vbp": [(column(7), ["switch", "load", "pbias"])],
-    "rop": [(column(11), ["switch", "caps"])],
-    "ros": [(column(12), ["switch", "caps"])],
-    "ron": [(column(13), ["switch", "caps"])],
-    "ros2": [(column(14), ["switch", "caps"])],
-    "cms": [(column(15), ["switch", "caps"])],
-    "pm": [(column(16), ["switch", "caps"])],
-    "pn": [(column(17), ["switch", "caps"])],
-    "vcmo": [(column(18), ["switch"])],
-    "p1": [(column(19), ["switch"])],
-    "p2": [(column(20), ["switch"])],
-    "prech": [(column(21), ["switch"])],
+    "cms": [(column(11), ["switch", "caps", "pbias"])],
+    "prechb": [(column(12), ["switch", "pbias"])],
+    "rop": [(column(13), ["switch", "caps"])],
+    "ros": [(column(14), ["switch", "caps"])],
+    "ron": [(column(15), ["switch", "caps"])],
+    "ros2": [(column(16), ["switch", "caps"])],
+    "pm": [(column(17), ["precharge", "caps"])],
+    "pn": [(column(18), ["precharge", "caps"])],
+    "vcmo": [(column(19), ["switch"])],
+    "p1": [(column(20), ["switch"])],
+    "p2": [(column(21), ["switch"])],
 
     # near the axis
     "tail": [(0.0, PAIRS + ["tail"])],
@@ -665,8 +681,8 @@ TRUNKS = {
     "inn": [(2.5, PAIRS)],
     "fp": [(-6.5, PAIRS + NMOS_ROWS)],
     "fn": [(6.5, PAIRS + NMOS_ROWS)],
-    "outp": [(-OUTPUT_TRUNK, ["ncascode", "cascode", "caps"]), (column(8), ["ncascode", "switch"])],
-    "outn": [(OUTPUT_TRUNK, ["ncascode", "cascode", "caps"]), (column(9), ["ncascode", "switch"])],
+    "outp": [(-OUTPUT_TRUNK, NCASCODES + ["cascode", "caps"]), (column(8), NCASCODES + ["switch", "precharge"])],
+    "outn": [(OUTPUT_TRUNK, NCASCODES + ["cascode", "caps"]), (column(9), NCASCODES + ["switch", "precharge"])],
     "nbx": [(0.0, NMOS_ROWS)],
     "vbb": [(-10.5, ["cascode", "pbias"])],
     "vbt": [(-12.5, ["tail", "pbias"])],
