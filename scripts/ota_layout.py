@@ -531,8 +531,8 @@ LOAD = mirrored_row(alternate_pairs(("XM9", "XM10"), ("XM9c", "XM10c"), 2 * unit
 TAIL = spread(["XM0", "XMBNT", "XMBT"])
 
 # booster bias and the PMOS clamps
-PBIAS = spread(["XMBB", "XMQP", "XMQC", "XMBG", "XMpd1", "XMpd2", "XMpd3", "XMpd4", "XMpd5", "XMpd6",
-                "XPc4", "XIpp"])
+PBIAS = spread(["XMBB", "XMQP", "XIpp", "XMQC", "XMBG", "XMpd1", "XMpd2", "XMpd3", "XMpd4", "XMpd5", "XMpd6",
+                "XPc4"])
 
 # each booster's NMOS half, the right one a mirror image of the left
 BOOSTER_NMOS = [(None, False)] + [(d, False) for d in alternate("XBp/XML1", "XBp/XML2", 2 * unit_count("XBp/XML1"))
@@ -543,8 +543,8 @@ BOOSTER_NMOS_RIGHT = [(booster_pairs().get(d, d), True) for d, _ in reversed(BOO
 NBIAS = [(None, False)] + [(d, False) for d in units_of("XMNC1", "XMNC2", "XMQ", "XMQCN", "XMBGN",
                                                         "XMpd9", "XMpd10", "XMpd11")] + [(None, False)]
 
-SWITCH = [(None, False)] + [(d, False) for d in units_of("XSr1", "XSr3", "XSr2", "XSr4", "XSr6", "XSr8", "XSr5",
-                                                         "XSr7", "XPc3", "XIpn")] + [(None, False)]
+SWITCH = [(None, False)] + [(d, False) for d in units_of("XIpn", "XSr1", "XSr3", "XSr2", "XSr4", "XSr6", "XSr8",
+                                                         "XSr5", "XSr7", "XPc3")] + [(None, False)]
 
 PRECHARGE = [(None, False)] + [(d, False) for d in units_of("XPc1", "XSpn", "XPc2")] + [(None, False)]
 
@@ -664,7 +664,7 @@ TRUNKS = {
     "prech": [(column(4), ["switch", "precharge", "pbias"])],
     "vbp": [(column(7), ["switch", "load", "pbias"])],
     "cms": [(column(11), ["switch", "caps", "pbias"])],
-    "prechb": [(column(12), ["switch", "pbias"])],
+    "p1": [(column(12), ["switch"])],
     "rop": [(column(13), ["switch", "caps"])],
     "ros": [(column(14), ["switch", "caps"])],
     "ron": [(column(15), ["switch", "caps"])],
@@ -672,7 +672,8 @@ TRUNKS = {
     "pm": [(column(17), ["precharge", "caps"])],
     "pn": [(column(18), ["precharge", "caps"])],
     "vcmo": [(column(19), ["switch"])],
-    "p1": [(column(20), ["switch"])],
+    # far from cms, which it would kick when precharge ends
+    "prechb": [(column(20), ["switch", "pbias"])],
     "p2": [(column(21), ["switch"])],
 
     # near the axis
@@ -711,7 +712,9 @@ def stack_height(names):
 
 # Nets of one line share it where their spans do not overlap: the outputs
 # and the output load's nodes then see the same neighbours on both sides.
-CAP_CHANNEL = ["vss", ("clp", "cln"), ("outp", "outn"), "cms", "rop", "ros", "ron", "ros2", ("vdd", "pn"), "pm"]
+# The sense node cms lies between the precharge divider's lines, which are
+# still once precharge ends.
+CAP_CHANNEL = ["vss", ("clp", "cln"), ("outp", "outn"), ("vdd", "pn"), "cms", "pm", "rop", "ros", "ron", "ros2"]
 CHANNEL_PITCH = 0.8
 
 
