@@ -5,13 +5,13 @@ switched-capacitor CMFB, both gain boosters, the output load and the
 precharge divider. scripts/ota_layout.py reads the ota subcircuit of
 cells/ota.spice with its two booster instances opened, places the kit's
 PCells (library SG13_dev) one at a time and routes them by hand into
-build/gds/ota.gds. The cell measures 134.8 x 193.7 um (26107 um² by the LVS
+build/gds/ota.gds. The cell measures 129.0 x 213.9 um (27591 um² by the LVS
 run). The sampler, bias and clockgen blocks stay schematic.
 
 ![ota layout](ota_layout.png)
 
 The picture (made by `make layout-png`) shows, from the bottom: the row of
-MIMs under the substrate ring, four sink rows around the NMOS cascode row,
+MIMs under the substrate ring, four sink rows around two NMOS cascode rows,
 the input pair in its own well between two columns of NMOS rows, and the
 PMOS well on top with the cascodes, the loads, the tail and the booster bias.
 
@@ -31,17 +31,18 @@ Rows from the bottom up:
 |---|---|---|
 | caps, under the ring | Cr, Cc, CL of each side, Rz over Cc, Rpa and Rpb over Cr | mirrored about the axis (Capacitors and resistors) |
 | sink1, sink2 | M3, M4 (12 each per row, plus one each in sink1), MBN (7 per row) | MBN in the middle, M3 and M4 in a b b a order, the right half a mirror image with the two exchanged; sink2 starts with M4 |
-| ncascode | M5, M6 (16 each), MBNX (16) | MBNX in the middle, M5 and M6 as in the sink rows |
+| ncascode1, ncascode2 | M5, M6 (10 each per row), MBNX (10 per row) | MBNX in the middle, M5 and M6 as in the sink rows; ncascode2 starts with M6 |
 | sink3, sink4 | as sink1 and sink2 | |
 | pair1, pair2 | M1, M2 (14 each per row) | as the sinks, pair2 starting with M2; own NWell on tail |
 | nbias, left column | MNC1, MNC2, MQ, MQCN, MBGN, Mpd9 to Mpd11 | |
 | boosterp, left column | ML1, ML2, MA1, MA2, MAT of XBp | each pair in a b b a order |
-| switch, right column | Sr1 to Sr8, Pc1 to Pc3, Spn | the refresh switches of each side grouped |
+| switch, right column | Sr1 to Sr8, Pc3, Ipn | the refresh switches of each side grouped |
+| precharge, right column | Pc1, Pc2 (2 each), Spn (8) | Spn between Pc1 and Pc2 |
 | boostern, right column | the same of XBn | mirror image of boosterp |
 | cascode | M7, M8 (12 each); Mpd7, MC1, MC2, MS1, MS2 of XBp at the left end, their XBn mirror at the right | a dummy between each booster and the cascodes |
 | load | M9, M10, M9c, M10c (10 each), MBP, MBPX (5 each) | loads in a c b e e b c a order, MBP and MBPX alternating in the middle |
 | tail | M0 (25), MBNT (12), MBT (4) | each device spread evenly over both halves, the odd M0 unit on the axis |
-| pbias | MBB, MQP, MQC, MBG, Mpd1 to Mpd6 | |
+| pbias | MBB, MQP, MQC, MBG, Mpd1 to Mpd6, Pc4, Ipp | |
 | top of the PMOS well | Rrp, Rrn | on their side, each from its booster's reference trunk inwards |
 
 Each row ends in a dummy unit at both sides, with drain, gate and source on
@@ -84,6 +85,12 @@ a channel above the caps join these stubs to the trunks. Mirrored nets share
 a channel line where their spans do not overlap, so outp and outn (and clp
 and cln) see the same neighbours.
 
+The CMFB sense node cms is kept away from lines that switch. Its trunk has
+still neighbours, the prech and prechb trunks run far from it, the
+inverter that makes prechb sits at the other end of the switch and bias
+rows from Pc3 and Pc4, and its channel line lies between the precharge
+divider's lines.
+
 The script stops, and writes no GDS, when a device's fingers do not split
 into its units, when a device is missing from the rows, when a trunk or a
 channel line connects nothing, or when shapes of two nets come closer than
@@ -118,16 +125,16 @@ the top cell. Positions in um from build/gds/ota.gds:
 
 | port | x | y | port | x | y |
 |---|---|---|---|---|---|
-| inp | -2.50 | 119.81 | vbp | 40.89 | 184.31 |
-| inn | 2.50 | 120.41 | vbt | -12.50 | 184.99 |
-| outp | -16.60 | 144.17 | vbb | -10.50 | 181.65 |
-| outn | 16.60 | 150.17 | vbn | -48.09 | 172.49 |
-| cms | 50.49 | 117.95 | vbnc | -46.89 | 114.65 |
-| cmg | 10.50 | 185.65 | p1 | 55.29 | 110.75 |
-| vcmo | 54.09 | 113.45 | p2 | 56.49 | 111.35 |
-| pdb | 12.50 | 177.75 | prech | 57.69 | 110.15 |
-| pd | -45.69 | 110.15 | vdd | -58.47 | 187.05 |
-| vss | -64.49 | 134.21 | | | |
+| inp | -2.50 | 135.37 | vbp | 40.89 | 204.41 |
+| inn | 2.50 | 135.97 | vbt | -12.50 | 205.02 |
+| outp | -16.60 | 162.74 | vbb | -10.50 | 201.41 |
+| outn | 16.60 | 168.74 | vbn | -48.09 | 191.06 |
+| cms | 45.69 | 206.22 | vbnc | -46.89 | 133.22 |
+| cmg | 10.50 | 205.62 | p1 | 46.89 | 119.11 |
+| vcmo | 55.29 | 123.01 | p2 | 57.69 | 119.71 |
+| pdb | 12.50 | 196.91 | prech | 37.29 | 198.72 |
+| pd | -45.69 | 128.72 | vdd | -58.47 | 207.26 |
+| vss | -61.59 | 152.78 | | | |
 
 ## Running it
 
@@ -158,8 +165,8 @@ draws cases on both sides of each limit.
 
 signoff/track_hold.toml gives the ota cell its layout, so every bench of the
 macro simulates the extracted OTA. Extraction gives one transistor for each
-finger, under new names (706 transistors and 52 dummies for the schematic's
-69), so a bench cannot probe a device by its schematic name. The command
+finger, under new names (745 transistors and 59 dummies for the schematic's
+72), so a bench cannot probe a device by its schematic name. The command
 benches find the fingers of each schematic device with ota_devices()
 (benches/macro.py), which matches model, size, gate, bulk and the two channel
 ends in either order. The headroom bench probes the first finger and scales
@@ -171,43 +178,44 @@ the schematic.
 
 A run on the extracted OTA takes longer, since ngspice sees ten times the
 transistors. One corner of the loop bench took 6 to 8 minutes against about
-1 minute on the schematic, one settling transient about 4.6 minutes against
-1.1 to 1.6, and the noise bench 42 s against 6 s (runs of Results, one
-thread each).
+1 minute on the schematic, one settling transient about 5.4 minutes against
+1.2, one corner of ota_loop 2 to 3.5 minutes against 10 s, and the noise
+bench 50 s against 5 s (runs of Results, one thread each).
 
 ## Results
 
-All figures are from the layout of commit 32535b0, extracted with
-capacitance only, unless a row says schematic. The schematic carries no wire
-loads.
+All figures are from the layout of commit 9c27553, extracted with
+capacitance only, and the OTA of cells/ota.spice at that commit, unless a
+row says schematic. The schematic carries no wire loads.
 
 | check | command | result |
 |---|---|---|
 | kit DRC | `make drc` | no violation |
 | DRC | `signoff run signoff/ota.toml` | no violation (density and antenna rules not run) |
-| LVS | `signoff run signoff/ota.toml` | 81 devices and 19 ports match |
-| extraction | `signoff run signoff/ota.toml` | 2244 fF of wiring capacitance (ota.wiring_fF) |
+| LVS | `signoff run signoff/ota.toml` | 84 devices and 19 ports match |
+| extraction | `signoff run signoff/ota.toml` | 2402 fF of wiring capacitance (ota.wiring_fF) |
 | LU.b | `make layout-rules` | lu_b_violations = 0 |
 | wide-metal space | `make layout-rules` | wide_metal_violations = 0 |
 | rule-script tests | `python3 -m pytest -q tests/test_layout_rules.py` | 28 passed |
-| ota_gain row | `signoff run signoff/ota.toml -j 2` | met at every corner, worst 46.50 dB at ss_hot; SIGNOFF PASS |
+| ota_gain row | `signoff run signoff/ota.toml -j 2` | met at every corner, worst 46.70 dB at ss_hot; SIGNOFF PASS |
 
 ### OTA gain
 
 The ota_gain row runs the ota_loop bench (the OTA alone with bench bias
 currents over the eight trim codes, in hold with its load), here with
-`signoff sim signoff/ota.toml ota_loop --corner C --samples 0` and the same
-with `--schematic`. Ranges are over the eight codes.
+`signoff sim signoff/ota.toml ota_loop --corner C --samples 0 --out
+build/layout_ota_loop_C` and the same with `--schematic`. Ranges are over
+the eight codes.
 
 | corner | extracted, dB | schematic, dB |
 |---|---|---|
-| tt | 49.47 to 51.02 | 49.47 to 51.02 |
-| ss_hot | 46.50 to 48.41 | 46.50 to 48.41 |
-| ss_cold | 50.53 to 52.49 | 50.53 to 52.49 |
-| ff_hot | 47.86 to 49.93 | 47.86 to 49.93 |
+| tt | 49.53 to 51.13 | 49.53 to 51.13 |
+| ss_hot | 46.70 to 48.55 | 46.70 to 48.55 |
+| ss_cold | 50.55 to 52.57 | 50.55 to 52.57 |
+| ff_hot | 48.13 to 50.19 | 48.13 to 50.19 |
 
 The two agree within 0.001 dB, as a capacitance-only extraction should at
-DC. The row's 46 dB is met at every corner, with 0.5 dB to spare at ss_hot.
+DC. The row's 46 dB is met at every corner, with 0.7 dB to spare at ss_hot.
 
 ### Wiring on the loop's nets
 
@@ -216,24 +224,29 @@ largest couplings read from the same netlist:
 
 | net | wiring, fF | largest couplings, fF |
 |---|---|---|
-| fp, fn | 220.4, 218.2 | vss 63, tail 56, vbn 35, outp 23, the other folding node 17 |
-| outp, outn | 112.6, 114.7 | dp 28, fp 23, the other output 15, vss 13 |
-| dp, dn | 100.5, 98.0 | vdd 39, outp 28, the other side 11 |
-| tail | 222.4 | fp and fn 56 each, inp and inn 36 each, vdd 21 |
-| cms | 37.9 | |
+| fp, fn | 229.4, 228.9 | vss 62, tail 56, vbn 36, outp 28, the other folding node 17 |
+| outp, outn | 132.9, 131.7 | fp 28, dp 28, the other output 19, vss 17 |
+| dp, dn | 100.6, 98.9 | vdd 39, outp 28, the other side 11 |
+| tail | 221.9 | fp and fn 56 each, inp and inn 36 each, vdd 21 |
+| cms | 49.3 | vss 14, pm 5, vdd 5, pn 4, prechb 0.5 |
 
 Most of it sits inside the devices: each drain strip of the pair runs 10 um
 between two source strips on tail, each drain strip of a cascode beside its
 source strips, and the sinks' strips beside their 2.5 um gates. The Metal2
 tracks add the rest, since every net of an interdigitated row spans the
-whole row (the sink rows are 118 to 126 um long). With the NMOS cascodes'
-sources on the outer strips (layout of commit 6e40742) fp carried 234.7 fF,
-27.1 fF of it to fn, and outp 98.4 fF. Drawing their drains outside moved
-about 14 fF from the folding nodes to the outputs (commit 622117f), which
-raised the phase margin at tt by 1.2 degrees (Macro loop). Two other trials
-changed little: a different track order in the ncascode row moved fp by at
-most 1 fF, and single-finger sinks turned so that drains face drains saved
-2 fF.
+whole row (the sink rows are 118 to 126 um long).
+
+Two changes took wiring off the sensitive nodes. With the NMOS cascodes'
+sources on the outer strips (the OTA of the first drawing, layout of commit
+6e40742) fp carried 234.7 fF, 27.1 fF of it to fn. Drawing their drains
+outside moved about 14 fF from the folding nodes to the outputs (commit
+622117f), and raised the phase margin at tt by 1.2 degrees on that OTA
+(62.4 to 64.3 degrees before, 63.6 to 65.6 after). The sense node cms first
+coupled 9.7 fF to prechb, whose trunk ran beside it, and 8.1 fF to rop in the
+cap channel (commit bc882ac). Commit 9c27553 took these to 0.5 and 2.4 fF.
+Two other trials changed little: a different track order in the NMOS
+cascode row moved fp by at most 1 fF, and single-finger sinks turned so that
+drains face drains saved 2 fF.
 
 ### Macro loop
 
@@ -245,49 +258,46 @@ hold, fu the unity-feedback crossover and fp2 the second pole.
 
 | corner | netlist | gain, dB | phase margin, deg | CM phase margin, deg | op CM error, mV | damping | fu, MHz | fp2, MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | schematic | 49.48 to 51.03 | 65.2 to 68.4 | 87.0 to 89.1 | -3.80 to -1.02 | 0.81 to 0.84 | 280 to 885 | 700 to 1898 |
-| tt | extracted | 49.48 to 51.03 | 63.6 to 65.6 | 88.6 to 90.3 | -3.80 to -1.02 | 0.76 to 0.78 | 254 to 792 | 556 to 1586 |
-| ss_hot | schematic | 46.65 to 48.41 | 68.5 to 70.9 | 87.9 to 89.7 | -3.37 to -1.64 | 0.87 to 0.90 | 212 to 674 | 606 to 1691 |
-| ss_hot | extracted | 46.65 to 48.41 | 66.7 to 68.2 | 89.2 to 90.7 | -3.37 to -1.64 | 0.81 to 0.83 | 193 to 607 | 478 to 1388 |
-| ss_cold | schematic | 50.50 to 52.45 | 70.5 to 71.8 | 86.6 to 88.1 | -4.56 to -4.26 | 0.93 | 234 to 749 | 704 to 2098 |
-| ss_cold | extracted | 50.50 to 52.45 | 68.4 to 68.9 | 87.9 to 89.1 | -4.56 to -4.26 | 0.85 to 0.86 | 214 to 674 | 549 to 1689 |
-| ff_hot | schematic | 47.80 to 49.94 | 59.1 to 64.3 | 87.8 to 91.0 | -4.16 to 2.47 | 0.70 to 0.76 | 336 to 1035 | 694 to 1715 |
-| ff_hot | extracted | 47.80 to 49.94 | 58.3 to 62.0 | 89.6 to 92.5 | -4.16 to 2.47 | 0.67 to 0.71 | 302 to 923 | 563 to 1480 |
+| tt | schematic | 49.53 to 51.14 | 67.1 to 70.7 | 88.1 to 90.2 | -3.79 to -1.01 | 0.86 to 0.90 | 263 to 857 | 745 to 2009 |
+| tt | extracted | 49.53 to 51.14 | 66.0 to 68.2 | 89.5 to 91.1 | -3.79 to -1.01 | 0.82 to 0.84 | 237 to 758 | 588 to 1685 |
+| ss_hot | schematic | 46.83 to 48.54 | 70.7 to 73.1 | 88.7 to 90.6 | -3.35 to -1.64 | 0.94 to 0.97 | 199 to 651 | 646 to 1834 |
+| ss_hot | extracted | 46.83 to 48.54 | 69.1 to 70.6 | 89.9 to 91.3 | -3.35 to -1.64 | 0.88 to 0.89 | 180 to 580 | 504 to 1501 |
+| ss_cold | schematic | 50.52 to 52.53 | 72.2 to 73.8 | 87.5 to 89.0 | -4.58 to -4.26 | 0.99 to 1.01 | 219 to 724 | 749 to 2228 |
+| ss_cold | extracted | 50.52 to 52.53 | 70.4 to 71.2 | 88.6 to 89.8 | -4.58 to -4.26 | 0.91 to 0.92 | 199 to 645 | 578 to 1796 |
+| ff_hot | schematic | 48.12 to 50.23 | 61.4 to 66.9 | 89.1 to 92.2 | -4.06 to 2.65 | 0.75 to 0.81 | 318 to 1008 | 739 to 1834 |
+| ff_hot | extracted | 48.12 to 50.23 | 61.0 to 64.7 | 90.8 to 93.5 | -4.06 to 2.65 | 0.72 to 0.76 | 284 to 889 | 596 to 1587 |
 
 The drawn OTA keeps the schematic's DC gain and operating point. The wiring
-lowers the second pole by 14 to 22% and the crossover by 8 to 11%, so the
-phase margin falls by 0.8 to 2.9 degrees and the damping in hold by 0.03 to
-0.08. The phase margin row misses at ff_hot on both netlists: on the
-schematic at codes 6 and 7 (down to 59.1 degrees), on the extracted OTA at
-codes 3 to 7 (down to 58.3 degrees). The layout of commit 6e40742, with the
-cascodes' sources outside, gave 62.4 to 64.3 degrees at tt, 1.2 degrees
-less than the present one.
+lowers the second pole by 13 to 23% and the crossover by 9 to 12%, so the
+phase margin falls by 0.4 to 2.6 degrees and the damping in hold by 0.03 to
+0.09. Every row of the bench is met on the extracted OTA at every corner,
+the phase margin with 1.0 degree to spare at ff_hot, code 7.
 
 ### Settling at tt
 
 `signoff sim signoff/track_hold.toml settling --corner tt --samples 0 --out
-build/layout_settling` on the extracted OTA, and `--schematic` (out
-build/layout_settling_sch). The bench checks that the recorded code (1 at
-tt, benches/trim_codes.csv) is the lowest one within its 6.5 ns target at
-tt. On the extracted OTA code 1 took 6.692 ns, so the bench tried codes 3
-(4.138 ns) and 2 (5.201 ns) and stopped with "the search picks code 2 at
+build/layout_settling_tt` on the extracted OTA, and `--schematic` (out
+build/layout_settling_tt_sch). The bench checks that the recorded code (1 at
+tt, benches/trim_codes.csv) is the lowest one within its 7.0 ns target at
+tt. On the extracted OTA code 1 took 7.186 ns, so the bench tried codes 3
+(4.985 ns) and 2 (5.805 ns) and stopped with "the search picks code 2 at
 tt, but code 1 is recorded", printing no figure. The schematic gave
-6.375 ns at code 1 (tight repeat 6.374 ns, code 0 8.794 ns). Each
+6.849 ns at code 1 (tight repeat 6.848 ns, code 0 9.409 ns). Each
 history's figures below were measured from the runs' own waveforms
 (settle_codeN.txt) with the bench's functions:
 
 | history | schematic, code 1 | extracted, code 1 | extracted, code 2 |
 |---|---|---|---|
-| 0 to +0.5 V | 5.872 ns | 6.163 ns | 4.889 ns |
-| +0.5 to 0 V | 4.516 ns | 4.968 ns | 4.150 ns |
-| 0 to -0.5 V | 5.884 ns | 6.160 ns | 4.883 ns |
-| -0.5 to +0.5 V | 6.366 ns | 6.692 ns | 5.201 ns |
-| +0.5 to -0.5 V | 6.375 ns | 6.687 ns | 5.192 ns |
-| slewing ends, worst history | 2.824 ns | 3.339 ns | 2.725 ns |
-| error 6 ns after clk falls, largest | +0.526 mV | -0.529 mV | +0.036 mV |
+| 0 to +0.5 V | 6.347 ns | 6.678 ns | 5.423 ns |
+| +0.5 to 0 V | 4.688 ns | 5.027 ns | 4.198 ns |
+| 0 to -0.5 V | 6.360 ns | 6.660 ns | 5.403 ns |
+| -0.5 to +0.5 V | 6.840 ns | 7.186 ns | 5.805 ns |
+| +0.5 to -0.5 V | 6.849 ns | 7.167 ns | 5.785 ns |
+| slewing ends, worst history | 2.903 ns | 3.467 ns | 2.813 ns |
+| error 6 ns after clk falls, largest | 1.216 mV | 1.744 mV | 0.152 mV |
 
 The extracted waveform at code 1 follows the schematic's with no added
-ringing. It settles 0.32 ns later because slewing ends 0.52 ns later: the
+ringing. It settles 0.34 ns later because slewing ends 0.56 ns later: the
 wiring adds to the capacitance that the slewing currents charge at the
 outputs, the folding nodes and the tail. Both netlists meet the
 specification's 9 ns at code 1, and the extracted OTA at code 2 meets the
@@ -297,10 +307,10 @@ search (`make trim`) again on the extracted OTA.
 ### Noise
 
 `signoff sim signoff/track_hold.toml noise --corner tt --samples 0` (85 C
-from the row): 207.12 uVrms on the extracted OTA against 205.42 uVrms on the
-schematic, with M1 and M2 at 10.3% of the hold noise each against 11.9%.
-This run checks that the bench reads the drawn OTA, and no other corner was
-run.
+from the row): 200.25 uVrms on the extracted OTA against 200.54 uVrms on the
+schematic, with M1 and M2 at 10.5% of the hold noise each against 12.0%,
+and the reference resistors at 4.1% each against 2.7%. This run checks that
+the bench reads the drawn OTA, and no other corner was run.
 
 ## Design failures met
 
@@ -340,6 +350,20 @@ run.
   bench probes the output devices the same way, and the noise bench found no
   noise from the input pair. The benches now find the fingers by their nets
   and sizes (Benches on the drawn OTA).
+- **Contact bars in the ring (CntB.a1, CntB.b2, 12 places).** A tap
+  contact whose centre fell between two 5 nm grid points was rounded
+  outwards on both edges to 0.16 x 0.165 um, which the kit's deck reads as a
+  contact bar too short and too close to its neighbour. It appeared when
+  the two-row NMOS cascodes moved the PMOS well up. Contact centres are now
+  put on the grid before the contact is drawn.
+- **A cell 157 um wide after a resize.** The OTA's retuning raised M5, M6
+  and MBNX to 40 fingers and Spn to 16, and added Pc4 with an inverter for
+  prechb. `make layout` placed the resized devices by itself and stopped at
+  Pc4, which no row held. Once Pc4 had a place, the NMOS cascode row came
+  out 153 um long and the cell 157 um wide. The NMOS cascodes now take two
+  rows that swap their order, the
+  precharge devices a row of their own in the right column, and Pc4 and the
+  inverter's PMOS the bias row in the PMOS well.
 - **Rings and trunks met after a resize.** A trial netlist with wider loads
   (24 fingers of 10 um at L = 0.5 um), a longer pair and Cr of 11 um stopped
   the script with three conflicts. The load row, now the widest, put the
