@@ -22,33 +22,61 @@ the output. The worst history is settle_ns.
 Two periods of zero samples end the same way once the bias has settled, so
 the bench compares every bias line at the end of both track phases and
 fails the run if one moved by more than 1 mV. A run that starts off its
-bias levels moves tens of mV.
+bias levels moves tens of mV. The check also caught three of eight
+mismatch samples at ss_cold, whose flip switch S3 on one side failed to
+close in every other hold (see the design failures below).
 
 ## Trim code
 
 The code of each corner is the lowest one whose worst history is within
-6.5 ns at tt and 8 ns elsewhere (the budgets of the architecture), or code 7
-where none is. `make trim` bisects over the codes and writes
-benches/trim_codes.csv. In CI the bench simulates the recorded code and its
-lower neighbour, and fails when they disagree with the record. Mismatch
-samples and every other bench at the corner use the recorded code.
+7 ns at tt and 8 ns elsewhere. `make trim` bisects over the codes, one
+corner a worker, and writes benches/trim_codes.csv. The search does not try
+code 7 first, because at ss_hot code 7 runs out of headroom at the window
+edges and settles in 9.98 ns, against 4.79 ns at code 5. In CI the bench
+simulates the recorded code and its lower neighbour, and fails when they
+disagree with the record. Mismatch samples and every other bench at the
+corner use the recorded code.
 
 | corner | code | runs of the search (worst history) |
 |---|---|---|
-| tt | 1 | 7: 5.20 ns, 3: 5.16 ns, 1: 6.40 ns, 0: 7.51 ns |
-| ss_hot | 7 | 7: 7.55 ns, 3: 12.14 ns, 5: 10.95 ns, 6: 8.42 ns |
-| ss_cold | 7 | 7: 11.42 ns |
-| ff_hot | 0 | 7: 7.04 ns, 3: 5.45 ns, 1: 4.74 ns, 0: 5.46 ns |
+| tt | 1 | 3: 4.80 ns, 1: 6.85 ns, 0: 9.41 ns |
+| ss_hot | 2 | 3: 6.42 ns, 1: 8.79 ns, 2: 7.37 ns |
+| ss_cold | 2 | 3: 6.32 ns, 1: 9.21 ns, 2: 7.40 ns |
+| ff_hot | 0 | 3: 3.73 ns, 1: 5.22 ns, 0: 7.17 ns |
 
-These are schematic figures from the settling bench with TRIM_SEARCH=1,
-run at each corner on the netlist of this commit. Settling does not fall
-monotonically with the code at ff_hot, where code 1 is faster than code 0.
-The search still picks code 0, which meets the target.
+These are schematic figures from `make trim` on the final schematic. The
+budget of the architecture is 6.5 ns at tt, but code 2 there draws about
+3.1 mA, over the supply row, so the tt target is 7 ns and tt keeps code 1.
+No corner records more than code 2, and every corner has a faster code
+above its own.
+
+## Mismatch
+
+`make mismatch` runs the settling bench with 8 fixed-seed mismatch samples
+at ss_cold and ff_hot (the spec row settle_mismatch takes tt), and the loop
+bench's operating point with 8 samples at every corner and code. Schematic
+figures, at each corner's recorded code:
+
+| run | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| settle_ns, 8 samples | 6.31 to 7.42 ns | | 6.63 to 8.17 ns | 6.66 to 8.40 ns |
+| loop operating point, 8 samples, every code | -8.9 to 8.9 mV | -9.0 to 7.3 mV | -11.5 to 5.3 mV | -9.0 to 12.4 mV |
+| gain, 8 samples, every code | 49.3 to 51.3 dB | 46.4 to 48.6 dB | 50.2 to 52.8 dB | 47.7 to 50.3 dB |
+| phase margin, 8 samples, every code | 65.9 to 71.3 deg | 69.8 to 73.6 deg | 71.0 to 74.3 deg | 60.0 to 68.1 deg |
+
+Every settling sample meets 9 ns. The outputs' operating point leaves the
+10 mV of our own row loop_operating_point_mismatch in 7 of 256 runs (at
+ss_cold and ff_hot), with a spread of 4.4 to 5.7 mV (one sigma) at each
+corner. The switched-capacitor CMFB has no integrator, so the offset of the
+loads' and sinks' currents under mismatch appears at the outputs divided by
+the CMFB half's gm. This row is listed open. The first run of the settling
+samples at ss_cold found the flip-switch failure described below.
 
 ## Attempts at the settle row
 
-ss_cold misses the 9 ns of the specification at every code. The table
-lists the changes made for settling and what the bench gave at code 7.
+The first cut missed the 9 ns of the specification at ss_cold at every
+code. The table lists the changes made for settling and what the bench gave
+at code 7 (attempts 1 to 4) or at the recorded code (attempt 5).
 
 | attempt | change | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -56,6 +84,7 @@ lists the changes made for settling and what the bench gave at code 7.
 | 2 | CMFB on short devices with their own replica | 4.89 ns | 11.94 ns | 11.52 ns | 10.01 ns |
 | 3 | about 1 pF on each OTA bias line (present design) | 5.20 ns | 7.55 ns | 11.42 ns | 7.04 ns |
 | 4 | gain-boosted NMOS cascodes on top of attempt 3 | 7.68 ns | 11.66 ns | 12.24 ns | 8.83 ns |
+| 5 | boosted PMOS cascodes only, trim to three times the tt code, histories from a settled bias (present design) | 6.85 ns | 7.37 ns | 7.40 ns | 7.17 ns |
 
 Attempt 2 removed a creep of the common-mode loop, and attempt 3 a creep of
 the bias lines after each step. In the waveform of attempt 2 at ss_cold the first 3 ns of every large step
@@ -63,8 +92,10 @@ are slewing: at 3 ns the 0 to +0.5 V step is still 177 mV short. The bias
 block gives 0.70 of its tt current there and code 7 restores only 1.27
 times it, against the 1.83 that the trim was centred for. A 0.8 mV overshoot
 then decays with a time constant of about 3 ns, which costs the last 4 ns.
-The next steps are a wider trim range at ss_cold and a faster recovery of
-the tail's bias, which is what the remaining tail looks like.
+Attempt 5 widened the trim to (code + 2)/3 of the unit, so ss_cold reaches
+its budget at code 2, and started the histories from a settled bias. The
+settle row is met at every corner on the schematic. The stretch row (6 ns at
+tt) is missed at 6.85 ns.
 
 ## Design failures
 
@@ -89,4 +120,13 @@ the tail's bias, which is what the remaining tail looks like.
   differ by up to 3 mV between the two runs. The histories start about
   100 ns after release, while the OTA's bias lines are still returning
   (doc/bias.md), so the two operating-point paths leave different drifts.
-  The bench fails the row there, as it must, and the row is listed open.
+  The bench now starts from a settled bias, and the tight repeat agrees
+  within 0.05 ns at every corner.
+- Three of eight mismatch samples at ss_cold (seeds 4, 6 and 8) held
+  -0.7 V for a zero input in every other period. In those holds the
+  bootstrapped S3 of one side never closed: at the end of the previous hold
+  XMg, still on, fought the 1 um discharge stack, its gate stayed at
+  0.16 V through track, and XMturn (0.5 um) could not switch XMg off. XMturn
+  went to 1 um, the discharge stack and XMx1 to 2 um, and the three samples
+  then hold 0.001 V and +0.497 V for inputs 0 and +0.5 V (settling deck of
+  each sample at ss_cold, code 2, schematic).
