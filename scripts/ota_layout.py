@@ -517,10 +517,10 @@ def pair_row(k):
 
 
 # PMOS cascodes with each booster's PMOS half at its own end
-BOOSTER_PMOS = ["XMpd7"] + booster("XBp", ["XMC1", "XMC2"]) \
+BOOSTER_PMOS = booster("XBp", ["XMC1", "XMC2"]) \
     + alternate("XBp/XMS1", "XBp/XMS2", 2 * unit_count("XBp/XMS1"))
 CASCODE = mirrored_row(BOOSTER_PMOS + [None] + alternate("XM7", "XM8", unit_count("XM7")), (),
-                       {**both("XM7", "XM8"), **booster_pairs(), **both("XMpd7", "XMpd8")})
+                       {**both("XM7", "XM8"), **booster_pairs()})
 
 # loads and CMFB loads, with the load diode and its cascode in the middle
 LOAD = mirrored_row(alternate_pairs(("XM9", "XM10"), ("XM9c", "XM10c"), 2 * unit_count("XM9")),
@@ -531,8 +531,7 @@ LOAD = mirrored_row(alternate_pairs(("XM9", "XM10"), ("XM9c", "XM10c"), 2 * unit
 TAIL = spread(["XM0", "XMBNT", "XMBT"])
 
 # booster bias and the PMOS clamps
-PBIAS = spread(["XMBB", "XMQP", "XIpp", "XMQC", "XMBG", "XMpd1", "XMpd2", "XMpd3", "XMpd4", "XMpd5", "XMpd6",
-                "XPc4"])
+PBIAS = spread(["XMBB", "XMQP", "XSpp", "XIpp", "XMQC", "XMBG", "XMpd1", "XMpd2", "XMpd3", "XMpd6", "XPc4"])
 
 # each booster's NMOS half, the right one a mirror image of the left
 BOOSTER_NMOS = [(None, False)] + [(d, False) for d in alternate("XBp/XML1", "XBp/XML2", 2 * unit_count("XBp/XML1"))
@@ -638,13 +637,14 @@ REFERENCE_INNER = REFERENCE_OUTER - REFERENCE_SPAN
 
 TRUNKS = {
     "vss": [(-X_OUTER + 2.6, NMOS_ROWS + LEFT_COLUMN + ["caps"]), (X_OUTER - 2.6, NMOS_ROWS + RIGHT_COLUMN + ["caps"])],
-    "vdd": [(-X_PWELL + 1.8, PMOS_ROWS + ["caps"]), (X_PWELL - 1.8, PMOS_ROWS)],
+    "vdd": [(-X_PWELL + 1.8, PMOS_ROWS), (X_PWELL - 1.8, PMOS_ROWS)],
 
     # left column: booster p, then the bias lines
     "XBp/x": [(-column(0), ["boosterp", "cascode"])],
     "XBp/f2": [(-column(1), ["boosterp", "cascode"])],
     "XBp/f1": [(-column(2), ["boosterp", "cascode"])],
     "gp": [(-column(3), ["boosterp", "cascode"])],
+    "pt": [(-column(4), ["caps", "pbias"])],
     "dp": [(-column(5), ["boosterp", "cascode", "load"])],
     "refp": [(-REFERENCE_OUTER, ["boosterp", "reference"])],
     "vbbc": [(-column(8), ["nbias", "cascode", "pbias"])],
@@ -688,7 +688,7 @@ TRUNKS = {
     "vbb": [(-10.5, ["cascode", "pbias"])],
     "vbt": [(-12.5, ["tail", "pbias"])],
     "cmg": [(10.5, ["load", "pbias"])],
-    "pdb": [(12.5, ["cascode", "pbias"])],
+    "pdb": [(12.5, ["pbias"])],
     "ref": [(-REFERENCE_INNER, ["load", "reference"]), (REFERENCE_INNER, ["load", "reference"])],
 }
 WIDE_TRUNKS = {"vdd": 1.0, "vss": 1.0}
@@ -714,7 +714,7 @@ def stack_height(names):
 # and the output load's nodes then see the same neighbours on both sides.
 # The sense node cms lies between the precharge divider's lines, which are
 # still once precharge ends.
-CAP_CHANNEL = ["vss", ("clp", "cln"), ("outp", "outn"), ("vdd", "pn"), "cms", "pm", "rop", "ros", "ron", "ros2"]
+CAP_CHANNEL = ["vss", ("clp", "cln"), ("outp", "outn"), ("pt", "pn"), "cms", "pm", "rop", "ros", "ron", "ros2"]
 CHANNEL_PITCH = 0.8
 
 
