@@ -70,7 +70,7 @@ Sinks at vdd - 0.55 V, sources at 0.5 V, currents in uA.
 | ss_cold | 11.17 | 37.02 | 55.53 | 166.6 | 37.87 | 56.81 | 170.4 | 101.4 |
 | ff_hot | 20.73 | 73.76 | 110.6 | 331.9 | 71.77 | 107.7 | 323.1 | 182.8 |
 
-The bench prints law_error_pct, the deviation of codes 0, 2 and 7 from (code + 2)/3 of code 1. It stays within 0.03% everywhere (the largest, 0.026%, is ibp0 at code 7 at ff_hot). At ss_cold the outputs give 0.69 of their tt value, so code 7 reaches 2.07 times the tt code 1 current there. The own current is everything the block draws from vdd except the five outputs, the vcmo divider included. It meets the 150 uA budget at tt and is 8 uA lower than with the 48 uA PMOS feed. The whole macro draws 2.351 mA at tt with this block (supply bench, tt, code 1).
+The bench prints law_error_pct, the deviation of codes 0, 2 and 7 from (code + 2)/3 of code 1. It stays within 0.03% everywhere (the largest, 0.026%, is ibp0 at code 7 at ff_hot). At ss_cold the outputs give 0.69 of their tt value, so code 7 reaches 2.07 times the tt code 1 current there. The own current is everything the block draws from vdd except the five outputs, the vcmo divider included. It meets the 150 uA budget at tt and is 8 uA lower than with the 48 uA PMOS feed. The whole macro draws 2.345 mA at tt with this block (supply bench, tt, code 1).
 
 ### Output compliance (bias_currents)
 
@@ -141,18 +141,18 @@ bias_lines_mv is how far the OTA's bias lines stand from their level at edge 12 
 
 | corner | phase | bias_lines_mv, former / now | furthest line | wakeup_ns, former / now | ready_error_pct, former / now |
 |---|---|---|---|---|---|
-| tt | clk low | 0.778 / 0.802 | vbp | 106 / 106 | 0.0139 / 0.0145 |
-| tt | clk high | 0.748 / 0.760 | vbp | 120 / 120 | 0.0128 / 0.0133 |
-| tt | near edge | 0.749 / 0.756 | vbp | 125.1 / 125.1 | 0.0128 / 0.0133 |
-| ss_hot | clk low | 2.146 / 2.278 | vbp | 106 / 131 | 0.0323 / 0.0436 |
-| ss_hot | clk high | 2.161 / 2.244 | vbp | 120 / 145 | 0.0307 / 0.0391 |
-| ss_hot | near edge | 2.188 / 2.241 | vbp | 125.1 / 150.1 | 0.0322 / 0.0389 |
-| ss_cold | clk low | 2.132 / 2.022 | vbp | 106 / 106 | 0.0045 / 0.0043 |
-| ss_cold | clk high | 1.974 / 1.957 | vbp | 120 / 120 | 0.0029 / 0.0031 |
-| ss_cold | near edge | 1.952 / 1.949 | vbp | 125.1 / 125.1 | 0.0026 / 0.0030 |
-| ff_hot | clk low | 0.788 / 0.764 | vbnc | 106 / 106 | 0.0287 / 0.0299 |
-| ff_hot | clk high | 0.777 / 0.769 | vbnc | 120 / 120 | 0.0271 / 0.0278 |
-| ff_hot | near edge | 0.776 / 0.769 | vbnc | 125.1 / 125.1 | 0.0271 / 0.0278 |
+| tt | clk low | 0.771 / 0.795 | vbp | 106 / 106 | 0.0136 / 0.0142 |
+| tt | clk high | 0.741 / 0.753 | vbp | 120 / 120 | 0.0125 / 0.0130 |
+| tt | near edge | 0.742 / 0.749 | vbp | 125.1 / 125.1 | 0.0126 / 0.0130 |
+| ss_hot | clk low | 2.141 / 2.272 | vbp | 106 / 131 | 0.0312 / 0.0426 |
+| ss_hot | clk high | 2.155 / 2.238 | vbp | 120 / 145 | 0.0298 / 0.0381 |
+| ss_hot | near edge | 2.182 / 2.235 | vbp | 125.1 / 150.1 | 0.0312 / 0.0379 |
+| ss_cold | clk low | 2.128 / 2.018 | vbp | 106 / 106 | 0.0044 / 0.0043 |
+| ss_cold | clk high | 1.970 / 1.953 | vbp | 120 / 120 | 0.0026 / 0.0029 |
+| ss_cold | near edge | 1.948 / 1.945 | vbp | 125.1 / 125.1 | 0.0024 / 0.0029 |
+| ff_hot | clk low | 0.813 / 0.789 | vbnc | 106 / 106 | 0.0278 / 0.0290 |
+| ff_hot | clk high | 0.802 / 0.794 | vbnc | 120 / 120 | 0.0262 / 0.0269 |
+| ff_hot | near edge | 0.801 / 0.794 | vbnc | 125.1 / 125.1 | 0.0262 / 0.0269 |
 
 The row bias_lines_settled (1 mV) is still missed at ss_hot and ss_cold, and the faster bias did not move it. The bias block's own share is now small. vbb is fed by a sink identical to the one on vbp, from the same gate lines, and it is within 0.12 mV of its level at edge 3 and 0.02 mV at edge 4 at every corner (scratch runs of track_hold_core with run from edge 2, release 0.1 ns before a rising edge). What keeps vbp off is the OTA while precharge is on and the clock runs. In the same runs, whose precharge is held to edge 9, vbp stays this far above its level at the end of every hold phase under precharge and returns within one period after precharge ends:
 
@@ -165,7 +165,7 @@ The row bias_lines_settled (1 mV) is still missed at ss_hot and ss_cold, and the
 
 So vbp carries a steady offset of 1.2 to 1.5 mV under precharge at the ss corners, on top of a kick from the start of run at edge 2 that has decayed to about 1 mV by edge 4. Neither can be reached from the bias block, whose outputs are current sources into the OTA's own diodes.
 
-The wake-up at ss_hot got one period longer with this design. The first sample after precharge is now 0.060 to 0.066% off instead of 0.047 to 0.049%, so the first sample within 0.05% moved from edge 5 to edge 6 of the bench (wakeup 131 to 150 ns, still inside the 170 ns budget). The cause is the boost itself. In scratch runs of track_hold_core at ss_hot, released 6 ns before a rising edge, the first sample was 0.069% off with this design, 0.052% with the boost disabled and 0.063% with the source currents trimmed back to the former 77.5 uA. With the bias up within 10 ns, the OTA is biased while prech holds its outputs and before the clock runs, and at ss_hot it pulls both outputs about 200 mV below the precharge level, which the precharge switches cannot hold. The outputs recover once run starts, but the output common mode at the end of precharge is about 3 mV lower than with the slow bias, and the CMFB removes that by only about 0.65 a period.
+The wake-up at ss_hot got one period longer with this design. The first sample after precharge is now 0.059 to 0.064% off instead of 0.045 to 0.048%, so the first sample within 0.05% moved from edge 5 to edge 6 of the bench (wakeup 131 to 150 ns, still inside the 170 ns budget). The cause is the boost itself. In scratch runs of track_hold_core at ss_hot, released 6 ns before a rising edge, the first sample was 0.069% off with this design, 0.052% with the boost disabled and 0.063% with the source currents trimmed back to the former 77.5 uA. With the bias up within 10 ns, the OTA is biased while prech holds its outputs and before the clock runs, and at ss_hot it pulls both outputs about 200 mV below the precharge level, which the precharge switches cannot hold. The outputs recover once run starts, but the output common mode at the end of precharge is about 3 mV lower than with the slow bias, and the CMFB removes that by only about 0.65 a period.
 
 ### Power-down current (bias_powerdown)
 
@@ -178,7 +178,7 @@ A 400 ns transient with pd high, trim at 7 and no clock. powerdown_ua is the mea
 | ss_cold | 0.0001 | 0.04 nA | 0.02 nA |
 | ff_hot | 0.135 | 52 nA | 66 nA |
 
-The budget of 0.2 uA at ff_hot is met. The boost switches add about 19 nA there (0.116 uA before). The whole macro draws 1.616 uA at ff_hot with this block (powerdown bench, ff_hot), against 2 uA.
+The budget of 0.2 uA at ff_hot is met. The boost switches add about 19 nA there (0.116 uA before). The whole macro draws 1.622 uA at ff_hot with this block (powerdown bench, ff_hot), against 2 uA.
 
 ### Start-up (startup)
 
@@ -223,12 +223,12 @@ The OTA's bias lines within 1 mV when precharge ends (wakeup and scratch runs of
 
 | attempt | result |
 |---|---|
-| Former design | bias_lines_mv 2.15 to 2.19 mV at ss_hot, 1.95 to 2.13 mV at ss_cold (wakeup) |
-| Present design, the bias settled within 50 ns | 2.24 to 2.28 mV at ss_hot, 1.95 to 2.02 mV at ss_cold (wakeup). The remaining offset is the OTA's under precharge, see the results above |
+| Former design | bias_lines_mv 2.14 to 2.18 mV at ss_hot, 1.95 to 2.13 mV at ss_cold (wakeup) |
+| Present design, the bias settled within 50 ns | 2.24 to 2.27 mV at ss_hot, 1.95 to 2.02 mV at ss_cold (wakeup). The remaining offset is the OTA's under precharge, see the results above |
 | OTA without XPc3 and XPc4, so that cms is not tied to vbp in precharge (scratch copy of the OTA, track_hold_core, ss_hot, release 0.1 ns before an edge) | vbp +4.40 mV at edge 3 and +2.94 mV at edge 4, so that path is not the cause. A diagnosis, not a design |
 | OTA without Cr's switches to vbp (XSr2, XSr6), same runs | vbp +3.52 mV at edge 3 and +2.13 mV at edge 4. A diagnosis, not a design |
 | Former bias block on from the start and the OTA released at 9.9 ns, so that the bias is settled when the OTA starts | vbp +0.12 mV at edge 4, because vbp then approaches its precharge level from below and crosses its normal level near edge 4. The first valid sample was 0.071% off. A diagnosis, not a design |
-| vcmo divider at half its resistance (53 uA at tt), against the CMFB's refresh kicks on vcmo | wakeup bench at ss_hot: wakeup 106 to 125.1 ns and ready_error_pct 0.026 to 0.029%, bias_lines_mv 2.23 to 2.27 mV. In track_hold_core the first sample after precharge was 0.048% off against 0.069% (release 6 ns before an edge) and 0.051% against 0.072% (0.1 ns before an edge), at 1.35 times the width 0.060% and 0.063%, and at 1.85 times 0.051% and 0.054%. Not taken, because the divider would draw 64 uA at ff_hot, over the 60 uA of the architecture's section Bias and trim, and the own current 166 uA at tt, over its 150 uA budget, only to make up for the OTA's precharge |
+| vcmo divider at half its resistance (53 uA at tt), against the CMFB's refresh kicks on vcmo | wakeup bench at ss_hot, wakeup 106 to 125.1 ns, ready_error_pct 0.025 to 0.028% and bias_lines_mv 2.23 to 2.26 mV. In track_hold_core the first sample after precharge was 0.048% off against 0.069% (release 6 ns before an edge) and 0.051% against 0.072% (0.1 ns before an edge), at 1.35 times the width 0.060% and 0.063%, and at 1.85 times 0.051% and 0.054%. Not taken, because the divider would draw 64 uA at ff_hot, over the 60 uA of the architecture's section Bias and trim, and the own current 166 uA at tt, over its 150 uA budget, only to make up for the OTA's precharge |
 
 Sink compliance within 1% (scratch DC sweeps of one sink with its diode branch at 40 uA, 0.3 V to vdd):
 
@@ -258,8 +258,8 @@ The sg13_lv NMOS has an Early voltage of only 0.6 to 1.5 V at Vds 0.2 V for ever
 
 ## Not run and open points
 
-- bias_lines_settled is missed at ss_hot (2.24 to 2.28 mV) and ss_cold (1.95 to 2.02 mV). vbb, driven like vbp, is within 0.02 mV at edge 4, and the offset is the OTA's under precharge with the clock running. The OTA's vbp line (and vbnc at ss_cold) would have to hold its level during precharge, and that is outside this block. Neither the precharge path from cms to vbp nor Cr's switch to vbp is the cause (see the attempts).
-- The OTA's precharge does not hold the outputs once the OTA is biased, and at ss_hot they sit about 200 mV below the precharge level until run starts. With the fast bias this made the wake-up at ss_hot one period longer (150.1 ns) and ready_error_pct 0.044%, both within their limits. A vcmo divider at half its resistance gets back to 125.1 ns and 0.029% at ss_hot for 27 uA (see the attempts), if the OTA's precharge stays as it is.
+- bias_lines_settled is missed at ss_hot (2.24 to 2.27 mV) and ss_cold (1.95 to 2.02 mV). vbb, driven like vbp, is within 0.02 mV at edge 4, and the offset is the OTA's under precharge with the clock running. The OTA's vbp line (and vbnc at ss_cold) would have to hold its level during precharge, and that is outside this block. Neither the precharge path from cms to vbp nor Cr's switch to vbp is the cause (see the attempts).
+- The OTA's precharge does not hold the outputs once the OTA is biased, and at ss_hot they sit about 200 mV below the precharge level until run starts. With the fast bias this made the wake-up at ss_hot one period longer (150.1 ns) and ready_error_pct 0.043%, both within their limits. A vcmo divider at half its resistance gets back to 125.1 ns and 0.028% at ss_hot for 27 uA (see the attempts), if the OTA's precharge stays as it is.
 - At code 7 the reference takes 51.9 ns at ss, 1.32 V, -40 C (a crossing), against 50 ns.
 - Sink compliance (2.6 to 3.4% spread) and supply dependence (reference up to 2.5%, ibn0 up to 6.5%) are worse than the first cut.
 - No mismatch run and no .noise run were made for this block.
