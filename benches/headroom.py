@@ -71,7 +71,7 @@ Rtopn topn 0 1g
 """
 
 
-def deck(where, code):
+def deck(where, code, edges=True):
     bits = [(code >> bit) & 1 for bit in range(3)]
     trim = "\n".join(f"Vtrim{bit} trim{bit} 0 {{supply * {value}}}" for bit, value in enumerate(bits))
     devices = ota_devices(where.netlist)
@@ -108,7 +108,7 @@ def deck(where, code):
         'echo "halves $nmos_half $&pmos_half $&a_boost"', "destroy all",
     ]
     control = ["set num_threads=1", *halves]
-    for edge in (-SWING, SWING):
+    for edge in (-SWING, SWING) if edges else ():
         control += [f"alterparam swing={edge}", "reset", "op",
                     f'echo "edge {edge:+.2f}"', *margins,
                     "let boost_p = v(xota.gp)", "let boost_n = v(xota.gn)",
@@ -149,6 +149,15 @@ def parse(text):
     return out, halves
 
 
+def halves_of(text):
+    """NMOS half, PMOS half and booster gain at vcmo from the log."""
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == "halves" and len(fields) == 4:
+            return tuple(float(field) for field in fields[1:])
+    raise BenchError("the log holds no gain halves")
+
+
 def main():
     where = corner()
     codes = [recorded_code(where.name)]
@@ -165,6 +174,13 @@ def main():
                   + f" mV; booster outputs {boosters[0]:.3f} / {boosters[1]:.3f} V")
             print(f"margin_mv = {1e3 * min(margins.values()):.1f}")
             print(f"edge_gain_db = {gain:.2f}")
+
+    # the halves at every other code, so that the trim range can be read
+    for code in sorted(set(range(8)) - set(codes)):
+        text = run_ngspice(deck(where, code, edges=False), where.folder / f"halves_code{code}.sp")
+        nmos_half, pmos_half, boost = halves_of(text)
+        print(f"# code {code}, outputs at vcmo: NMOS half {nmos_half:.2f} dB, PMOS half {pmos_half:.2f} dB, "
+              f"booster gain {boost:.1f}")
 
 
 if __name__ == "__main__":
