@@ -89,6 +89,11 @@ code 7).
 | noise, tt, code 1, 85 C | 200.5 uVrms, noise factor 4.16 |
 | noise, ff_hot, code 0, 85 C | 218.3 uVrms, noise factor 3.21 |
 
+The OTA is drawn (doc/layout.md). `signoff run signoff/ota.toml` passes DRC
+and LVS, and its row ota_gain, the OTA alone with bench bias currents over
+the whole trim range, gives 46.70 to 52.57 dB over the four corners on the
+extracted netlist (worst at ss_hot).
+
 ## Attempts
 
 ### Gain
