@@ -5,7 +5,7 @@ switched-capacitor CMFB, both gain boosters, the output load and the
 precharge divider. scripts/ota_layout.py reads the ota subcircuit of
 cells/ota.spice with its two booster instances opened, places the kit's
 PCells (library SG13_dev) one at a time and routes them by hand into
-build/gds/ota.gds. The cell measures 129.0 x 213.9 um (27591 um² by the LVS
+build/gds/ota.gds. The cell measures 129.0 x 217.8 um (28101 um² by the LVS
 run). The sampler, bias and clockgen blocks stay schematic.
 
 ![ota layout](ota_layout.png)
@@ -37,12 +37,12 @@ Rows from the bottom up:
 | nbias, left column | MNC1, MNC2, MQ, MQCN, MBGN, Mpd9 to Mpd11 | |
 | boosterp, left column | ML1, ML2, MA1, MA2, MAT of XBp | each pair in a b b a order |
 | switch, right column | Sr1 to Sr8, Pc3, Ipn | the refresh switches of each side grouped |
-| precharge, right column | Pc1, Pc2 (2 each), Spn (8) | Spn between Pc1 and Pc2 |
+| precharge, right column | Pc1, Pc2, Spn (2 each) | Spn between Pc1 and Pc2 |
 | boostern, right column | the same of XBn | mirror image of boosterp |
-| cascode | M7, M8 (12 each); Mpd7, MC1, MC2, MS1, MS2 of XBp at the left end, their XBn mirror at the right | a dummy between each booster and the cascodes |
+| cascode | M7, M8 (12 each); MC1, MC2, MS1, MS2 of XBp at the left end, their XBn mirror at the right | a dummy between each booster and the cascodes |
 | load | M9, M10, M9c, M10c (10 each), MBP, MBPX (5 each) | loads in a c b e e b c a order, MBP and MBPX alternating in the middle |
 | tail | M0 (25), MBNT (12), MBT (4) | each device spread evenly over both halves, the odd M0 unit on the axis |
-| pbias | MBB, MQP, MQC, MBG, Mpd1 to Mpd6, Pc4, Ipp | |
+| pbias | MBB, MQP, MQC, MBG, Spp, Ipp, Pc4, Mpd1 to Mpd3, Mpd6 | |
 | top of the PMOS well | Rrp, Rrn | on their side, each from its booster's reference trunk inwards |
 
 Each row ends in a dummy unit at both sides, with drain, gate and source on
@@ -55,8 +55,7 @@ strips, so that neighbouring units of M5 and M6 face each other with outp and
 outn rather than with the folding nodes.
 
 Each booster sits beside the cascode that it drives. Its PMOS half (the
-current sources MS1, MS2, the cascodes MC1, MC2 and the clamp of its output)
-ends the cascode row, and its NMOS half (pair, tail and mirror) tops the
+current sources MS1, MS2 and the cascodes MC1, MC2) ends the cascode row, and its NMOS half (pair, tail and mirror) tops the
 column right below, inside the substrate ring. The two reference resistors
 (Rrp, Rrn) lie on their side along the top of the PMOS well, so their bodies
 are over the vdd well as the schematic asks.
@@ -105,7 +104,9 @@ then CL. The right-hand caps are drawn as mirror images, pins included, so
 each pair has the same surroundings and the same wiring on both sides. The
 series resistors Rzp and Rzn lie over Cc and the precharge divider (Rpa,
 Rpb) over Cr, each between the stubs of the plates below it. These four
-resistors are over the substrate, which is their schematic bulk (vss).
+resistors are over the substrate, which is their schematic bulk (vss). The
+divider's top (pt) runs up a trunk of its own to its switch Spp, a PMOS in
+the bias row.
 
 ## Guard rings and ties
 
@@ -125,15 +126,15 @@ the top cell. Positions in um from build/gds/ota.gds:
 
 | port | x | y | port | x | y |
 |---|---|---|---|---|---|
-| inp | -2.50 | 135.37 | vbp | 40.89 | 204.41 |
-| inn | 2.50 | 135.97 | vbt | -12.50 | 205.02 |
-| outp | -16.60 | 162.74 | vbb | -10.50 | 201.41 |
-| outn | 16.60 | 168.74 | vbn | -48.09 | 191.06 |
-| cms | 45.69 | 206.22 | vbnc | -46.89 | 133.22 |
-| cmg | 10.50 | 205.62 | p1 | 46.89 | 119.11 |
+| inp | -2.50 | 135.37 | vbp | 40.89 | 206.81 |
+| inn | 2.50 | 135.97 | vbt | -12.50 | 207.81 |
+| outp | -16.60 | 162.13 | vbb | -10.50 | 200.81 |
+| outn | 16.60 | 168.13 | vbn | -48.09 | 190.46 |
+| cms | 45.69 | 209.81 | vbnc | -46.89 | 133.22 |
+| cmg | 10.50 | 208.81 | p1 | 46.89 | 119.11 |
 | vcmo | 55.29 | 123.01 | p2 | 57.69 | 119.71 |
-| pdb | 12.50 | 196.91 | prech | 37.29 | 198.72 |
-| pd | -45.69 | 128.72 | vdd | -58.47 | 207.26 |
+| pdb | 12.50 | 195.72 | prech | 37.29 | 197.52 |
+| pd | -45.69 | 128.72 | vdd | -58.47 | 211.22 |
 | vss | -61.59 | 152.78 | | | |
 
 ## Running it
@@ -165,8 +166,8 @@ draws cases on both sides of each limit.
 
 signoff/track_hold.toml gives the ota cell its layout, so every bench of the
 macro simulates the extracted OTA. Extraction gives one transistor for each
-finger, under new names (745 transistors and 59 dummies for the schematic's
-72), so a bench cannot probe a device by its schematic name. The command
+finger, under new names (739 transistors and 62 dummies for the schematic's
+69), so a bench cannot probe a device by its schematic name. The command
 benches find the fingers of each schematic device with ota_devices()
 (benches/macro.py), which matches model, size, gate, bulk and the two channel
 ends in either order. The headroom bench probes the first finger and scales
@@ -177,14 +178,14 @@ are now printed by the headroom bench. `--schematic` still runs any bench on
 the schematic.
 
 A run on the extracted OTA takes longer, since ngspice sees ten times the
-transistors. One corner of the loop bench took 6 to 8 minutes against about
-1 minute on the schematic, one settling transient about 5.4 minutes against
-1.2, one corner of ota_loop 2 to 3.5 minutes against 10 s, and the noise
-bench 50 s against 5 s (runs of Results, one thread each).
+transistors. One corner of the loop bench took 6 to 7 minutes against about
+1 minute on the schematic, one settling transient about 4.6 minutes against
+1.2, one corner of ota_loop 2 to 3 minutes against 10 s, and the noise bench
+56 s against 7 s (runs of Results, one thread each).
 
 ## Results
 
-All figures are from the layout of commit 9c27553, extracted with
+All figures are from the layout of commit 2b91364, extracted with
 capacitance only, and the OTA of cells/ota.spice at that commit, unless a
 row says schematic. The schematic carries no wire loads.
 
@@ -192,8 +193,8 @@ row says schematic. The schematic carries no wire loads.
 |---|---|---|
 | kit DRC | `make drc` | no violation |
 | DRC | `signoff run signoff/ota.toml` | no violation (density and antenna rules not run) |
-| LVS | `signoff run signoff/ota.toml` | 84 devices and 19 ports match |
-| extraction | `signoff run signoff/ota.toml` | 2402 fF of wiring capacitance (ota.wiring_fF) |
+| LVS | `signoff run signoff/ota.toml` | 81 devices and 19 ports match |
+| extraction | `signoff run signoff/ota.toml` | 2393 fF of wiring capacitance (ota.wiring_fF) |
 | LU.b | `make layout-rules` | lu_b_violations = 0 |
 | wide-metal space | `make layout-rules` | wide_metal_violations = 0 |
 | rule-script tests | `python3 -m pytest -q tests/test_layout_rules.py` | 28 passed |
@@ -224,11 +225,11 @@ largest couplings read from the same netlist:
 
 | net | wiring, fF | largest couplings, fF |
 |---|---|---|
-| fp, fn | 229.4, 228.9 | vss 62, tail 56, vbn 36, outp 28, the other folding node 17 |
-| outp, outn | 132.9, 131.7 | fp 28, dp 28, the other output 19, vss 17 |
-| dp, dn | 100.6, 98.9 | vdd 39, outp 28, the other side 11 |
+| fp, fn | 229.7, 229.3 | vss 62, tail 56, vbn 36, outp 28, the other folding node 17 |
+| outp, outn | 132.9, 130.4 | fp 28, dp 28, the other output 19, vss 17 |
+| dp, dn | 101.1, 98.7 | vdd 39, outp 28, the other side 11 |
 | tail | 221.9 | fp and fn 56 each, inp and inn 36 each, vdd 21 |
-| cms | 49.3 | vss 14, pm 5, vdd 5, pn 4, prechb 0.5 |
+| cms | 49.2 | vss 14, pm 5, vdd 4, pn 4, prechb 0.5 |
 
 Most of it sits inside the devices: each drain strip of the pair runs 10 um
 between two source strips on tail, each drain strip of a cascode beside its
@@ -258,20 +259,20 @@ hold, fu the unity-feedback crossover and fp2 the second pole.
 
 | corner | netlist | gain, dB | phase margin, deg | CM phase margin, deg | op CM error, mV | damping | fu, MHz | fp2, MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | schematic | 49.53 to 51.14 | 67.1 to 70.7 | 88.1 to 90.2 | -3.79 to -1.01 | 0.86 to 0.90 | 263 to 857 | 745 to 2009 |
-| tt | extracted | 49.53 to 51.14 | 66.0 to 68.2 | 89.5 to 91.1 | -3.79 to -1.01 | 0.82 to 0.84 | 237 to 758 | 588 to 1685 |
-| ss_hot | schematic | 46.83 to 48.54 | 70.7 to 73.1 | 88.7 to 90.6 | -3.35 to -1.64 | 0.94 to 0.97 | 199 to 651 | 646 to 1834 |
-| ss_hot | extracted | 46.83 to 48.54 | 69.1 to 70.6 | 89.9 to 91.3 | -3.35 to -1.64 | 0.88 to 0.89 | 180 to 580 | 504 to 1501 |
-| ss_cold | schematic | 50.52 to 52.53 | 72.2 to 73.8 | 87.5 to 89.0 | -4.58 to -4.26 | 0.99 to 1.01 | 219 to 724 | 749 to 2228 |
-| ss_cold | extracted | 50.52 to 52.53 | 70.4 to 71.2 | 88.6 to 89.8 | -4.58 to -4.26 | 0.91 to 0.92 | 199 to 645 | 578 to 1796 |
-| ff_hot | schematic | 48.12 to 50.23 | 61.4 to 66.9 | 89.1 to 92.2 | -4.06 to 2.65 | 0.75 to 0.81 | 318 to 1008 | 739 to 1834 |
-| ff_hot | extracted | 48.12 to 50.23 | 61.0 to 64.7 | 90.8 to 93.5 | -4.06 to 2.65 | 0.72 to 0.76 | 284 to 889 | 596 to 1587 |
+| tt | schematic | 49.53 to 51.14 | 67.1 to 70.7 | 88.1 to 90.2 | -3.79 to -1.01 | 0.86 to 0.90 | 263 to 857 | 745 to 2008 |
+| tt | extracted | 49.53 to 51.14 | 65.9 to 68.2 | 89.5 to 91.1 | -3.79 to -1.01 | 0.82 to 0.84 | 237 to 759 | 588 to 1684 |
+| ss_hot | schematic | 46.83 to 48.54 | 70.7 to 73.1 | 88.7 to 90.6 | -3.35 to -1.64 | 0.94 to 0.97 | 199 to 651 | 646 to 1833 |
+| ss_hot | extracted | 46.83 to 48.54 | 69.1 to 70.6 | 89.9 to 91.4 | -3.35 to -1.64 | 0.88 to 0.89 | 180 to 581 | 504 to 1500 |
+| ss_cold | schematic | 50.52 to 52.53 | 72.1 to 73.8 | 87.5 to 89.0 | -4.58 to -4.26 | 0.99 to 1.00 | 219 to 724 | 749 to 2226 |
+| ss_cold | extracted | 50.52 to 52.53 | 70.4 to 71.2 | 88.6 to 89.9 | -4.58 to -4.26 | 0.91 to 0.92 | 199 to 645 | 577 to 1793 |
+| ff_hot | schematic | 48.12 to 50.23 | 61.4 to 66.9 | 89.1 to 92.2 | -4.06 to 2.65 | 0.75 to 0.81 | 318 to 1008 | 738 to 1833 |
+| ff_hot | extracted | 48.12 to 50.23 | 61.0 to 64.7 | 90.8 to 93.5 | -4.06 to 2.65 | 0.72 to 0.76 | 284 to 889 | 596 to 1586 |
 
 The drawn OTA keeps the schematic's DC gain and operating point. The wiring
 lowers the second pole by 13 to 23% and the crossover by 9 to 12%, so the
 phase margin falls by 0.4 to 2.6 degrees and the damping in hold by 0.03 to
-0.09. Every row of the bench is met on the extracted OTA at every corner,
-the phase margin with 1.0 degree to spare at ff_hot, code 7.
+0.08. Every row of the bench is met on the extracted OTA at every corner,
+the phase margin with 0.95 degrees to spare at ff_hot, code 7.
 
 ### Settling at tt
 
@@ -279,22 +280,22 @@ the phase margin with 1.0 degree to spare at ff_hot, code 7.
 build/layout_settling_tt` on the extracted OTA, and `--schematic` (out
 build/layout_settling_tt_sch). The bench checks that the recorded code (1 at
 tt, benches/trim_codes.csv) is the lowest one within its 7.0 ns target at
-tt. On the extracted OTA code 1 took 7.186 ns, so the bench tried codes 3
-(4.985 ns) and 2 (5.805 ns) and stopped with "the search picks code 2 at
+tt. On the extracted OTA code 1 took 7.152 ns, so the bench tried codes 3
+(4.942 ns) and 2 (5.764 ns) and stopped with "the search picks code 2 at
 tt, but code 1 is recorded", printing no figure. The schematic gave
-6.849 ns at code 1 (tight repeat 6.848 ns, code 0 9.409 ns). Each
+6.811 ns at code 1 (tight repeat 6.811 ns, code 0 9.379 ns). Each
 history's figures below were measured from the runs' own waveforms
 (settle_codeN.txt) with the bench's functions:
 
 | history | schematic, code 1 | extracted, code 1 | extracted, code 2 |
 |---|---|---|---|
-| 0 to +0.5 V | 6.347 ns | 6.678 ns | 5.423 ns |
-| +0.5 to 0 V | 4.688 ns | 5.027 ns | 4.198 ns |
-| 0 to -0.5 V | 6.360 ns | 6.660 ns | 5.403 ns |
-| -0.5 to +0.5 V | 6.840 ns | 7.186 ns | 5.805 ns |
-| +0.5 to -0.5 V | 6.849 ns | 7.167 ns | 5.785 ns |
-| slewing ends, worst history | 2.903 ns | 3.467 ns | 2.813 ns |
-| error 6 ns after clk falls, largest | 1.216 mV | 1.744 mV | 0.152 mV |
+| 0 to +0.5 V | 6.309 ns | 6.642 ns | 5.382 ns |
+| +0.5 to 0 V | 4.677 ns | 5.009 ns | 4.183 ns |
+| 0 to -0.5 V | 6.323 ns | 6.621 ns | 5.356 ns |
+| -0.5 to +0.5 V | 6.802 ns | 7.152 ns | 5.764 ns |
+| +0.5 to -0.5 V | 6.811 ns | 7.130 ns | 5.740 ns |
+| slewing ends, worst history | 2.914 ns | 3.473 ns | 2.824 ns |
+| error 6 ns after clk falls, largest | 1.176 mV | 1.653 mV | 0.136 mV |
 
 The extracted waveform at code 1 follows the schematic's with no added
 ringing. It settles 0.34 ns later because slewing ends 0.56 ns later: the
@@ -307,7 +308,7 @@ search (`make trim`) again on the extracted OTA.
 ### Noise
 
 `signoff sim signoff/track_hold.toml noise --corner tt --samples 0` (85 C
-from the row): 200.25 uVrms on the extracted OTA against 200.54 uVrms on the
+from the row): 200.59 uVrms on the extracted OTA against 200.62 uVrms on the
 schematic, with M1 and M2 at 10.5% of the hold noise each against 12.0%,
 and the reference resistors at 4.1% each against 2.7%. This run checks that
 the bench reads the drawn OTA, and no other corner was run.
@@ -356,9 +357,9 @@ the bench reads the drawn OTA, and no other corner was run.
   contact bar too short and too close to its neighbour. It appeared when
   the two-row NMOS cascodes moved the PMOS well up. Contact centres are now
   put on the grid before the contact is drawn.
-- **A cell 157 um wide after a resize.** The OTA's retuning raised M5, M6
-  and MBNX to 40 fingers and Spn to 16, and added Pc4 with an inverter for
-  prechb. `make layout` placed the resized devices by itself and stopped at
+- **A cell 157 um wide after a resize.** A retuning of the OTA raised M5,
+  M6 and MBNX to 40 fingers and Spn to 16, and added Pc4 with an inverter
+  for prechb. `make layout` placed the resized devices by itself and stopped at
   Pc4, which no row held. Once Pc4 had a place, the NMOS cascode row came
   out 153 um long and the cell 157 um wide. The NMOS cascodes now take two
   rows that swap their order, the
