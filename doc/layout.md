@@ -55,8 +55,9 @@ strips, so that neighbouring units of M5 and M6 face each other with outp and
 outn rather than with the folding nodes.
 
 Each booster sits beside the cascode that it drives. Its PMOS half (the
-current sources MS1, MS2 and the cascodes MC1, MC2) ends the cascode row, and its NMOS half (pair, tail and mirror) tops the
-column right below, inside the substrate ring. The two reference resistors
+current sources MS1, MS2 and the cascodes MC1, MC2) ends the cascode row,
+and its NMOS half (pair, tail and mirror) tops the column right below,
+inside the substrate ring. The two reference resistors
 (Rrp, Rrn) lie on their side along the top of the PMOS well, so their bodies
 are over the vdd well as the schematic asks.
 
