@@ -303,8 +303,9 @@ ringing. It settles 0.34 ns later because slewing ends 0.56 ns later: the
 wiring adds to the capacitance that the slewing currents charge at the
 outputs, the folding nodes and the tail. Both netlists meet the
 specification's 9 ns at code 1, and the extracted OTA at code 2 meets the
-6 ns stretch row. The trim record comes from the schematic and needs the
-search (`make trim`) again on the extracted OTA.
+6 ns stretch row. Code 2 at tt draws about 3.1 mA, over the supply row, so
+the tt target of the search was raised to 7.5 ns and tt keeps code 1
+(doc/settling.md).
 
 ### Noise
 
