@@ -91,7 +91,11 @@ def estimate(where, code, name, circuit, output):
     body = COMMON.format(vdd=where.vdd, trim=trim) + circuit.format(vcmi=VCMI, beta=BETA, cp_ratio=1 / BETA - 1,
                                                                     cs=sampling_capacitor())
     lines = [f"* {name} noise at {where.name}, trim code {code}", f".include {where.header}",
-             f".include {where.netlist}", body, ".control", "set num_threads=1",
+             f".include {where.netlist}", body,
+             # With the OTA extracted, the hold operating point at ff_hot
+             # met a singular matrix without a shunt on every node.
+             ".option rshunt=1e12 itl1=2000",
+             ".control", "set num_threads=1",
              *[line.format(output=output, name=name) for line in ANALYSIS], ".endc", ".end", ""]
     text = run_ngspice("\n".join(lines), where.folder / f"noise_{name}.sp")
     total = measured(text, "onoise_total")

@@ -49,7 +49,9 @@ say extracted.
        -0.5 V, the final value just before the ADC switch opens, a 10 ps
        step and a repeat with tolerances ten times tighter.
      - The settling bench fails if the repeat moves ``settle_ns`` by
-       0.05 ns or more.
+       0.05 ns or more. With the OTA drawn the repeat agrees within
+       0.002 ns at every corner (7.15 ns at tt, 7.48 ns at ss_hot, 7.33 ns
+       at ss_cold, 7.57 ns at ff_hot, extracted).
    * - R4
      - In .ac of the hold configuration the CMFB and input nodes have no DC
        path, so the outputs sit at a rail.
@@ -85,7 +87,8 @@ say extracted.
      - pd must be high while vdd ramps. prech and ready are gated by run,
        and the count saturates.
      - The startup bench ramps vdd in 10 ns and 10 us with pd high, then
-       releases it: ``current_ratio`` 1.00 for every event at four corners.
+       releases it, at codes 0, 2 and 7: ``current_ratio`` 1.00 for every
+       event at four corners.
        An Icarus run from all 64 start states with pd low passed outside
        the project; the project's logic bench is not built yet.
    * - R8
@@ -112,8 +115,10 @@ say extracted.
        announces on to be within 0.05%, for each release phase, and reports
        the time from which all samples stay within it.
      - Row ``ready_valid`` (``wakeup.ready_error_pct``, at most 0.05%):
-       0.003 to 0.032% over the corners and release phases, with the
-       precharge from the release. Wake-up 106 to 125 ns.
+       with the OTA drawn 0.020% at tt, 0.009% at ss_cold and 0.036% at
+       ff_hot, but 0.073% at ss_hot, where the output common mode leaves
+       precharge a few mV low. Listed as open, with eight attempts in
+       doc/ota.md. Wake-up 106 to 156 ns.
    * - C2
      - Opposite full-scale samples were never tested, though the ADC
        capacitor keeps the last one.

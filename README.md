@@ -33,34 +33,48 @@ from the sequencer's netlist, which is generated from its SystemVerilog.
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), from `signoff run
-signoff/track_hold.toml` and, for the ss_cold wakeup and function figures,
-`signoff sim` of the same benches, at the trim code recorded for each corner
-in benches/trim_codes.csv. The last column names the bench; `make` prints
-the tt column and CI prints every corner.
+Figures with the OTA drawn and extracted (capacitance only) come from
+`signoff run signoff/track_hold.toml` as CI runs it, at the trim code
+recorded for each corner in benches/trim_codes.csv; the other blocks are
+schematic. Figures marked schematic are from `signoff sim` of the same
+bench on the schematic. The extracted figures are from the CI run of the
+commit that listed ready_valid as pending, read while it ran: its wake-up
+runs at ss_cold and ff_hot had then covered two of the three release
+phases. Its noise run at ff_hot stopped on a singular matrix in the hold
+deck; the ff_hot noise figure is from `signoff sim` of the noise bench after
+the fix (a 1 Tohm shunt on every node), with the OTA extracted. The clocks
+bench simulates clockgen alone, which has not changed since its figures
+were taken. The last column names the bench; `make` prints the tt column
+and CI prints every corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| trim code (recorded) | | 1 | 7 | 7 | 0 | settling |
-| hold settling, worst history | 9 ns | 6.40 ns | 7.55 ns | 11.37 ns (tight repeat moved 0.74 ns) | 5.46 ns | settling |
-| settling with mismatch, 8 samples | 9 ns | 6.16 to 6.77 ns | | | | settling |
-| OTA DC gain, worst code | 46 dB | 41.5 dB | 39.7 dB | 41.7 dB | 41.6 dB | loop |
-| phase margin, unity feedback, worst code | 60 deg | 73.8 deg | 75.1 deg | 74.8 deg | 72.1 deg | loop |
-| common-mode phase margin, worst code | 60 deg | 89.8 deg | 90.5 deg | 89.7 deg | 95.3 deg | loop |
-| sampled output noise at 85 C (estimate) | 250 uVrms | 292.5 uVrms | 285.6 uVrms | 285.6 uVrms | 305.7 uVrms | noise |
-| wake-up to the first sample within 0.05%, worst release phase | 200 ns | 131 ns | 256 ns | 231 ns | 175 ns | wakeup |
-| worst sample from ready on, against the settled value | 0.05% | 0.025% | 0.31% | 0.43% | 0.051% | wakeup |
-| held output against input, worst of eight levels | 1% FS | 0.47% FS | 1.28% FS | 1.08% FS | 0.42% FS | function |
-| supply current at 40 MS/s | 3 mA | 0.92 mA | | | | supply |
-| power-down current, clock running | 2 uA | | | | 0.74 uA | powerdown |
+| trim code (recorded, `make trim` on the schematic) | | 1 | 2 | 2 | 0 | settling |
+| hold settling, worst history | 9 ns | 7.15 ns | 7.48 ns | 7.33 ns | 7.57 ns | settling |
+| settling with mismatch, 8 samples | 9 ns | 6.61 to 7.53 ns | | | | settling |
+| OTA DC gain, worst code | 46 dB | 49.5 dB | 46.8 dB | 50.5 dB | 48.1 dB | loop |
+| phase margin, unity feedback, worst code | 60 deg | 65.9 deg | 69.1 deg | 70.4 deg | 61.0 deg | loop |
+| common-mode phase margin, worst code | 60 deg | 89.5 deg | 89.9 deg | 88.6 deg | 90.8 deg | loop |
+| sampled output noise at 85 C (estimate) | 250 uVrms | 200.6 uVrms | 190.6 uVrms | 190.6 uVrms | 214.6 uVrms | noise |
+| wake-up to the first sample within 0.05%, worst release phase | 200 ns | 125.1 ns | 175.1 ns | 120 ns (two of three phases run) | 145 ns (two of three phases run) | wakeup |
+| worst sample from ready on, against the settled value | 0.05% | 0.020% | 0.073% | 0.009% | 0.036% | wakeup |
+| OTA bias lines when precharge ends, against their settled level | 1 mV | 0.78 mV | 2.30 mV | 1.98 mV | 0.91 mV | wakeup |
+| held output against input, worst of eight levels | 1% FS | 0.49% FS | 0.92% FS | 0.42% FS | 0.55% FS | function |
+| supply current at 40 MS/s | 3 mA | 2.35 mA | | | | supply |
+| power-down current, clock running | 2 uA | | | | 1.62 uA | powerdown |
 | reference current after each start event | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup |
 | p1 to p2 non-overlap | 0.2 to 0.6 ns | 0.31 ns | 0.44 ns | 0.47 ns | 0.22 ns | clocks |
 | output hold after clk rises | 0.7 ns | 1.11 ns | 1.70 ns | 1.55 ns | 0.89 ns | clocks |
+| OTA alone, DC gain over every code (signoff/ota.toml) | 46 dB | 49.53 dB | 46.70 dB | 50.55 dB | 48.13 dB | ota_loop |
 
-The stretch row (settling within 6 ns at tt) reads 6.40 ns. Where a figure
-misses its limit, signoff/pending gives the reason, and doc/settling.md and
-doc/ota.md record what was tried. The settling model's agreement with the
-transistors, the logic bench and the sequencer's flow are not built yet.
+The drawn OTA passes DRC and LVS (`signoff run signoff/ota.toml`, SIGNOFF
+PASS), measures 129.0 x 217.8 um and adds 2393 fF of wiring capacitance
+(doc/layout.md). The stretch row (settling within 6 ns at tt) reads
+7.15 ns. Where a figure misses its limit, signoff/pending gives the reason,
+and doc/ota.md, doc/settling.md and doc/bias.md record what was tried.
+doc/crossings.md has the crossings of the operating range. The settling
+model's agreement with the transistors, the logic bench and the
+sequencer's flow are not built yet.
 
 ## Ports
 
