@@ -162,7 +162,8 @@ say extracted.
      - vcmi 0.25 V, S1 24 um at L 0.3 um.
      - Switches bench at ss_cold: S1 282 ohm at the top of its window
        (0 to 0.5 V), against 400 ohm. Function bench at full scale:
-       {function_figures}.
+       0.49% FS at tt, 0.92% at ss_hot, 0.42% at ss_cold and 0.55% at
+       ff_hot, extracted.
    * - R12
      - The trim scales every OTA current at fixed sizes, so the top code at
        ss_hot pushes the output stacks past the 0.29 V at each window edge.
