@@ -197,7 +197,8 @@ say extracted.
      - blocks the phase margin row
      - Output MIM (0.73 pF behind 250 ohm) instead of a larger Cs.
      - Loop bench: phase margin 61.4 to 73.8 degrees over every corner and
-       code, the lowest at ff_hot code 7 (59.1 degrees with a 0.6 pF MIM).
+       code, the lowest at ff_hot code 7 (59.1 degrees with a 0.6 pF MIM);
+       with the OTA drawn 61.0 degrees at ff_hot, 65.9 at tt.
    * - R16
      - Sinks and loads at the plan's bounds give a noise factor of about
        3.1 and hold noise above its budget.
