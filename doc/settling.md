@@ -66,7 +66,9 @@ figures, at each corner's recorded code:
 | phase margin, 8 samples, every code | 65.9 to 71.3 deg | 69.8 to 73.6 deg | 71.0 to 74.3 deg | 60.0 to 68.1 deg |
 
 Every settling sample meets 9 ns. Our own row loop_operating_point_mismatch
-takes tt, where the outputs stay within 8.9 mV of vcmo. At ss_cold and
+takes tt, where the outputs stay within 8.9 mV of vcmo on the schematic but
+reach 11.1 mV in one sample with the OTA drawn (CI run of the macro), so the
+row is listed open. At ss_cold and
 ff_hot they leave its 10 mV in 7 of 256 runs, with a spread of 4.4 to
 5.7 mV (one sigma) at each corner. The switched-capacitor CMFB has no
 integrator, so the offset of the loads' and sinks' currents under mismatch
