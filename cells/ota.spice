@@ -90,12 +90,12 @@ XSr8 ros2 p1 cms vss sg13_lv_nmos w=2u l=0.5u
 XSpp pt prechb vdd vdd sg13_lv_pmos w=100u l=0.13u ng=10        ; about 30 ohm, as XSpn, so that pm stays at vdd/2
 XRpa pt pm vss rppd w=2u l=3.7u                                ; 500 ohm, vdd/2 from 250 ohm during precharge; at 500 ohm the OTA pulled it 10 mV low
 XRpb pm pn vss rppd w=2u l=3.7u
-XSpn pn prech vss vss sg13_lv_nmos w=40u l=0.13u ng=4
+XSpn pn prech vss vss sg13_lv_nmos w=40u l=0.13u ng=4            ; about 30 ohm, matched to XSpp; L 0.13 leaks less than 0.5 here
 XPc1 outp prech pm vss sg13_lv_nmos w=20u l=0.5u ng=4          ; long L conducts at mid-supply in ss_cold
 XPc2 outn prech pm vss sg13_lv_nmos w=20u l=0.5u ng=4
-XPc3 cms prech vbp vss sg13_lv_nmos w=10u l=0.5u ng=2
+XPc3 cms prech vbp vss sg13_lv_nmos w=10u l=0.5u ng=2          ; 2 um could not pull cms back within the precharge at ss_cold
 XPc4 cms prechb vbp vdd sg13_lv_pmos w=10u l=0.5u ng=2         ; the outputs lift cms above vdd at release, where only a PMOS conducts
-XIpn prechb prech vss vss sg13_lv_nmos w=1u l=0.13u
+XIpn prechb prech vss vss sg13_lv_nmos w=1u l=0.13u             ; local inverter for XPc4, which loads it with 10 fF
 XIpp prechb prech vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * power-down clamps
