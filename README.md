@@ -43,8 +43,10 @@ runs at ss_cold and ff_hot had then covered two of the three release
 phases. Its noise run at ff_hot stopped on a singular matrix in the hold
 deck; the ff_hot noise figure is from `signoff sim` of the noise bench after
 the fix (a 1 Tohm shunt on every node), with the OTA extracted. The clocks
-bench simulates clockgen alone, which has not changed since its figures
-were taken. The last column names the bench; `make` prints the tt column
+bench simulates clockgen alone (schematic). Its tt, ss_hot and ss_cold
+figures are from the sign-off run of the first whole-macro cut, and the
+ff_hot figure from `signoff sim` of the clocks bench on this design;
+clockgen has not changed between them. The last column names the bench; `make` prints the tt column
 and CI prints every corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | bench |
