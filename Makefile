@@ -84,10 +84,10 @@ trim: build
 # point at every corner, 8 fixed-seed samples each
 mismatch: build
 	-signoff sim $(CONFIG) settling --corner ss_cold,ff_hot --samples 8 --out build/mismatch/settling
-	-signoff sim $(CONFIG) loop --corner $(subst $(space),$(comma),$(CORNERS)) --samples 8 --out build/mismatch/loop
+	-signoff sim $(CONFIG) oppoint --corner $(subst $(space),$(comma),$(CORNERS)) --samples 8 --out build/mismatch/oppoint
 	@echo "tables in build/mismatch/*/spec/table.md"
 
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: build
-	-signoff sim benches/crossings.toml switches clocks startup loop powerdown function --out build/crossings
+	-signoff sim benches/crossings.toml switches clocks startup loop oppoint powerdown function --out build/crossings
 	@echo "table in build/crossings/spec/table.md"

@@ -311,10 +311,12 @@ def run_ngspice(deck_text, path, transient_op=False):
     """
     path = Path(path)
     path.write_text(deck_text)
-    log = path.with_suffix(".log")
-    with log.open("w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    # ngspice's notes on stderr would break lines of its stdout in one file,
+    # so each stream has its own and the text is the one after the other.
+    log, errors = path.with_suffix(".log"), path.with_suffix(".err")
+    with log.open("w") as out, errors.open("w") as err:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=err)
+    text = log.read_text(errors="replace") + "\n" + errors.read_text(errors="replace")
     problems = [line for line in text.splitlines() if re.match(r"\s*(Error|.*timestep too small|.*singular matrix)", line, re.I)]
     if done.returncode != 0 or problems:
         raise BenchError(f"ngspice failed on {path.name}: {problems[:3] or done.returncode}")

@@ -1,5 +1,5 @@
 * ota_loop: OTA alone in hold with its load, bench bias currents over the whole trim range
-.param vdd=1.2 vcmi=0.25 beta=0.85
+.param vcmi=0.25 beta=0.85
 Vdd vdd 0 {vdd}
 Vcode code 0 0
 

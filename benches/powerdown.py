@@ -9,8 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.macro import (FIRST_RISE, PERIOD, BenchError, corner, fail, macro_deck, measured,
                            recorded_code, run_ngspice)
 
-SETTLE = 10 * PERIOD
-WINDOW = 8 * PERIOD
+# The run starts from an operating point in power-down; the clock starts at
+# FIRST_RISE, and its first periods are left out of the average.
+SETTLE = 3 * PERIOD
+WINDOW = 4 * PERIOD
 
 
 def powered_down(where, code, label, clock_running):

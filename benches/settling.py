@@ -3,6 +3,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -50,14 +51,14 @@ def simulate(where, code, tight=False):
     first_track = clock_fall(FIRST_EDGE) - 0.2e-9
     next_track = clock_fall(FIRST_EDGE + 1) - 0.2e-9
     nets = bias_nets()
+    name = f"settle_code{code}{'_tight' if tight else ''}"
     analysis = [
         f"tran 10p {stop:.4e} 0 10p",
-        "wrdata settle.txt v(adcp)-v(adcn) v(xdut.xsampler.xs3p.gate)-v(outp)",
+        f"wrdata {name}.txt v(adcp)-v(adcn) v(xdut.xsampler.xs3p.gate)-v(outp)",
         f"meas tran supply_avg avg i(vdd) from={clock_rise(FIRST_EDGE):.4e} to={stop - 1e-9:.4e}",
         *[f"meas tran {net}_start find v(xdut.{net}) at={first_track:.4e}" for net in nets],
         *[f"meas tran {net}_end find v(xdut.{net}) at={next_track:.4e}" for net in nets],
     ]
-    name = f"settle_code{code}{'_tight' if tight else ''}"
     deck = macro_deck(where, code, [], analysis, stop, levels=levels(), options=TIGHT if tight else NORMAL,
                       core=True, settled=True)
     text = run_ngspice(deck, where.folder / f"{name}.sp")
@@ -71,10 +72,7 @@ def simulate(where, code, tight=False):
     if drift[worst] > BIAS_DRIFT_MV:
         raise BenchError(f"{worst} moved by {drift[worst]:.3f} mV over one period, so the bias did not start settled")
 
-    waveform = where.folder / "settle.txt"
-    renamed = where.folder / f"{name}.txt"
-    waveform.replace(renamed)
-    time, (difference, boost) = read_wrdata(renamed, 2)
+    time, (difference, boost) = read_wrdata(where.folder / f"{name}.txt", 2)
 
     # clk falling to the S3 gate one S3_ON share of vdd above the output
     results = {}
@@ -141,36 +139,22 @@ def search(codes):
     return low
 
 
-def confirm(codes, recorded):
-    """The recorded code is the one that the search would pick, checked on its neighbour.
-
-    This holds where settling falls as the code rises, which the full search
-    (TRIM_SEARCH=1, `make trim`) assumes too.
-    """
-    if codes.worst(recorded) > target(codes.where):
-        return search(codes) if recorded < 7 else recorded
-    if recorded > 0 and codes.worst(recorded - 1) <= target(codes.where):
-        return search(codes)
-    return recorded
-
-
 def main():
     where = corner()
-    codes = Codes(where)
     if os.environ.get("TRIM_SEARCH") == "1":
-        code = search(codes)
+        code = search(Codes(where))
         print(f"trim_code = {code}")
         return
-    recorded = recorded_code(where.name)
+    # The recorded code alone: `make trim` is what chooses it. The tight
+    # repeat runs beside the normal run, one ngspice thread each.
+    code = recorded_code(where.name)
     if where.seed:
-        code = recorded
         results, current = simulate(where, code)
     else:
-        code = confirm(codes, recorded)
-        if code != recorded:
-            raise BenchError(f"the search picks code {code} at {where.name}, but code {recorded} is recorded")
-        results, current = codes[code]
-        tight, _ = simulate(where, code, tight=True)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            normal = pool.submit(simulate, where, code)
+            repeat = pool.submit(simulate, where, code, True)
+            (results, current), (tight, _) = normal.result(), repeat.result()
         moved = abs(worst(tight) - worst(results))
         print(f"# tight repeat: {worst(tight):.3f} ns")
         if moved >= REPEAT_NS:

@@ -1,5 +1,5 @@
 * switches: on-resistance of S1 to S4 and the ADC switch across their windows, and their gate capacitance
-.param vdd=1.2 vcmi=0.25 boost=0.9 vs=0.25 vo=0
+.param vcmi=0.25 boost=0.9 vs=0.25 vo=0
 
 * S1: input, gate at vdd, source across vcmi +- 0.25 V
 Vg1 g1 0 {vdd}

@@ -33,9 +33,10 @@ The code of each corner is the lowest one whose worst history is within
 corner a worker, and writes benches/trim_codes.csv. The search does not try
 code 7 first, because at ss_hot code 7 runs out of headroom at the window
 edges and settles in 9.98 ns, against 4.79 ns at code 5. In CI the bench
-simulates the recorded code and its lower neighbour, and fails when they
-disagree with the record. Mismatch samples and every other bench at the
-corner use the recorded code.
+simulates the recorded code alone, with its tight repeat beside it, so a
+record that `make trim` has not rewritten after a change to the circuit is
+not caught there; the search is rerun with `make trim`. Mismatch samples and
+every other bench at the corner use the recorded code.
 
 | corner | code | runs of the search (worst history) |
 |---|---|---|
