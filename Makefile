@@ -35,11 +35,17 @@ test: deps pytest check-sequencer layout-rules signoff pending
 pytest:
 	$(PYTHON) -m pytest -q
 
-# every configuration in signoff/, each run whole even when one before it failed
+# every configuration in signoff/, all at once, each run whole; their logs are
+# printed when all have ended
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: build layout
 	signoff lock
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

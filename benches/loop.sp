@@ -1,5 +1,5 @@
 * loop: OTA gain, margins of the differential and common-mode loops, damping, boosters and gain halves at every trim code
-.param vdd=1.2 vcmi=0.25 beta=0.85
+.param vcmi=0.25 beta=0.85
 Vdd vdd 0 {vdd}
 
 * bias and trim
@@ -31,13 +31,13 @@ Cacn acn inn 1
 * Common-mode loop broken between the sense and the gate node. At DC the gate
 * takes the level that the refresh capacitors give it in steady state, vbp
 * plus the output common-mode error. The dummies load the sense node as the
-* CMFB halves of the loads do.
+* CMFB halves of the loads do: each a copy of XM9c and XM10c.
 Bcm cmdc 0 v=v(vbp) + 0.5*(v(outp)+v(outn)) - v(vcmo)
 Lcm cmdc cmg 1e9
 Vaccm accm 0 dc 0 ac 1
 Ccm accm cmg 1
-XMsense1 vdd cms vdd vdd sg13_lv_pmos w=140u l=0.4u ng=14
-XMsense2 vdd cms vdd vdd sg13_lv_pmos w=140u l=0.4u ng=14
+XMsense1 vdd cms vdd vdd sg13_lv_pmos w=300u l=0.4u ng=30
+XMsense2 vdd cms vdd vdd sg13_lv_pmos w=300u l=0.4u ng=30
 Rsense cms vbp 1g
 
 * hold load: ADC switch and capacitor, and Cs in series with Cp
@@ -88,7 +88,7 @@ foreach code 0 1 2 3 4 5 6 7
   op
   let cm_error = 1000 * (0.5 * (v(outp) + v(outn)) - v(vcmo))
   echo "# code $code"
-  echo "op_cm_error_mv = $&cm_error"
+  echo "# outputs $&cm_error mV from vcmo (the oppoint bench judges it)"
 
   * Both loops in one run: by symmetry the differential drive leaves the
   * sense node still and the common-mode drive leaves the difference still.

@@ -37,11 +37,12 @@ Vp1e p1e 0 {{supply}}
 Vp2 p2 0 0
 Vp2b p2b 0 {{supply}}
 Vprech prech 0 0
+Vhold_off hold_off 0 0
 Vinp inp_source 0 {vcmi}
 Vinn inn_source 0 {vcmi}
 Rinp inp_source inp 50
 Rinn inn_source inn 50
-Xsampler inp inn outp outn tp tn p1 p1e p2 p2b vdd 0 sampler
+Xsampler inp inn outp outn tp tn p1 p1e p2 p2b hold_off vdd 0 sampler
 Xota tn tp outp outn cmfb cmfb vcmo vbp vbt vbb vbn vbnc p1 p2 prech pd pdb vdd 0 ota
 
 * Charge left on each top plate when S2 opens, referred to the held output:

@@ -1,5 +1,5 @@
 * Clock phase generator of track_hold
-.subckt clockgen clk run p1 p1b p1e p1eb p2 p2b vdd vss
+.subckt clockgen clk run prech p1 p1b p1e p1eb p2 p2b p1c p2c hold_off vdd vss
 
 * input gate, two cells in parallel for drive
 Xblock1 clk_n clk run vdd vss sg13g2_nand2_2
@@ -39,6 +39,20 @@ Xp2b_gate p2b_n hold_request p1_low_late vdd vss sg13g2_nand2_2
 Xp2b_buffer p2b_x p2b_n vdd vss sg13g2_inv_2
 Xp2b_drive p2b p2b_x vdd vss sg13g2_inv_8
 
+* refresh phases of the OTA's CMFB
+* While prech is high they hold the refresh capacitors on vcmo and vbp (the
+* p2 position). Toggled from the first period of run instead, they dragged
+* vcmo some 30 mV and kicked vbp 5 to 10 mV, which outlasted the precharge
+* at the ss corners. Held across Cc instead, they took the precharge
+* divider's level and dragged vcmo 12 mV when the precharge ended. One gate
+* each from p1b and p2b keeps their non-overlap near that of p1 and p2, and
+* leaves the load on p1_n and p2_n, which set the sampler's timing, as it was.
+Xp1c p1c p1b prech vdd vss sg13g2_nor2_2       ; p1 and not prech, 50 fF of switch gates
+Xp2c p2c prech p2b vdd vss sg13g2_nand2b_2     ; p2 or prech
+
+* the sampler's top plates held at vss until run rises
+Xhold_off hold_off run vdd vss sg13g2_inv_1    ; not run, 10 fF of switch gates
+
 * non-overlap delays, taken from the output nets
 Xr_p1_gap p1 p1_rc vss rppd w=0.5u l=8.8u
 Xc_p1_gap p1_rc vss cap_cmim w=4.3u l=4.3u
@@ -68,6 +82,9 @@ Ccw_p1e p1e vss 5f
 Ccw_p1eb p1eb vss 3f
 Ccw_p2 p2 vss 5f
 Ccw_p2b p2b vss 5f
+Ccw_p1c p1c vss 5f
+Ccw_p2c p2c vss 5f
+Ccw_hold_off hold_off vss 3f
 
 * Without a start point ngspice loses the operating point at ss_cold (gmin
 * and source stepping end in NaN), so the outputs get one.

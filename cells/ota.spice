@@ -19,10 +19,10 @@ XM7 outp gp dp vdd sg13_lv_pmos w=240u l=0.13u ng=24          ; short, its gate 
 XM8 outn gn dn vdd sg13_lv_pmos w=240u l=0.13u ng=24
 
 * loads, fixed and CMFB halves
-XM9 dp vbp vdd vdd sg13_lv_pmos w=200u l=0.4u ng=20           ; 160 uA, 2x the load diode
-XM10 dn vbp vdd vdd sg13_lv_pmos w=200u l=0.4u ng=20
-XM9c dp cmg vdd vdd sg13_lv_pmos w=200u l=0.4u ng=20          ; 160 uA under CMFB, a copy of M9 so that vbp is its level
-XM10c dn cmg vdd vdd sg13_lv_pmos w=200u l=0.4u ng=20
+XM9 dp vbp vdd vdd sg13_lv_pmos w=100u l=0.4u ng=10           ; 80 uA, a copy of the load diode
+XM10 dn vbp vdd vdd sg13_lv_pmos w=100u l=0.4u ng=10
+XM9c dp cmg vdd vdd sg13_lv_pmos w=300u l=0.4u ng=30          ; 240 uA under CMFB, at the diode's density so that vbp is its level
+XM10c dn cmg vdd vdd sg13_lv_pmos w=300u l=0.4u ng=30
 
 * boosters, one per side, each with its own reference input
 XBp gp dp refp vbb vbbc vbq vdd vss booster

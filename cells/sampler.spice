@@ -1,5 +1,5 @@
 * sampler: input switches, Cs, top-plate reset, bootstrapped flip switches, output short
-.subckt sampler inp inn outp outn tp tn p1 p1e p2 p2b vdd vss
+.subckt sampler inp inn outp outn tp tn p1 p1e p2 p2b hold_off vdd vss
 
 * sampling capacitors, top plate to the OTA
 XCsp tp botp cap_cmim w=32.6u l=32.6u                   ; 1.6 pF, kT/C and beta
@@ -12,6 +12,17 @@ XS1n botn p1 inn vss sg13_lv_nmos w=24u l=0.3u ng=4
 * S2, top plates to vss, opened first by p1e
 XS2p tp p1e vss vss sg13_lv_nmos w=5u l=0.13u ng=2       ; 150 ohm in ss_cold
 XS2n tn p1e vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+
+* top plates to vss from power-down until run rises, so that the OTA's
+* inputs sit where track puts them while the precharge holds its outputs.
+* Left floating, they stood near 0.7 V and cut off the input pair, and the
+* first track phase kicked vbp 10 mV through Cc and the precharge switch on
+* cms. Held to the end of the precharge instead, they kept the OTA in its
+* track state, whose imbalance pulled the precharged outputs 20 mV low at
+* ss_hot, and the first samples after the precharge followed the common mode
+* back up.
+XS2sp tp hold_off vss vss sg13_lv_nmos w=2u l=0.13u       ; 0.7 ns with Cs and the OTA's input
+XS2sn tn hold_off vss vss sg13_lv_nmos w=2u l=0.13u
 
 * S3, flip
 XS3p outp botp p2 p2b vdd vss flipswitch

@@ -423,11 +423,11 @@ def alternate(first, second, count):
     return [cycle[k % 4] for k in range(count)]
 
 
-def alternate_pairs(first, second, count):
-    """Two matched pairs in one half row: a c b e e b c a ..."""
-    (a, b), (c, e) = first, second
-    cycle = [a, c, b, e, e, b, c, a]
-    return [cycle[k % 8] for k in range(count)]
+def interleave(fixed, steered, fixed_count, steered_count):
+    """Units of two matched pairs spread evenly in one half row, each pair alternating its two devices."""
+    slots = sorted([((k + 0.5) / fixed_count, 0, k) for k in range(fixed_count)]
+                   + [((k + 0.5) / steered_count, 1, k) for k in range(steered_count)])
+    return [(fixed, steered)[group][k % 2] for _, group, k in slots]
 
 
 def mirrored_row(half, middle=(), pairs=None):
@@ -522,8 +522,9 @@ BOOSTER_PMOS = booster("XBp", ["XMC1", "XMC2"]) \
 CASCODE = mirrored_row(BOOSTER_PMOS + [None] + alternate("XM7", "XM8", unit_count("XM7")), (),
                        {**both("XM7", "XM8"), **booster_pairs()})
 
-# loads and CMFB loads, with the load diode and its cascode in the middle
-LOAD = mirrored_row(alternate_pairs(("XM9", "XM10"), ("XM9c", "XM10c"), 2 * unit_count("XM9")),
+# loads and CMFB loads, one fixed unit to three under CMFB, with the load
+# diode and its cascode in the middle
+LOAD = mirrored_row(interleave(("XM9", "XM10"), ("XM9c", "XM10c"), unit_count("XM9"), unit_count("XM9c")),
                     [d for pair in zip(units_of("XMBP"), units_of("XMBPX")) for d in pair],
                     {**both("XM9", "XM10"), **both("XM9c", "XM10c")})
 

@@ -40,7 +40,7 @@ Rows from the bottom up:
 | precharge, right column | Pc1, Pc2, Spn (2 each) | Spn between Pc1 and Pc2 |
 | boostern, right column | the same of XBn | mirror image of boosterp |
 | cascode | M7, M8 (12 each); MC1, MC2, MS1, MS2 of XBp at the left end, their XBn mirror at the right | a dummy between each booster and the cascodes |
-| load | M9, M10, M9c, M10c (10 each), MBP, MBPX (5 each) | loads in a c b e e b c a order, MBP and MBPX alternating in the middle |
+| load | M9, M10 (5 units each), M9c, M10c (15 each), MBP, MBPX (5 each) | one fixed unit to three under CMFB, spread evenly, each pair alternating; MBP and MBPX alternating in the middle |
 | tail | M0 (25), MBNT (12), MBT (4) | each device spread evenly over both halves, the odd M0 unit on the axis |
 | pbias | MBB, MQP, MQC, MBG, Spp, Ipp, Pc4, Mpd1 to Mpd3, Mpd6 | |
 | top of the PMOS well | Rrp, Rrn | on their side, each from its booster's reference trunk inwards |

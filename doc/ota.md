@@ -17,12 +17,15 @@ cascoded by MBPX at the same length, so the loads' Vds tracks their Vdsat
 plus 20 to 40 mV at every corner. A 10 kohm resistor feeds each booster's
 reference input, which keeps the kick of one booster off the other.
 
-The loads are split into a fixed half M9/M10 at vbp and a CMFB half
-M9c/M10c at cmg. Cc (290 fF) senses the outputs onto cms, which the top
-level joins to cmg. In hold each Cr (290 fF, equal to Cc) is charged to
-vcmo - vbp, and in track it is put across Cc, so Cc converges to
-vcmo - vbp and the CMFB half carries exactly the fixed half's current when
-the outputs sit at vcmo.
+The loads are split into a fixed quarter M9/M10 at vbp and three quarters
+M9c/M10c at cmg, all at the density of the load diode. Cc (290 fF) senses
+the outputs onto cms, which the top level joins to cmg. In hold each Cr
+(290 fF, equal to Cc) is charged to vcmo - vbp, and in track it is put
+across Cc, so Cc converges to vcmo - vbp and the CMFB devices carry three
+times the fixed quarter's current when the outputs sit at vcmo. The output
+common mode then sits off vcmo by the loads' and sinks' current error over
+the gm of M9c and M10c, so the larger share under CMFB keeps it closer under
+mismatch (see the attempts below).
 
 Each output carries a 0.73 pF MIM behind 250 ohm. With Cc and the
 flip-around Cs it doubles the first cut's load, which brings the hold noise
@@ -48,7 +51,8 @@ uses.
 | cms, cmg | CMFB sense node and load gates, joined at the top level |
 | vcmo | output common-mode level from the bias block |
 | vbp, vbt, vbb, vbn, vbnc | bias diodes of the loads, tail, boosters, sinks and NMOS cascodes, each fed by an 80 uA line |
-| p1, p2, prech | track, hold and precharge phases |
+| p1, p2 | refresh phases of the CMFB: the clock generator's p1c and p2c, which follow p1 and p2 and stay in the p1 position while prech is high |
+| prech | precharge |
 | pd, pdb | power-down, clamps every bias node to its off rail |
 | vdd, vss | supply |
 
@@ -56,7 +60,10 @@ uses.
 
 While prech is high, from the release of pd to edge 4, the outputs are held
 at vdd/2 by a divider of the OTA's own (two 500 ohm resistors) and cms at vbp, so Cc starts
-at its steady-state charge. The divider is used instead of vcmo because the
+at its steady-state charge. The clock generator holds the refresh
+capacitors on vcmo and vbp (their p2 position) while prech is high, and the
+sampler's top plates stay at vss until run rises (edge 2), so the OTA's
+inputs sit where track puts them from the release on. The divider is used instead of vcmo because the
 unregulated OTA drives some 10 uA into each output, which would pull the
 bias block's vcmo tens of mV off. The switch on cms is a transmission gate.
 The outputs rise at the release and lift cms above vdd through Cc, where
@@ -154,6 +161,58 @@ outputs, and 1 kohm resistors let that pull the precharge level 10 mV under
 vdd/2. The present design takes attempt 7, which draws about 1.1 mA from
 vdd during precharge only.
 
+### Bias lines when precharge ends
+
+Our own row bias_lines_settled asks every OTA bias line to be within 1 mV of
+its settled level at the end of the last hold under precharge (edge 4 for a
+release in clk low). The bias block is back within 0.05% in 24 to 46 ns
+(doc/bias.md, with the attempts made there); what is left is the OTA under
+precharge pushing on vbp. Runs of the wakeup bench with the OTA drawn,
+release in clk low (release in clk high where given), bias_lines_mv,
+ready_error_pct and wakeup_ns:
+
+| attempt | change | ss_hot | other corners |
+|---|---|---|---|
+| 0 | CI run of 5399742 | 2.30 mV, 0.073%, 156 ns | ss_cold 1.98 mV |
+| 1 | refresh switches held in p2 while prech is high (clock generator's p1c and p2c) | 1.70 mV, 0.044%, 131 ns; clk high 1.52 mV, 0.030%, 120 ns | |
+| 2 | refresh switches held in p1 (across Cc) while prech is high | 2.54 mV, 0.208%, 206 ns | |
+| 3 | attempt 1, and the sampler's top plates at vss until run rises | 1.44 mV, 0.030%, 106 ns | ff_hot 0.76 mV, 0.034%, 131 ns |
+| 4 | attempt 1, and the top plates at vss until precharge ends | 1.01 mV, 0.104%, 181 ns | tt 1.00 mV, ss_cold 0.79 mV, ff_hot 1.25 mV (vbn) |
+
+Before attempt 1 the refresh capacitors toggled from the first period of
+run with their plates floating from power-down, dragged vcmo some 30 mV and
+kicked vbp. Before attempt 3 the top plates floated near 0.7 V until run
+rose, which cut off the input pair, and the first track phase kicked vbp by
+10 mV. The rest comes from the holds under precharge: each one lifts the
+outputs' common mode about 15 mV against the precharge divider, Cc passes
+the ramp to cms, and the precharge switch on cms passes it on to vbp (cms
+stands 2 to 3 mV above vbp in each such hold). Attempt 4 removes those holds
+and gets vbp within 1 mV, but the OTA's imbalance in track then pulls the
+precharged outputs 20 mV low at ss_hot, and the samples after the precharge
+follow the common mode back up for six periods. The design takes attempt 3.
+
+### Operating point under mismatch
+
+Our own row loop_operating_point_mismatch asks the hold operating point to
+put the outputs within 10 mV of vcmo in 8 fixed-seed mismatch samples at tt,
+every code. The switched-capacitor CMFB has no integrator: the output common
+mode sits off vcmo by the current error of the loads, sinks and bias lines
+over the gm of the CMFB devices. Runs of the oppoint bench (the loop bench's
+circuit, operating point only), `signoff sim signoff/track_hold.toml oppoint
+--samples 8`, 8 samples and 8 codes at each corner:
+
+| attempt | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | loads half fixed, half under CMFB (schematic) | -11.5 to 9.3 mV (sigma 5.7) | -12.2 to 6.3 mV (5.5) | -12.2 to 13.4 mV (6.3) |
+| 0 | the same, OTA drawn (CI run of 5399742, loop bench) | -9.4 to 11.1 mV (5.5) | | |
+| 1 | a quarter fixed, three quarters under CMFB (schematic) | -7.9 to 6.3 mV (3.9) | -8.4 to 4.2 mV (3.7) | -8.4 to 9.0 mV (4.2) |
+
+Attempt 1 raises the CMFB devices' gm by half and takes half of the current
+off the fixed devices, whose error the CMFB has to absorb. The differential
+path keeps the same load devices, so gain, phase margin and noise do not
+move (loop bench, schematic: 46.8 to 52.5 dB, 61.4 to 73.8 deg, CM phase
+margin 88.0 to 92.6 deg).
+
 ## Headroom at the window edges
 
 The headroom bench (`make headroom`) holds the outputs at both edges of the
@@ -165,6 +224,12 @@ is 147 mV under the PSP model's Vdsat and the booster's output falls to
 tries the top code first for that reason.
 
 ## Design failures
+
+- The loop bench loads the sense node with two dummies in place of the CMFB
+  devices, which the open common-mode loop takes off it. They had stayed at
+  140 um from an earlier OTA while M9c and M10c were 200 um, so the common-
+  mode margin was taken with a lighter sense node than the OTA's. They now
+  copy M9c and M10c (300 um each).
 
 - With the precharge from edge 2 to edge 4 and an NMOS switch on cms, the
   outputs rising after the release lifted cms to about 1.5 V through Cc.
