@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import VCMI, BenchError, corner, fail, ota_devices, recorded_code, run_ngspice
+from benches.macro import ADC_LOAD_ON, VCMI, BenchError, corner, fail, ota_devices, recorded_code, run_ngspice
 
 BETA = 0.85
 SWING = 0.5
@@ -53,13 +53,7 @@ Ccm cmg 0 1
 Rsense cms vbp 1g
 
 * hold load: ADC switch and capacitor, and Cs in series with Cp
-Vadc adc_supply 0 {{supply}}
-Bgatep gatep 0 v=v(outp)+v(adc_supply)
-Bgaten gaten 0 v=v(outn)+v(adc_supply)
-XMadcp outp gatep adcp 0 sg13_lv_nmos w=10u l=0.13u
-XMadcn outn gaten adcn 0 sg13_lv_nmos w=10u l=0.13u
-XCadcp adcp 0 cap_cmim w=18.2u l=18.2u
-XCadcn adcn 0 cap_cmim w=18.2u l=18.2u
+{adc_load}
 XCsp outp topp cap_cmim w=38.2u l=38.2u
 XCsn outn topn cap_cmim w=38.2u l=38.2u
 XCpp topp 0 cap_cmim w=16u l=16u
@@ -116,7 +110,7 @@ def deck(where, code, edges=True):
                     "ac dec 10 1k 10k",
                     "let gain = db((v(outp) - v(outn)) / (v(inp) - v(inn)))",
                     "let gain_low = gain[0]", 'echo "gain $&gain_low"', "destroy all"]
-    body = CIRCUIT.format(vdd=where.vdd, trim=trim, beta=BETA, vcmi=VCMI)
+    body = CIRCUIT.format(vdd=where.vdd, trim=trim, beta=BETA, vcmi=VCMI, adc_load=ADC_LOAD_ON)
     return "\n".join([f"* headroom at {where.name}, trim code {code}", f".include {where.header}",
                       f".include {where.netlist}", body, ".control", *control, ".endc", ".end", ""])
 

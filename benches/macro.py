@@ -21,6 +21,19 @@ SOURCE_OHMS = 50
 SETTLED_PRECH_END = 5e-9
 
 
+# The ADC's switch and capacitor on each output, the switch on (its gate one
+# vdd above the output), for the benches of the OTA in hold.
+ADC_LOAD_ON = "\n".join([
+    "Vadc adc_supply 0 {supply}",
+    "Bgatep gatep 0 v=v(outp)+v(adc_supply)",
+    "Bgaten gaten 0 v=v(outn)+v(adc_supply)",
+    "XMadcp outp gatep adcp 0 sg13_lv_nmos w=10u l=0.13u",
+    "XMadcn outn gaten adcn 0 sg13_lv_nmos w=10u l=0.13u",
+    "XCadcp adcp 0 cap_cmim w=18.2u l=18.2u",
+    "XCadcn adcn 0 cap_cmim w=18.2u l=18.2u",
+])
+
+
 class BenchError(RuntimeError):
     """A run that can't give its figures."""
 

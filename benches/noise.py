@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import ROOT, VCMI, BenchError, corner, fail, measured, ota_devices, recorded_code, run_ngspice
+from benches.macro import ADC_LOAD_ON, ROOT, VCMI, BenchError, corner, fail, measured, ota_devices, recorded_code, run_ngspice
 
 BETA = 0.85
 SHARES = 14
@@ -66,13 +66,7 @@ Bservop servop 0 v=v(icm) + 0.5*(v(outp)-v(outn))
 Bservon servon 0 v=v(icm) - 0.5*(v(outp)-v(outn))
 Lp servop tp 1e9
 Ln servon tn 1e9
-Vadc adc_supply 0 {{supply}}
-Bgatep gatep 0 v=v(outp)+v(adc_supply)
-Bgaten gaten 0 v=v(outn)+v(adc_supply)
-XMadcp outp gatep adcp 0 sg13_lv_nmos w=10u l=0.13u
-XMadcn outn gaten adcn 0 sg13_lv_nmos w=10u l=0.13u
-XCadcp adcp 0 cap_cmim w=18.2u l=18.2u
-XCadcn adcn 0 cap_cmim w=18.2u l=18.2u
+{adc_load}
 """
 
 ANALYSIS = [
@@ -90,7 +84,7 @@ def estimate(where, code, name, circuit, output):
     bits = [(code >> bit) & 1 for bit in range(3)]
     trim = "\n".join(f"Vtrim{bit} trim{bit} 0 {{supply * {value}}}" for bit, value in enumerate(bits))
     body = COMMON.format(vdd=where.vdd, trim=trim) + circuit.format(vcmi=VCMI, beta=BETA, cp_ratio=1 / BETA - 1,
-                                                                    cs=sampling_capacitor())
+                                                                    cs=sampling_capacitor(), adc_load=ADC_LOAD_ON)
     lines = [f"* {name} noise at {where.name}, trim code {code}", f".include {where.header}",
              f".include {where.netlist}", body,
              # With the OTA extracted, the hold operating point at ff_hot

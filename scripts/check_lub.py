@@ -3,10 +3,11 @@
 
 import argparse
 import math
-import os
 import sys
 
 import klayout.db as db
+
+from gds_input import fail, load
 
 # kit layers (sg13g2.map, sg13g2.lyp)
 ACTIV = (1, 0)
@@ -16,26 +17,6 @@ NWELL = (31, 0)
 
 LIMIT_UM = 20.0
 SIDES = 64
-
-
-def fail(message):
-    for line in str(message).splitlines():
-        print(f"# {line}")
-    sys.exit(2)
-
-
-def load(path):
-    if not os.path.isfile(path):
-        fail(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"{path} can't be read: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        fail(f"{path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
 
 
 def region(layout, cell, spec):

@@ -2,10 +2,11 @@
 """Space beside wide metal lines on a GDS, as the kit's M1.e/f, Mn.e/f and TM2.bR ask."""
 
 import argparse
-import os
 import sys
 
 import klayout.db as db
+
+from gds_input import fail, load
 
 # layer, line wider than (um), space (um), over a parallel run above (um)
 RULES = [
@@ -16,26 +17,6 @@ for name, number in [("Metal2", 10), ("Metal3", 30), ("Metal4", 50), ("Metal5", 
     RULES.append((name, (number, 0), 0.39, 0.24, 1.0))
     RULES.append((name, (number, 0), 10.0, 0.6, 10.0))
 RULES.append(("TopMetal2", (134, 0), 5.0, 5.0, 50.0))
-
-
-def fail(message):
-    for line in str(message).splitlines():
-        print(f"# {line}")
-    sys.exit(2)
-
-
-def load(path):
-    if not os.path.isfile(path):
-        fail(f"{path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        fail(f"{path} can't be read: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        fail(f"{path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
 
 
 def violations(layout, cell, spec, width, space, run):
