@@ -71,17 +71,19 @@ only a PMOS conducts.
 
 ## Results
 
-Figures are from the schematic. The loop bench runs every trim code at each
-corner (`signoff sim signoff/track_hold.toml loop --corner C --samples 0`),
+Figures are from the schematic, with three quarters of the loads under
+CMFB. The loop bench runs every trim code at each corner (`signoff sim
+signoff/track_hold.toml loop --corner C --samples 0`), the oppoint bench
+gives the operating point,
 the headroom bench the corner's recorded code and code 7 at ss_hot, and the
 noise bench the recorded code at 85 C.
 
 | corner | gain, dB | phase margin, deg | CM phase margin, deg | op CM error, mV | damping in hold | booster bandwidth, MHz | NMOS half, dB |
 |---|---|---|---|---|---|---|---|
-| tt | 49.5 to 51.1 | 67.1 to 70.7 | 88.1 to 90.2 | -3.8 to -1.0 | 0.86 to 0.90 | 555 to 1522 | 50.3 to 51.6 |
-| ss_hot | 46.8 to 48.5 | 70.7 to 73.1 | 88.7 to 90.6 | -3.4 to -1.6 | 0.94 to 0.97 | 507 to 1224 | 47.9 to 49.2 |
-| ss_cold | 50.5 to 52.5 | 72.2 to 73.8 | 87.5 to 89.0 | -4.6 to -4.3 | 0.99 | 467 to 1165 | 51.7 to 53.2 |
-| ff_hot | 48.1 to 50.2 | 61.4 to 66.9 | 89.1 to 92.2 | -4.1 to 2.7 | 0.75 to 0.81 | 570 to 1698 | 48.9 to 50.7 |
+| tt | 49.5 to 51.1 | 67.1 to 70.8 | 88.4 to 90.8 | -2.7 to -0.9 | 0.86 to 0.90 | 564 to 1552 | 50.3 to 51.6 |
+| ss_hot | 46.8 to 48.5 | 70.7 to 73.1 | 89.1 to 91.0 | -2.4 to -1.4 (drawn) | 0.94 to 0.97 | 516 to 1253 | 47.9 to 49.2 |
+| ss_cold | 50.5 to 52.5 | 72.2 to 73.8 | 88.0 to 89.4 | -3.2 to -2.9 | 0.99 to 1.01 | 476 to 1195 | 51.7 to 53.2 |
+| ff_hot | 48.1 to 50.2 | 61.4 to 66.9 | 89.6 to 92.6 | -2.9 to 1.5 | 0.75 to 0.81 | 579 to 1731 | 48.9 to 50.7 |
 
 The PMOS half, boosted, gives 71 to 90 dB, so the NMOS half sets the gain.
 Every figure meets its row. The gain misses the 48 dB of the plan at ss_hot
@@ -206,6 +208,7 @@ circuit, operating point only), `signoff sim signoff/track_hold.toml oppoint
 | 0 | loads half fixed, half under CMFB (schematic) | -11.5 to 9.3 mV (sigma 5.7) | -12.2 to 6.3 mV (5.5) | -12.2 to 13.4 mV (6.3) |
 | 0 | the same, OTA drawn (CI run of 5399742, loop bench) | -9.4 to 11.1 mV (5.5) | | |
 | 1 | a quarter fixed, three quarters under CMFB (schematic) | -7.9 to 6.3 mV (3.9) | -8.4 to 4.2 mV (3.7) | -8.4 to 9.0 mV (4.2) |
+| 1 | the same, OTA drawn (signoff sim) | -6.4 to 7.4 mV | -7.8 to 5.2 mV (3.6) | -6.5 to 10.2 mV (4.1) |
 
 Attempt 1 raises the CMFB devices' gm by half and takes half of the current
 off the fixed devices, whose error the CMFB has to absorb. The differential

@@ -55,26 +55,31 @@ above its own.
 ## Mismatch
 
 `make mismatch` runs the settling bench with 8 fixed-seed mismatch samples
-at ss_cold and ff_hot (the spec row settle_mismatch takes tt), and the loop
-bench's operating point with 8 samples at every corner and code. Schematic
-figures, at each corner's recorded code:
+at ss_cold and ff_hot (the spec row settle_mismatch takes tt), and the
+oppoint bench (the loop bench's circuit, operating point only) with 8
+samples at every corner and code. Figures at each corner's recorded code:
 
 | run | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| settle_ns, 8 samples | 6.31 to 7.42 ns | | 6.63 to 8.17 ns | 6.66 to 8.40 ns |
-| loop operating point, 8 samples, every code | -8.9 to 8.9 mV | -9.0 to 7.3 mV | -11.5 to 5.3 mV | -9.0 to 12.4 mV |
-| gain, 8 samples, every code | 49.3 to 51.3 dB | 46.4 to 48.6 dB | 50.2 to 52.8 dB | 47.7 to 50.3 dB |
-| phase margin, 8 samples, every code | 65.9 to 71.3 deg | 69.8 to 73.6 deg | 71.0 to 74.3 deg | 60.0 to 68.1 deg |
+| settle_ns, 8 samples, schematic | 6.31 to 7.42 ns | | 6.63 to 8.17 ns | 6.66 to 8.40 ns |
+| oppoint, 8 samples, every code, OTA drawn | -6.4 to 7.4 mV | -6.5 to 6.4 mV | -7.8 to 5.2 mV | -6.5 to 10.2 mV |
+| gain, 8 samples, every code, schematic, loads half under CMFB | 49.3 to 51.3 dB | 46.4 to 48.6 dB | 50.2 to 52.8 dB | 47.7 to 50.3 dB |
+| phase margin, the same runs | 65.9 to 71.3 deg | 69.8 to 73.6 deg | 71.0 to 74.3 deg | 60.0 to 68.1 deg |
+
+The settling and loop rows come from the loop bench's samples before three
+quarters of the loads went under CMFB; the change leaves the differential
+path as it was (doc/ota.md). The oppoint rows are from `signoff sim
+signoff/track_hold.toml oppoint --samples 8` with the OTA drawn, after it.
 
 Every settling sample meets 9 ns. Our own row loop_operating_point_mismatch
-takes tt, where the outputs stay within 8.9 mV of vcmo on the schematic but
-reach 11.1 mV in one sample with the OTA drawn (CI run of the macro), so the
-row is listed open. At ss_cold and
-ff_hot they leave its 10 mV in 7 of 256 runs, with a spread of 4.4 to
-5.7 mV (one sigma) at each corner. The switched-capacitor CMFB has no
-integrator, so the offset of the loads' and sinks' currents under mismatch
-appears at the outputs divided by the CMFB half's gm. These two corners are
-outside the row and are recorded here as a known weakness. The first run of the settling
+takes tt, where the outputs stay within 7.4 mV of vcmo. At the other corners
+one run of 192 leaves the row's 10 mV (10.2 mV at ff_hot, sample 4, code 7),
+with a spread of 3.5 to 4.1 mV (one sigma) at each corner. The
+switched-capacitor CMFB has no integrator, so the current offset of the
+loads, sinks and bias lines under mismatch appears at the outputs divided
+by the CMFB devices' gm; doc/ota.md has the attempt that brought it down
+from -9.4 to 11.1 mV at tt. The corners other than tt are outside the row
+and are recorded here as a known weakness. The first run of the settling
 samples at ss_cold found the flip-switch failure described below.
 
 ## Attempts at the settle row
