@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/track_hold.toml
-TT_BENCHES := function supply settling loop noise wakeup startup clocks powerdown switches headroom
+TT_BENCHES := function supply settling loop oppoint noise wakeup startup clocks powerdown switches headroom
 
 .PHONY: all deps build typical test pytest signoff pending sizing switches headroom trim mismatch crossings clean
 
