@@ -53,7 +53,7 @@ def simulate(where, code, tight=False):
     nets = bias_nets()
     name = f"settle_code{code}{'_tight' if tight else ''}"
     analysis = [
-        f"tran 10p {stop:.4e} 0 10p",
+        f"tran 10p {stop:.4e} 0 20p",
         f"wrdata {name}.txt v(adcp)-v(adcn) v(xdut.xsampler.xs3p.gate)-v(outp)",
         f"meas tran supply_avg avg i(vdd) from={clock_rise(FIRST_EDGE):.4e} to={stop - 1e-9:.4e}",
         *[f"meas tran {net}_start find v(xdut.{net}) at={first_track:.4e}" for net in nets],
