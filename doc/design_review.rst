@@ -9,7 +9,8 @@ waveforms and netlists were read (R10, R11), and the revised plan had a
 second review (R12 to R16). The last column says what the named run of the
 present design showed, at the trim code recorded for each corner (tt 1,
 ss_hot 2, ss_cold 2, ff_hot 0). Figures are from the schematic unless they
-say extracted.
+say extracted or OTA drawn, both of which mean the OTA's extracted layout
+with the other blocks on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -46,12 +47,13 @@ say extracted.
        hides settling, and the default tolerance is wider than the band.
      - blocks
      - Histories 0 to +0.5, +0.5 to 0, 0 to -0.5, -0.5 to +0.5 and +0.5 to
-       -0.5 V, the final value just before the ADC switch opens, a 10 ps
-       step and a repeat with tolerances ten times tighter.
+       -0.5 V, the final value just before the ADC switch opens, a step
+       of at most 20 ps and a repeat with tolerances ten times tighter.
      - The settling bench fails if the repeat moves ``settle_ns`` by
-       0.05 ns or more. With the OTA drawn the repeat agrees within
-       0.002 ns at every corner (7.15 ns at tt, 7.48 ns at ss_hot, 7.33 ns
-       at ss_cold, 7.57 ns at ff_hot, extracted).
+       0.05 ns or more. With the OTA drawn (CI run of 0bb1b39) it settles
+       in 7.13 ns at tt, 7.34 ns at ss_hot, 7.43 ns at ss_cold and 7.56 ns
+       at ff_hot. At a 10 ps cap the figures at tt and ss_cold were the
+       same to 1 ps, and the tight repeats agreed within 0.006 ns.
    * - R4
      - In .ac of the hold configuration the CMFB and input nodes have no DC
        path, so the outputs sit at a rail.
@@ -114,11 +116,12 @@ say extracted.
      - The wakeup bench requires every sample from the one that ready
        announces on to be within 0.05%, for each release phase, and reports
        the time from which all samples stay within it.
-     - Row ``ready_valid`` (``wakeup.ready_error_pct``, at most 0.05%):
-       with the OTA drawn 0.020% at tt, 0.009% at ss_cold and 0.036% at
-       ff_hot, but 0.073% at ss_hot, where the output common mode leaves
-       precharge a few mV low. Listed as open, with eight attempts in
-       doc/ota.md. Wake-up 106 to 156 ns.
+     - Row ``ready_valid`` (``wakeup.ready_error_pct``, at most 0.05%),
+       CI run of 0bb1b39 with the OTA drawn: 0.017% at tt, 0.030% at
+       ss_hot, 0.004% at ss_cold and 0.034% at ff_hot, for every release
+       phase; wake-up 106 to 131 ns. It was 0.073% at ss_hot until the
+       refresh switches were held in p2 during the precharge and the
+       sampler's top plates at vss until run rises (doc/ota.md).
    * - C2
      - Opposite full-scale samples were never tested, though the ADC
        capacitor keeps the last one.
@@ -161,9 +164,9 @@ say extracted.
      - blocks the input range
      - vcmi 0.25 V, S1 24 um at L 0.3 um.
      - Switches bench at ss_cold: S1 282 ohm at the top of its window
-       (0 to 0.5 V), against 400 ohm. Function bench at full scale:
-       0.49% FS at tt, 0.92% at ss_hot, 0.42% at ss_cold and 0.55% at
-       ff_hot, extracted.
+       (0 to 0.5 V), against 400 ohm. Function bench at full scale
+       (CI run of 0bb1b39, OTA drawn): 0.49% FS at tt, 0.85% at ss_hot,
+       0.41% at ss_cold and 0.55% at ff_hot.
    * - R12
      - The trim scales every OTA current at fixed sizes, so the top code at
        ss_hot pushes the output stacks past the 0.29 V at each window edge.
@@ -187,9 +190,9 @@ say extracted.
      - blocks the model row
      - The folding node stays unboosted; the NMOS half reaches 49 dB by
        length.
-     - Loop bench: NMOS half 50.3 to 51.6 dB at tt, damping in hold 0.75
-       to 0.99, booster closed-loop bandwidth 467 to 1698 MHz over every
-       corner and code. Settling bench: errors at 6 ns of 0.02 to 1.7 mV.
+     - Loop bench (schematic, loads a quarter fixed): NMOS half 50.3 to
+       51.6 dB at tt, damping in hold 0.75 to 1.01, booster closed-loop
+       bandwidth 476 to 1731 MHz over every corner and code. Settling bench: errors at 6 ns of 0.02 to 1.7 mV.
        The model bench is not built yet.
    * - R15
      - Raising the load through Cs moves the unity-feedback crossover
@@ -198,7 +201,8 @@ say extracted.
      - Output MIM (0.73 pF behind 250 ohm) instead of a larger Cs.
      - Loop bench: phase margin 61.4 to 73.8 degrees over every corner and
        code, the lowest at ff_hot code 7 (59.1 degrees with a 0.6 pF MIM);
-       with the OTA drawn 61.0 degrees at ff_hot, 65.9 at tt.
+       with the OTA drawn 61.0 degrees at ff_hot and 66.0 at tt (CI run
+       of 0bb1b39).
    * - R16
      - Sinks and loads at the plan's bounds give a noise factor of about
        3.1 and hold noise above its budget.

@@ -23,7 +23,8 @@ from the sequencer's netlist, which is generated from its SystemVerilog.
           +----------+   +----------------------+
    clk -->| clockgen |-->|         ota          |  folded cascode, boosted
           +----------+   | switched-cap CMFB    |  PMOS cascodes (drawn)
-            p1 p1e p2    +----------------------+
+      p1 p1e p2 hold_off | p1c p2c (refresh)    |
+                         +----------------------+
                |            ^             |
    inp, inn -->+------------+-------------+----> outp, outn --> ADC switch, 0.5 pF
                |         sampler                 |
@@ -34,49 +35,45 @@ from the sequencer's netlist, which is generated from its SystemVerilog.
 ## Results
 
 Figures with the OTA drawn and extracted (capacitance only) come from
-`signoff run signoff/track_hold.toml` as CI runs it, at the trim code
-recorded for each corner in benches/trim_codes.csv; the other blocks are
-schematic. Figures marked schematic are from `signoff sim` of the same
-bench on the schematic. The extracted figures are from the CI run of the
-commit that listed ready_valid as pending, read while it ran: its wake-up
-runs at ss_cold and ff_hot had then covered two of the three release
-phases. Its noise run at ff_hot stopped on a singular matrix in the hold
-deck; the ff_hot noise figure is from `signoff sim` of the noise bench after
-the fix (a 1 Tohm shunt on every node), with the OTA extracted. The clocks
-bench simulates clockgen alone (schematic). Its tt, ss_hot and ss_cold
-figures are from the sign-off run of the first whole-macro cut, and the
-ff_hot figure from `signoff sim` of the clocks bench on this design;
-clockgen has not changed between them. The last column names the bench; `make` prints the tt column
-and CI prints every corner.
+`signoff run signoff/track_hold.toml` as CI runs it, in the CI run of commit
+0bb1b39 on a clean clone (27.6 minutes in all), at the trim code recorded
+for each corner in benches/trim_codes.csv; the other blocks are schematic.
+The clocks and switches benches simulate their blocks alone, on the
+schematic. The last column names the bench; `make` prints the tt column and
+CI prints every corner.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
 | trim code (recorded, `make trim` on the schematic) | | 1 | 2 | 2 | 0 | settling |
-| hold settling, worst history | 9 ns | 7.15 ns | 7.48 ns | 7.33 ns | 7.57 ns | settling |
-| settling with mismatch, 8 samples | 9 ns | 6.61 to 7.53 ns | | | | settling |
+| hold settling, worst history | 9 ns | 7.13 ns | 7.34 ns | 7.43 ns | 7.56 ns | settling |
+| settling with mismatch, 8 samples | 9 ns | 6.66 to 7.98 ns | | | | settling |
 | OTA DC gain, worst code | 46 dB | 49.5 dB | 46.8 dB | 50.5 dB | 48.1 dB | loop |
-| phase margin, unity feedback, worst code | 60 deg | 65.9 deg | 69.1 deg | 70.4 deg | 61.0 deg | loop |
-| common-mode phase margin, worst code | 60 deg | 89.5 deg | 89.9 deg | 88.6 deg | 90.8 deg | loop |
-| sampled output noise at 85 C (estimate) | 250 uVrms | 200.6 uVrms | 190.6 uVrms | 190.6 uVrms | 214.6 uVrms | noise |
-| wake-up to the first sample within 0.05%, worst release phase | 200 ns | 125.1 ns | 175.1 ns | 120 ns (two of three phases run) | 145 ns (two of three phases run) | wakeup |
-| worst sample from ready on, against the settled value | 0.05% | 0.020% | 0.073% | 0.009% | 0.036% | wakeup |
-| OTA bias lines when precharge ends, against their settled level | 1 mV | 0.78 mV | 2.30 mV | 1.98 mV | 0.91 mV | wakeup |
-| held output against input, worst of eight levels | 1% FS | 0.49% FS | 0.92% FS | 0.42% FS | 0.55% FS | function |
+| phase margin, unity feedback, worst code | 60 deg | 66.0 deg | 69.2 deg | 70.4 deg | 61.0 deg | loop |
+| common-mode phase margin, worst code | 60 deg | 89.6 deg | 90.0 deg | 88.8 deg | 90.9 deg | loop |
+| sampled output noise at 85 C (estimate) | 250 uVrms | 200.6 uVrms | 190.5 uVrms | 190.5 uVrms | 214.5 uVrms | noise |
+| wake-up to the first sample within 0.05%, worst release phase | 200 ns | 125.1 ns | 125.1 ns | 125.1 ns | 131 ns | wakeup |
+| worst sample from ready on, against the settled value | 0.05% | 0.017% | 0.030% | 0.004% | 0.034% | wakeup |
+| OTA bias lines when precharge ends, against their settled level | 1 mV | 0.56 mV | 1.44 mV | 1.47 mV | 0.78 mV | wakeup |
+| outputs' common mode against vcmo in hold, every code | 10 mV | -2.7 to -0.9 mV | -2.4 to -1.4 mV | -3.2 to -2.9 mV | -2.9 to 1.5 mV | oppoint |
+| the same, 8 mismatch samples | 10 mV | -6.4 to 7.4 mV | | | | oppoint |
+| held output against input, worst of eight levels | 1% FS | 0.49% FS | 0.85% FS | 0.41% FS | 0.55% FS | function |
 | supply current at 40 MS/s | 3 mA | 2.35 mA | | | | supply |
-| power-down current, clock running | 2 uA | | | | 1.62 uA | powerdown |
+| power-down current, clock running | 2 uA | | | | 1.64 uA | powerdown |
 | reference current after each start event | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | 1.00 | startup |
 | p1 to p2 non-overlap | 0.2 to 0.6 ns | 0.31 ns | 0.44 ns | 0.47 ns | 0.22 ns | clocks |
 | output hold after clk rises | 0.7 ns | 1.11 ns | 1.70 ns | 1.55 ns | 0.89 ns | clocks |
-| OTA alone, DC gain over every code (signoff/ota.toml) | 46 dB | 49.53 dB | 46.70 dB | 50.55 dB | 48.13 dB | ota_loop |
+| clk falling to p2 at 85% | 1.2 ns | 0.74 ns | 1.10 ns | 1.12 ns | 0.53 ns | clocks |
+| OTA alone, DC gain over every code (signoff/ota.toml) | 46 dB | 49.53 dB | 46.70 dB | 50.56 dB | 48.14 dB | ota_loop |
 
 The drawn OTA passes DRC and LVS (`signoff run signoff/ota.toml`, SIGNOFF
-PASS), measures 129.0 x 217.8 um and adds 2393 fF of wiring capacitance
-(doc/layout.md). The stretch row (settling within 6 ns at tt) reads
-7.15 ns. Where a figure misses its limit, signoff/pending gives the reason,
-and doc/ota.md, doc/settling.md and doc/bias.md record what was tried.
-doc/crossings.md has the crossings of the operating range. The settling
-model's agreement with the transistors, the logic bench and the
-sequencer's flow are not built yet.
+PASS in the same CI run), measures 129.0 x 217.8 um and adds 2393 fF of
+wiring capacitance (doc/layout.md). The stretch row (settling within 6 ns
+at tt) reads 7.13 ns. The one row that misses its limit, the bias lines at
+the ss corners, stands in signoff/pending with its best figure, and
+doc/ota.md and doc/bias.md record what was tried; doc/settling.md has the
+mismatch runs at every corner and doc/crossings.md the crossings of the
+operating range. The settling model's agreement with the transistors, the
+logic bench, the sequencer's flow and the planted faults are not built yet.
 
 ## Ports
 
@@ -115,7 +112,7 @@ Other make targets: `make sizing` (the OTA targets from the settling model),
 `make switches` (switch on-resistance at ss_cold), `make headroom` (the OTA
 at the window edges at the hot corners), `make bias` (every bias bench at
 every corner), `make trim` (the trim-code search at each corner, which
-rewrites benches/trim_codes.csv), `make mismatch` (settling and the loop's
+rewrites benches/trim_codes.csv), `make mismatch` (settling and the OTA's
 operating point with 8 mismatch samples), `make crossings` (each block's
 shortest bench at the crossings of the specification's ranges), and
 `make drc`, `make layout-png` and `make layout-rules` for the drawn OTA.

@@ -188,7 +188,11 @@ transistors. One corner of the loop bench took 6 to 7 minutes against about
 
 All figures are from the layout of commit 2b91364, extracted with
 capacitance only, and the OTA of cells/ota.spice at that commit, unless a
-row says schematic. The schematic carries no wire loads.
+row says schematic. The schematic carries no wire loads. The load row was
+redrawn later for three quarters of the loads under CMFB; the CI run of
+commit 0bb1b39 on that layout gave the same DRC, LVS and wiring results
+(2393 fF, and the same figures on the nets below) and the ota_gain figures
+in the last column of the table of the OTA's gain.
 
 | check | command | result |
 |---|---|---|
@@ -209,12 +213,12 @@ currents over the eight trim codes, in hold with its load), here with
 build/layout_ota_loop_C` and the same with `--schematic`. Ranges are over
 the eight codes.
 
-| corner | extracted, dB | schematic, dB |
-|---|---|---|
-| tt | 49.53 to 51.13 | 49.53 to 51.13 |
-| ss_hot | 46.70 to 48.55 | 46.70 to 48.55 |
-| ss_cold | 50.55 to 52.57 | 50.55 to 52.57 |
-| ff_hot | 48.13 to 50.19 | 48.13 to 50.19 |
+| corner | extracted, dB | schematic, dB | extracted, loads a quarter fixed (CI run of 0bb1b39), dB |
+|---|---|---|---|
+| tt | 49.53 to 51.13 | 49.53 to 51.13 | 49.53 to 51.14 |
+| ss_hot | 46.70 to 48.55 | 46.70 to 48.55 | 46.70 to 48.56 |
+| ss_cold | 50.55 to 52.57 | 50.55 to 52.57 | 50.56 to 52.58 |
+| ff_hot | 48.13 to 50.19 | 48.13 to 50.19 | 48.14 to 50.21 |
 
 The two agree within 0.001 dB, as a capacitance-only extraction should at
 DC. The row's 46 dB is met at every corner, with 0.7 dB to spare at ss_hot.

@@ -48,7 +48,7 @@ every other bench at the corner use the recorded code.
 These are schematic figures from `make trim` on the final schematic. The
 budget of the architecture is 6.5 ns at tt, but code 2 there draws about
 3.1 mA, over the supply row, so the tt target is 7.5 ns and tt keeps code 1,
-which settles in 7.15 ns with the OTA drawn.
+which settles in 7.13 ns with the OTA drawn (CI run of 0bb1b39).
 No corner records more than code 2, and every corner has a faster code
 above its own.
 
@@ -71,7 +71,8 @@ quarters of the loads went under CMFB; the change leaves the differential
 path as it was (doc/ota.md). The oppoint rows are from `signoff sim
 signoff/track_hold.toml oppoint --samples 8` with the OTA drawn, after it.
 
-Every settling sample meets 9 ns. Our own row loop_operating_point_mismatch
+Every settling sample meets 9 ns; with the OTA drawn the 8 samples at tt
+settle in 6.66 to 7.98 ns (CI run of 0bb1b39). Our own row loop_operating_point_mismatch
 takes tt, where the outputs stay within 7.4 mV of vcmo. At the other corners
 one run of 192 leaves the row's 10 mV (10.2 mV at ff_hot, sample 4, code 7),
 with a spread of 3.5 to 4.1 mV (one sigma) at each corner. The
