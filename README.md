@@ -68,11 +68,12 @@ CI prints every corner.
 The drawn OTA passes DRC and LVS (`signoff run signoff/ota.toml`, SIGNOFF
 PASS in the same CI run), measures 129.0 x 217.8 um and adds 2393 fF of
 wiring capacitance (doc/layout.md). The stretch row (settling within 6 ns
-at tt) reads 7.13 ns. The one row that misses its limit, the bias lines at
-the ss corners, stands in signoff/pending with its best figure, and
-doc/ota.md and doc/bias.md record what was tried; doc/settling.md has the
-mismatch runs at every corner and doc/crossings.md the crossings of the
-operating range. The settling model's agreement with the transistors, the
+at tt) reads 7.13 ns. The one row that misses its limit at the sign-off
+corners, the bias lines at the ss corners, stands in signoff/pending with
+its best figure, and doc/ota.md and doc/bias.md record what was tried.
+doc/settling.md has the mismatch runs at every corner, and doc/crossings.md
+the crossings of the operating range, where the gain at the top two codes
+and the function at ss with fast resistors miss (both in signoff/pending). The settling model's agreement with the transistors, the
 logic bench, the sequencer's flow and the planted faults are not built yet.
 
 ## Ports

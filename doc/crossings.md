@@ -19,7 +19,11 @@ crossings, 0 for the ff ones).
 
 ## Results
 
-Schematic figures from `make crossings` (build/crossings/spec/table.md).
+Schematic figures from `make crossings` (build/crossings/spec/table.md), run
+on the design of commit 4daa799, with three quarters of the loads under
+CMFB, the refresh phases held during the precharge and the sampler's top
+plates at vss until run rises. The operating point comes from the oppoint
+bench.
 
 | row | limit | worst | where | range over the crossings |
 |---|---|---|---|---|
@@ -29,24 +33,26 @@ Schematic figures from `make crossings` (build/crossings/spec/table.md).
 | output_hold | 0.7 ns | 0.750 ns | ff_cold_1v32 | 0.750 to 1.703 ns |
 | hold_start | 1.2 ns | 1.046 ns | ss_cold_passives_bcs | 0.515 to 1.046 ns |
 | startup | 0.95 to 1.05 | 1.00 | every crossing | 1.00 |
-| gain, every code | 46 dB | 45.40 dB | ff_hot_1v08 | 45.40 to 54.38 dB |
-| phase_margin, every code | 60 deg | 63.3 deg | ff_cold_1v32 | 63.3 to 72.7 deg |
-| cm_phase_margin, every code | 60 deg | 86.2 deg | ff_cold_1v32 | 86.2 to 92.6 deg |
-| loop_operating_point | 10 mV | -5.5 mV | ss_cold_passives_bcs | -5.5 to 2.5 mV |
-| powerdown_current | 2 uA | 1.60 uA | ff_hot_passives_wcs | 0.001 to 1.60 uA |
-| function | 1% FS | 1.17% FS | ss_hot_passives_bcs | 0.35 to 1.17% FS |
+| gain, every code | 46 dB | 45.36 dB | ff_hot_1v08 | 45.36 to 54.39 dB |
+| phase_margin, every code | 60 deg | 63.4 deg | ff_cold_1v32 | 63.4 to 72.7 deg |
+| cm_phase_margin, every code | 60 deg | 87.2 deg | ff_cold_1v32 | 87.2 to 92.9 deg |
+| loop_operating_point, every code | 10 mV | -3.7 mV | ss_cold_passives_bcs | -3.7 to 1.3 mV |
+| powerdown_current | 2 uA | 1.65 uA | ff_hot_passives_wcs | 0.003 to 1.65 uA |
+| function | 1% FS | 1.15% FS | ss_hot_passives_bcs | 0.35 to 1.15% FS |
 
-Every block works at every crossing. Two rows are missed, and both are
-listed in signoff/pending:
+Every block works at every crossing. Two rows are missed there, and both
+are listed in signoff/pending under the crossings configuration's name:
 
 - The gain falls under 46 dB at the hot crossings with 1.08 V only at the
-  top codes: at ff_hot_1v08 46.0 dB at code 6 and 45.4 dB at code 7, at
-  ss_hot_passives_bcs 46.2 and 45.4 dB. Their nearest corners record codes
+  top codes: at ff_hot_1v08 45.98 dB at code 6 and 45.36 dB at code 7, at
+  ss_hot_passives_bcs 45.42 dB at code 7. Their nearest corners record codes
   0 and 2, where the gain is 48.5 and 47.9 dB. The NMOS half limits it, as
   at ss_hot, and the top codes raise every Vdsat of the output stacks.
-- The function bench at ss_hot_passives_bcs holds -0.4883 V for a -0.5 V
-  input, 1.17% FS, against 0.86% FS at ss_hot. The held samples scale by
-  about 0.977 at full scale, which is the loop's finite gain at the window
-  edges with the bias of fast resistors.
+- The function bench at ss_hot_passives_bcs gives 1.15% FS, against 0.85%
+  FS at ss_hot. The held samples scale by about 0.977 at full scale, which
+  is the loop's finite gain at the window edges with the bias of fast
+  resistors.
 
 No crossing was mended, so none was added as a corner of a row of our own.
+The previous run of `make crossings`, before the changes above, gave the
+same two misses (45.40 dB and 1.17% FS).
