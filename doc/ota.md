@@ -178,7 +178,7 @@ ready_error_pct and wakeup_ns:
 | 0 | CI run of 5399742 | 2.30 mV, 0.073%, 156 ns | ss_cold 1.98 mV |
 | 1 | refresh switches held in p2 while prech is high (clock generator's p1c and p2c) | 1.70 mV, 0.044%, 131 ns; clk high 1.52 mV, 0.030%, 120 ns | |
 | 2 | refresh switches held in p1 (across Cc) while prech is high | 2.54 mV, 0.208%, 206 ns | |
-| 3 | attempt 1, and the sampler's top plates at vss until run rises | 1.44 mV, 0.030%, 106 ns | ff_hot 0.76 mV, 0.034%, 131 ns |
+| 3 | attempt 1, and the sampler's top plates at vss until run rises | 1.44 mV, 0.030%, 106 ns | ff_hot 0.76 mV, 0.034%, 131 ns; over every release phase (CI run of 0bb1b39) tt 0.56 mV, ss_cold 1.47 mV |
 | 4 | attempt 1, and the top plates at vss until precharge ends | 1.01 mV, 0.104%, 181 ns | tt 1.00 mV, ss_cold 0.79 mV, ff_hot 1.25 mV (vbn) |
 
 Before attempt 1 the refresh capacitors toggled from the first period of
