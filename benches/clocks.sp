@@ -62,8 +62,7 @@ echo "refresh_nonoverlap_ns = $&refresh_hold"
 echo "refresh_nonoverlap_ns = $&refresh_track"
 let held = p2c_held / v(vdd)[0]
 let leak = p1c_held / v(vdd)[0]
-echo "precharge_p2c_min_fraction = $&held"
-echo "precharge_p1c_max_fraction = $&leak"
+echo "# during precharge p2c stays above $&held and p1c under $&leak of vdd"
 echo "clock_to_p2_ns = $&hold_start"
 echo "output_hold_ns = $&output_hold"
 .endc

@@ -18,7 +18,7 @@ XM6 outn vbnc fn vss sg13_lv_nmos w=400u l=0.5u ng=40
 XM7 outp gp dp vdd sg13_lv_pmos w=240u l=0.13u ng=24          ; short, its gate is the booster's load; wide for the booster's headroom at ss_hot
 XM8 outn gn dn vdd sg13_lv_pmos w=240u l=0.13u ng=24
 
-* loads, fixed and CMFB halves
+* loads, a fixed quarter and three quarters under CMFB
 XM9 dp vbp vdd vdd sg13_lv_pmos w=100u l=0.4u ng=10           ; 80 uA, a copy of the load diode
 XM10 dn vbp vdd vdd sg13_lv_pmos w=100u l=0.4u ng=10
 XM9c dp cmg vdd vdd sg13_lv_pmos w=300u l=0.4u ng=30          ; 240 uA under CMFB, at the diode's density so that vbp is its level
@@ -67,7 +67,7 @@ XMQC vbbc vbbc vdd vdd sg13_lv_pmos w=1u l=1u                   ; 10 uA, dense, 
 XMQCN vbbc vbq vss vss sg13_lv_nmos w=5u l=0.3u                 ; 10 uA
 
 * CMFB sense capacitors
-XCcp outp cms cap_cmim w=14u l=14u                             ; 290 fF, large against the gates of M9c and M10c
+XCcp outp cms cap_cmim w=14u l=14u                             ; 290 fF; the gates of M9c and M10c on cms divide the sense above DC, the CM loop keeps 88 deg
 XCcn outn cms cap_cmim w=14u l=14u
 
 * CMFB refresh capacitors, charged to vcmo - vbp in hold, across Cc in track

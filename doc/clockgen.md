@@ -48,7 +48,7 @@ clocks`, schematic) gives the p1 to p2 gaps 0.31, 0.44, 0.47 and 0.22 ns
 and clk fall to p2 at 85% 0.74, 1.10, 1.12 and 0.53 ns at tt, ss_hot,
 ss_cold and ff_hot, as before, and the gaps between p1c and p2c 0.20 to
 0.22, 0.27 to 0.30, 0.30 to 0.34 and 0.12 to 0.14 ns. While prech is high,
-p2c stays above 98.8% of vdd and p1c below 0.5%.
+p2c stays above 98.8% of vdd and p1c below 0.5%. The row refresh_nonoverlap of our own asks at least 0.05 ns for both gaps between p1c and p2c.
 
 
 All figures are from ngspice transient runs of the schematic netlist (kit cells, own devices with junction areas from the wrapper, and the `Ccw_*` wire loads), one run per corner, with the output loads in the table above. clk is 40 MHz from a source through 50 Ω with 100 ps edges. run, also through 50 Ω, is low for the first 105 ns and then rises 0.45 ns after a rising edge of clk. Timing is read over four periods from 155 ns and was the same in every period. The ff_cold run (ff, 1.32 V, −40 °C) is an extra crossing, added because the delay cells are fastest there.

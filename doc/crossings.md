@@ -30,6 +30,7 @@ bench.
 | input_switch | 400 ohm | 281.8 ohm | ss_cold_passives_bcs | 59.5 to 281.8 ohm |
 | flip_switch | 300 ohm | 188.4 ohm | ss_hot_passives_bcs | 92.1 to 188.4 ohm |
 | nonoverlap | 0.2 to 0.6 ns | 0.221 ns | ff_cold_1v32 | 0.221 to 0.399 ns |
+| refresh_nonoverlap | 0.05 ns | 0.137 ns | ff_hot_1v08 | 0.137 to 0.259 ns (`signoff sim benches/crossings.toml clocks`, after the row was added) |
 | output_hold | 0.7 ns | 0.750 ns | ff_cold_1v32 | 0.750 to 1.703 ns |
 | hold_start | 1.2 ns | 1.046 ns | ss_cold_passives_bcs | 0.515 to 1.046 ns |
 | startup | 0.95 to 1.05 | 1.00 | every crossing | 1.00 |

@@ -246,7 +246,9 @@ tries the top code first for that reason.
   settles in 9.98 ns, against 4.79 ns at code 5, so the search recorded the
   slowest code there. It now bisects from the middle.
 - With 19% of the sink on the CMFB (first cut), the hold operating point sat
-  up to 16.5 mV from vcmo at ff_hot. The CMFB now acts on half of the loads.
+  up to 16.5 mV from vcmo at ff_hot. The CMFB then took half of the loads,
+  and now takes three quarters of them (see the attempts on the operating
+  point under mismatch).
 - In the first cut, CMFB devices at L 1.5 um put about 1 pF on the sense
   node against 120 fF of Cc. The common-mode loop crossed at 27 to 47 MHz,
   and each flip left a common-mode error that crept into the held

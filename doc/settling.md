@@ -110,6 +110,12 @@ tt) is missed at 6.85 ns.
 
 ## Design failures
 
+- ngspice writes its notes to stderr, and the benches sent both streams into
+  one log. A note on gmin stepping landed inside a line of stdout
+  ("cm_erroNote: ..."), the measure was lost, and one mismatch sample of the
+  oppoint bench at ff_hot failed. Each stream now has its own file
+  (benches/macro.py), and the text searched is the one after the other.
+
 - The first settling run simulated the whole macro at a 10 ps step and took
   8 minutes per code. The bench now leaves the sequencer out and starts its
   histories at edge 5.
