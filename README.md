@@ -36,7 +36,8 @@ from the sequencer's netlist, which is generated from its SystemVerilog.
 
 Figures with the OTA drawn and extracted (capacitance only) come from
 `signoff run signoff/track_hold.toml` as CI runs it, in the CI run of commit
-0bb1b39 on a clean clone (27.6 minutes in all), at the trim code recorded
+0f22d84 on a clean clone (26.4 minutes in all; the run of 0bb1b39 gave the
+same figures), at the trim code recorded
 for each corner in benches/trim_codes.csv; the other blocks are schematic.
 The clocks and switches benches simulate their blocks alone, on the
 schematic. The last column names the bench; `make` prints the tt column and
@@ -63,6 +64,7 @@ CI prints every corner.
 | p1 to p2 non-overlap | 0.2 to 0.6 ns | 0.31 ns | 0.44 ns | 0.47 ns | 0.22 ns | clocks |
 | output hold after clk rises | 0.7 ns | 1.11 ns | 1.70 ns | 1.55 ns | 0.89 ns | clocks |
 | clk falling to p2 at 85% | 1.2 ns | 0.74 ns | 1.10 ns | 1.12 ns | 0.53 ns | clocks |
+| CMFB refresh phases p1c to p2c non-overlap (our own row) | at least 0.05 ns | 0.20 ns | 0.27 ns | 0.30 ns | 0.12 ns | clocks |
 | OTA alone, DC gain over every code (signoff/ota.toml) | 46 dB | 49.53 dB | 46.70 dB | 50.56 dB | 48.14 dB | ota_loop |
 
 The drawn OTA passes DRC and LVS (`signoff run signoff/ota.toml`, SIGNOFF
