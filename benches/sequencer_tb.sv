@@ -22,8 +22,8 @@ module sequencer_tb;
     logic [5:0] forced;
 
     // observed points of one release: rising edges since it, edge kind, outputs
-    int       point_rises[$];
-    bit       point_falling[$];
+    int         point_rises[$];
+    bit         point_falling[$];
     logic [2:0] point_outputs[$];
 
     sequencer dut (

@@ -69,7 +69,26 @@ All figures are from ngspice transient runs of the schematic subcircuit (kit cel
 
 At every corner run and prech rose at edge 2, prech fell at edge 4 and ready rose at edge 6 for the releases in clk high, in clk low and 0.5 ns before an edge. For the release 0.1 ns before an edge, that edge did not reach the flops, and the events came one edge later counted from it (still edges 2, 4 and 6 counted from the first whole edge). All outputs were low 2 ns after pd rose again, and the root clock did not toggle while pd was high. At ss_cold the averaged current was slightly negative, which is integration noise around a leakage of a few nA.
 
-The RTL was also run once in Icarus with a short self-checking testbench: the three releases (5 ns after, 8 ns before and 1 ns before a rising edge) and all 64 start states of the six flops with pd low. It found no failure, and the synthesised netlist passed the three releases as well.
+A first short testbench in Icarus ran three releases (5 ns after, 8 ns before and 1 ns before a rising edge) and all 64 start states on the RTL, and the three releases on the synthesised netlist, without a failure. The logic testbench below has replaced it.
+
+## Testbench
+
+The logic bench (`benches/sequencer_tb.sv`, run by `benches/logic.py`) simulates the RTL in Icarus with the kit's own Verilog models of the OR and the clock gate. It holds a reference model of the schedule in the table above, counted in rising edges of clk after the release, and compares run, prech and ready with it 1 ns after every clk edge, rising and falling, up to edge 12. A release less than 0.3 ns before a rising edge may lose that edge, so for such a release the bench also accepts the whole schedule counted from the next edge. No other slip is accepted, and a release further from the edge must follow the schedule exactly. Whenever pd is asserted, all three outputs must be low and known 10 ps later and must not move while pd stays high.
+
+| case | what is checked |
+|---|---|
+| release 5 ns after a rising edge (clk high), 17.5 ns after it (clk low), 0.1 ns before one and on one | the schedule through edge 12, with the slip allowed for the last two |
+| pd asserted at the same four phases | outputs low and known at once and over two periods |
+| pd pulse of 10 ns in clk low and of 2 ns over a rising edge, with ready high | outputs cleared during the pulse, then the whole schedule from the release |
+| pd pulse of 5 ns just after edge 3 of a count | the count cleared mid-way, then the whole schedule from the release |
+| power-up | every flop unknown, and pd driven from unknown to high at 1 ns: outputs low and known |
+| each of the 64 states of the six flops, forced with pd low in clk low and released | ready never high while run is low, and all flops set with run, ready high and prech low from edge 6 to edge 8 |
+| unknown flops with pd low, then pd | outputs low and known |
+| reference model | synthetic traces slipped by -1, 0, 1 and 2 edges are accepted only at 0, or at 1 where the slip is allowed |
+
+Each failure is printed on its own line, and the bench ends with `failures = N`. The logic bench at tt (signoff sim, RTL with the kit's zero-delay cell models) gave failures = 0. In Icarus the release on a rising edge loses that edge, and the bench reports it as passed with the schedule counted from the second edge. With the planted fault that decodes ready from stage[2], the bench reported 16 failures (the sign-off fault run at tt), two in each of the eight release cases, where ready was already high one edge before edge 6.
+
+Icarus 13 reads the kit's `sg13g2_stdcell.v` and `sg13g2_udp.v` as they are. It ignores specify blocks unless asked for them, so the cells have zero delay, and it notes that it does not support `ifnone` on edge-sensitive paths in cells that the sequencer does not use. Icarus 12 (the Debian package) leaves the delayed nets of the clock gate's timing checks undriven, and the gate then puts out X. For Icarus before 13 the bench drives those nets as copies of the cell's inputs, which is what Icarus 13 does by itself. It must not do so in Icarus 13, where driving them twice crashes vvp. With Debian's Icarus 12.0 the bench also gave failures = 0 (run by hand). Note that `$isunknown` of a concatenation returns 1 in Icarus 13 even for known values, so the bench tests for X and Z with a reduction XOR.
 
 ## Design failures
 
@@ -77,6 +96,4 @@ The RTL was also run once in Icarus with a short self-checking testbench: the th
 |---|---|---|
 | 0.47 uA in power-down at tt with the clock gate at the root | the gate's internal clock buffers switch about 10 fF on every clk edge even when it is closed | OR with pd ahead of the gate, and the gate enabled by run. 0.005 uA at tt and 0.16 uA at ff_hot. |
 | run one edge early in RTL simulation for a release in clk high, with clk blocked low by an AND ahead of the gate | the AND opened mid-phase, and only a delay cell on the gate's enable kept that edge out, which a zero-delay simulation does not model | root clock held high instead, where the release cannot make a rising edge |
-| all flops unknown in the Icarus testbench | pd was set high in its declaration, so the asynchronous reset saw no edge at time zero | the testbench drives pd from unknown to high after time zero, and the logic bench must do the same |
-
-Icarus 13 cannot compile the specify blocks of the kit's Verilog models, so the kit cells are simulated with `-gno-specify` (zero delay).
+| all flops unknown in the Icarus testbench | pd was set high in its declaration, so the asynchronous reset saw no edge at time zero | the testbench drives pd from unknown to high after time zero, as the logic bench does |
