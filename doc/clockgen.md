@@ -92,6 +92,29 @@ With run low and clk running no output toggles (the largest swing is 0.5 mV on p
 
 The supply current while sampling is averaged over four periods with run high. At tt about 28 uA of it charges the 580 fF of output loads.
 
+## Planted fault
+
+signoff/track_hold.toml plants one fault in this block,
+tests/faults/short_p2_gap.patch. It types the resistor of the delay that
+reads p2 (Xr_p2_gap) 0.88 um long instead of 8.8 um, a slip of the decimal
+point. p2_low_late then rises sooner after p2 falls, p1 follows p2 too
+closely, and the p2 to p1 gap falls under the 0.2 ns of the nonoverlap row.
+Every phase still toggles, and the fault names that row (fails =
+"spec:nonoverlap").
+
+| run | corner | p2 to p1 gap | smaller gap between p1c and p2c |
+|---|---|---|---|
+| clocks bench with the patch, schematic | tt | 0.147 ns | 0.049 ns |
+| clocks bench with the patch, schematic | ff_hot | 0.098 ns | 0.009 ns |
+
+The rows are from `signoff sim signoff/track_hold.toml clocks --corner C
+--samples 0` in a copy of commit 867e591 with the patch applied by hand.
+Their waveform at ff_hot shows p1 rising about 0.1 ns after p2 falls, with
+clean edges. In `signoff run signoff/track_hold.toml --only faults` at
+commit 712dd90 the patched copy failed nonoverlap with 0.098 ns at ff_hot,
+2 of its 8 values outside the window. Note that the shorter gap also breaks
+refresh_nonoverlap, because p1c follows p1b.
+
 ## Design failures
 
 | case | cause | fix |

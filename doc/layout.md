@@ -319,6 +319,21 @@ schematic, with M1 and M2 at 10.5% of the hold noise each against 12.0%,
 and the reference resistors at 4.1% each against 2.7%. This run checks that
 the bench reads the drawn OTA, and no other corner was run.
 
+## Planted fault
+
+signoff/ota.toml plants one layout fault, tests/faults/mim_top_via.patch. It
+leaves out the Via3 that joins each MIM's top-plate island (the Metal4 pad on
+the Via4 array) to the Metal3 stub above it. The top plates of Cr, Cc and CL
+then end on Metal4 and reach none of their nets, which is a slip that DRC
+does not see. The fault's build is `make layout`, and LVS must fail.
+
+In `signoff run signoff/ota.toml --only faults` at commit 867e591 the fault
+was caught by lvs: the layout had 58 nets against the schematic's 52, outp
+and outn each lacked one cap_cmim top plate, and clp, cln and rop were left
+unmatched. The same patch applied by hand to a clean copy, followed by
+`make layout` and `signoff run signoff/ota.toml --only lvs`, gave the same
+report.
+
 ## Design failures met
 
 - **Cells stacked at the origin.** The first probe placed every PCell at
