@@ -76,7 +76,9 @@ its best figure, and doc/ota.md and doc/bias.md record what was tried.
 doc/settling.md has the mismatch runs at every corner, and doc/crossings.md
 the crossings of the operating range, where the gain at the top two codes
 and the function at ss with fast resistors miss (both in signoff/pending). The settling model's agreement with the transistors, the
-logic bench, the sequencer's flow and the planted faults are not built yet.
+logic bench, the sequencer's flow and the planted faults in the model and
+the logic are not built yet. The layout fault is caught by LVS (doc/layout.md)
+and the clock generator's fault by the nonoverlap row (doc/clockgen.md).
 
 ## Ports
 
