@@ -76,7 +76,10 @@ its best figure, and doc/ota.md and doc/bias.md record what was tried.
 doc/settling.md has the mismatch runs at every corner, and doc/crossings.md
 the crossings of the operating range, where the gain at the top two codes
 and the function at ss with fast resistors miss (both in signoff/pending). The settling model's agreement with the transistors, the
-logic bench, the sequencer's flow and the planted faults are not built yet.
+logic bench and the planted faults are not built yet. The sequencer's place and
+route (flow bench) meets its three rows in a run of its own at tt, with 4.72 ns
+of setup slack, 0.196 ns of hold slack and no routing violations (Power-down
+sequencer, Place and route), and has not been through a whole CI run yet.
 
 ## Ports
 
@@ -104,8 +107,8 @@ Two commands do all of the set-up on a fresh machine of this project's kind:
   (the macro over every corner with the OTA extracted, and the OTA alone
   with its DRC and LVS), and the list of open items.
 
-The project needs ngspice 45, Yosys with read_slang, KLayout, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and klayout,
+The project needs ngspice 45, Yosys with read_slang, KLayout, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and klayout,
 and `signoff`, the sign-off tool that judges the benches against the
 specification's limits (`signoff help`). Only a run that ends in SIGNOFF PASS is signed off. Until
 then the run ends in SIGNOFF OPEN, and signoff/pending lists every row, cell
@@ -126,6 +129,7 @@ shortest bench at the crossings of the specification's ranges), and
 |---|---|
 | cells | one subcircuit a block: ota, sampler, bias, clockgen, the generated sequencer, and the top level |
 | rtl | the sequencer in SystemVerilog |
+| flow | the sequencer's design configuration, SDC and hook scripts for OpenROAD-flow-scripts |
 | scripts | synthesis script, the generator of cells/sequencer.spice, the OTA's layout script and our own layout rule checks |
 | benches | ngspice decks and the command benches that write them |
 | walltrack | the settling model (Python) and the waveform measurements |

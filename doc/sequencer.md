@@ -71,6 +71,56 @@ At every corner run and prech rose at edge 2, prech fell at edge 4 and ready ros
 
 The RTL was also run once in Icarus with a short self-checking testbench: the three releases (5 ns after, 8 ns before and 1 ns before a rising edge) and all 64 start states of the six flops with pd low. It found no failure, and the synthesised netlist passed the three releases as well.
 
+## Place and route
+
+The sequencer is placed and routed by the stock OpenROAD-flow-scripts flow on the ihp-sg13g2 platform. `benches/flow.py` runs it from `rtl/sequencer.sv` to the routed and filled design (6_final), with the design configuration, the SDC and the hook scripts in `flow/sequencer/` and every output in the run folder (`build/flow` by hand, the bench's own folder under signoff). It then reads the worst setup and hold slack from the final metrics, which OpenROAD takes from the extracted parasitics of the routed design over both corners, and counts the violations in the detailed router's DRC report. The bench fails when the flow fails, when a report or metric is missing, or when the DRC report and the router's own count disagree.
+
+The flow's Yosys reads the SystemVerilog as it is (read_verilog -sv), so the slang frontend is not needed. It gives the same 12 cells as `make sequencer`, with a sg13g2_nor2_1 for prech in place of the nor2b.
+
+| setting | value |
+|---|---|
+| corners | slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty, both loaded in every step (CORNERS) |
+| clk | 25 ns (40 MHz), uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| derate | 5% early and late on every cell and net (set_timing_derate in the SDC) |
+| outputs | 5 ns of the period left to clockgen and the OTA (output delay 5 ns max, 0 min), 10 fF each |
+| inputs | driven by sg13g2_buf_4 |
+| pd | asynchronous, held to a 10 ns bound from the port (set_max_delay -ignore_clock_latency) with no hold or removal check |
+| hold margin | HOLD_SLACK_MARGIN 0.1 ns |
+| floorplan | CORE_UTILIZATION 10%, PLACE_DENSITY 0.6 |
+| clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um |
+| tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3 |
+| fillers | sg13g2_fill_1 and sg13g2_fill_2 without decaps, placed before detailed routing |
+| threads | NUM_CORES 2 |
+
+The OR (clock_stop) and the clock gate (clock_gate) are marked dont_touch right after synthesis, because the resizer would otherwise be free to resize the OR, and sg13g2_lgcp_1 is on the platform's dont-use list anyway. The tree builder has to move the gate's CLK onto a buffer of its own, which a dont_touch instance refuses, so the mark is lifted for the tree only. The flow's own repair after the tree is skipped (SKIP_CTS_REPAIR_TIMING), and our POST_CTS_TCL sets the mark again before it repairs timing.
+
+pd is timed only as a bound because its release is absorbed by the synchroniser. Hold and removal against clk would describe a timing that the design does not rely on.
+
+### Results
+
+All figures are from the flow bench run through `signoff sim` at tt, on the code of commit 6077bb2 (extracted layout, OpenRCX parasitics of the routed design, slow and fast Liberty corners with the 5% derate).
+
+| figure | value |
+|---|---|
+| worst setup slack | 4.72 ns at slow, the pd bound (pd to prech against 10 ns less the 5 ns output delay) |
+| worst setup slack of clocked paths | 18.45 ns at slow (stage[1] to prech) |
+| worst hold slack | 0.196 ns at fast (run at the clock gate's GATE) |
+| detailed-routing violations | 0 (10 after the router's first iteration, 0 after the second) |
+| cells | 31 without fillers, 562 um²: the 12 of synthesis, 11 clock buffers, 5 hold buffers, 3 output buffers |
+| die | 94.9 um by 94.9 um, core 59.5 um by 56.7 um |
+| clock skew | 0.55 ns for setup, between the synchroniser and the gate's CLK |
+| run | 19 flow steps, two threads |
+
+Before the repair after the tree, the worst hold slack was already 0.043 ns (stage[0]). The five hold buffers were added only for the 0.1 ns margin. The die is larger than the cells need because the stock power grid's TopMetal1 and TopMetal2 straps sit 13.6 um into the core and need about 54 um of core in each direction.
+
+### Problems met in the flow
+
+| case | cause | fix |
+|---|---|---|
+| PDN-0185 at 25% and at 12% utilisation | the core was narrower than the stock grid's straps need | CORE_UTILIZATION 10% |
+| the OR and the clock gate skipped by the grid's global_connect (ODB-0383), which would leave them without supplies | global_connect skips dont_touch instances | the supplies are connected in the same hook, ahead of the mark |
+| ODB-0370 in the tree build | the tree builder disconnects the gate's CLK, which dont_touch forbids | the mark is lifted for the tree and set again before repair |
+
 ## Design failures
 
 | case | cause | fix |
