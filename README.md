@@ -106,8 +106,8 @@ Two commands do all of the set-up on a fresh machine of this project's kind:
   (the macro over every corner with the OTA extracted, and the OTA alone
   with its DRC and LVS), and the list of open items.
 
-The project needs ngspice 45, Yosys with read_slang, KLayout, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and klayout,
+The project needs ngspice 45, Yosys with read_slang, KLayout, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and klayout,
 and `signoff`, the sign-off tool that judges the benches against the
 specification's limits (`signoff help`). Only a run that ends in SIGNOFF PASS is signed off. Until
 then the run ends in SIGNOFF OPEN, and signoff/pending lists every row, cell
@@ -128,6 +128,7 @@ shortest bench at the crossings of the specification's ranges), and
 |---|---|
 | cells | one subcircuit a block: ota, sampler, bias, clockgen, the generated sequencer, and the top level |
 | rtl | the sequencer in SystemVerilog |
+| flow | the sequencer's design configuration, SDC and hook scripts for OpenROAD-flow-scripts |
 | scripts | synthesis script, the generator of cells/sequencer.spice, the OTA's layout script and our own layout rule checks |
 | benches | ngspice decks and the command benches that write them |
 | walltrack | the settling model (Python) and the waveform measurements |
