@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/track_hold.toml
 TT_BENCHES := function supply settling loop oppoint noise wakeup startup clocks powerdown switches headroom
 
-.PHONY: all deps build typical test pytest signoff pending sizing switches headroom trim mismatch crossings clean
+.PHONY: all deps build typical test pytest signoff pending sizing switches headroom trim mismatch crossings linearity clean
 
 all: typical
 
@@ -92,6 +92,12 @@ mismatch: build
 	-signoff sim $(CONFIG) settling --corner ss_cold,ff_hot --samples 8 --out build/mismatch/settling
 	-signoff sim $(CONFIG) oppoint --corner $(subst $(space),$(comma),$(CORNERS)) --samples 8 --out build/mismatch/oppoint
 	@echo "tables in build/mismatch/*/spec/table.md"
+
+# 64 input levels through the settling model at every corner, beside the
+# transistor function bench's eight levels
+linearity: build
+	-signoff sim $(CONFIG) prediction function --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/linearity
+	$(PYTHON) scripts/linearity.py build/linearity
 
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: build

@@ -121,13 +121,8 @@ def by_device(shares, names=None):
     return out
 
 
-def device_shares(path, total):
-    """Each device's noise power, integrated from its spectrum.
-
-    ngspice's integrated figures per device come out wrong for the kit's
-    OSDI models, so only its total is taken and the spectra are integrated
-    here. The sum must agree with the total, or the shares are not trusted.
-    """
+def read_spectra(path):
+    """Vector names and a points-by-vectors table from an ASCII raw file of a noise run."""
     lines = path.read_text().split("\n")
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables")).split(":")[1])
@@ -138,7 +133,17 @@ def device_shares(path, total):
         table = np.array(values).reshape(points, count)
     except (StopIteration, ValueError, IndexError) as error:
         raise BenchError(f"{path.name}: unreadable noise spectra ({error})") from None
+    return names, table
 
+
+def device_shares(path, total):
+    """Each device's noise power, integrated from its spectrum.
+
+    ngspice's integrated figures per device come out wrong for the kit's
+    OSDI models, so only its total is taken and the spectra are integrated
+    here. The sum must agree with the total, or the shares are not trusted.
+    """
+    names, table = read_spectra(path)
     frequency = table[:, 0]
     spectra = {name[len("onoise_"):]: table[:, k] for k, name in enumerate(names)
                if name.startswith("onoise_") and name != "onoise_spectrum"}

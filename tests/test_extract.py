@@ -76,17 +76,30 @@ def pair_curve(beta=BETA, vdsat=VDSAT, tail=500e-6):
 
 
 def test_pair_fit_returns_the_law_it_was_given():
-    beta, vdsat, tail, rms = fit_pair(*pair_curve())
+    beta, vdsat, rms = fit_pair(*pair_curve())
     assert beta == pytest.approx(BETA, rel=1e-3)
     assert vdsat == pytest.approx(VDSAT, rel=1e-3)
-    assert tail == pytest.approx(500e-6)
     assert rms < 1e-6
 
 
 def test_pair_fit_sees_a_halved_beta():
-    beta, vdsat, _, _ = fit_pair(*pair_curve(beta=BETA / 2))
+    beta, vdsat, _ = fit_pair(*pair_curve(beta=BETA / 2))
     assert beta == pytest.approx(BETA / 2, rel=1e-3)
     assert vdsat == pytest.approx(VDSAT, rel=1e-3)
+
+
+def test_pair_fit_of_a_square_law_pair_keeps_its_steering_voltage():
+    # Eq. (31)'s full-steering voltage and the centre transconductance are
+    # what the model takes from the pair. A square-law pair steers fully at
+    # sqrt(2 tail / beta) and has sqrt(beta tail) at its centre.
+    tail = 500e-6
+    vid = np.linspace(-0.4, 0.4, 161)
+    square = pair_current(vid, tail, BETA, 10.0)
+    beta, vdsat, rms = fit_pair(vid, square, tail - square)
+    assert tail / (beta * vdsat) + vdsat / 2 == pytest.approx(math.sqrt(2 * tail / BETA), rel=0.02)
+    assert beta * vdsat == pytest.approx(math.sqrt(BETA * tail), rel=0.02)
+    assert vdsat ** 2 <= 2 * tail / beta * (1 + 1e-9)
+    assert rms < 1e-3
 
 
 def test_pair_fit_refuses_swapped_sides():

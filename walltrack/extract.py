@@ -43,7 +43,7 @@ def pair_current(vid, tail, beta, vdsat):
             return device_current(common + half, beta, vdsat) + device_current(common - half, beta, vdsat) - tail
 
         high = half + math.sqrt(2 * tail / beta) + tail / (beta * vdsat) + vdsat
-        common = brentq(balance, -half, high, xtol=1e-15)
+        common = brentq(balance, -half, high, xtol=1e-14, maxiter=500)
         on = float(device_current(common + half, beta, vdsat))
         out[k] = on if v >= 0 else tail - on
     return out
@@ -52,18 +52,17 @@ def pair_current(vid, tail, beta, vdsat):
 def fit_pair(vid, rising, falling):
     """beta and VDsat of a differential pair from its two currents against the input.
 
-    `rising` must grow with vid. The tail is their sum, which must stay
-    within 2% over the sweep, and the sweep must steer at least 95% of it to
-    each side.
+    `rising` must grow with vid. The law is fitted to the rising side's share
+    of the two, so that the tail may move with the input by up to 10%. The
+    sweep must steer at least 95% of the tail to each side.
     """
     vid, rising, falling = _vectors(vid, rising, falling)
     order = np.argsort(vid)
     vid, rising, falling = vid[order], rising[order], falling[order]
-    tail_all = rising + falling
-    tail = float(np.median(tail_all))
-    if not tail > 0:
+    tail = rising + falling
+    if not np.all(tail > 0):
         raise MeasureError("the pair carries no current")
-    if np.max(np.abs(tail_all - tail)) > 0.02 * tail:
+    if np.max(tail) > 1.1 * np.min(tail):
         raise MeasureError("the pair's two currents do not add up to one tail")
     share = rising / tail
     if share[-1] < share[0]:
@@ -71,22 +70,30 @@ def fit_pair(vid, rising, falling):
     if share[0] > 0.05 or share[-1] < 0.95:
         raise MeasureError("the sweep does not steer the tail to both sides")
 
-    middle = np.argmin(np.abs(vid))
-    slope = float(np.gradient(share, vid)[middle]) * tail
-    if not slope > 0:
+    middle = int(np.argmin(np.abs(vid)))
+    gm = 2 * float(np.gradient(share, vid)[middle]) * tail[middle]
+    if not gm > 0:
         raise MeasureError("no transconductance at the centre of the sweep")
-    gm = 2 * slope
     steered = float(np.interp(0.99, share, vid))
-    vdsat0 = max(2 * (steered - tail / gm), 0.02)
+    vdsat0 = max(2 * (steered - tail[middle] / gm), 0.02)
+
+    # The law is fitted in units of the tail (beta / tail, the same VDsat).
+    # Eq. (31) holds only while the device that takes the whole tail is
+    # velocity saturated, VDsat^2 <= 2 tail / beta, so VDsat is fitted as a
+    # fraction of that bound. At the bound the pair is a square-law pair.
+    def law(x):
+        beta = math.exp(x[0])
+        return beta, x[1] * math.sqrt(2 / beta)
 
     def residual(x):
-        beta, vdsat = np.exp(x)
-        return (pair_current(vid, tail, beta, vdsat) - rising) / tail
+        return pair_current(vid, 1.0, *law(x)) - share
 
-    fit = least_squares(residual, np.log([gm / vdsat0, vdsat0]), x_scale=1.0)
-    beta, vdsat = np.exp(fit.x)
+    beta0 = gm / vdsat0 / tail[middle]
+    start = [math.log(beta0), min(vdsat0 / math.sqrt(2 / beta0), 0.99)]
+    fit = least_squares(residual, start, bounds=([-np.inf, 1e-3], [np.inf, 1.0]), xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    beta, vdsat = law(fit.x)
     rms = float(np.sqrt(np.mean(fit.fun ** 2)))
-    return float(beta), float(vdsat), tail, rms
+    return float(beta * tail[middle]), float(vdsat), rms
 
 
 def fit_saturated(vgs, current):
