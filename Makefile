@@ -2,9 +2,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/track_hold.toml
-TT_BENCHES := function supply settling loop oppoint noise wakeup startup clocks powerdown switches headroom
+TT_BENCHES := function supply settling model loop oppoint noise wakeup startup clocks powerdown switches headroom logic flow
 
-.PHONY: all deps build typical test pytest signoff pending sizing switches headroom trim mismatch crossings linearity clean
+.PHONY: all deps build typical test pytest signoff pending sizing switches headroom trim mismatch crossings linearity plots clean
 
 all: typical
 
@@ -98,6 +98,12 @@ mismatch: build
 linearity: build
 	-signoff sim $(CONFIG) prediction function --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/linearity
 	$(PYTHON) scripts/linearity.py build/linearity
+
+# the datasheet's plots, made from the benches' own output into doc/plots
+plots: build
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/plots/model
+	-signoff sim $(CONFIG) wakeup noise --corner tt --samples 0 --out build/plots/tt
+	$(PYTHON) scripts/datasheet_plots.py build/plots/model build/plots/tt doc/plots
 
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: build

@@ -65,7 +65,10 @@ with the other blocks on the schematic.
        +2.7 mV of vcmo (row ``loop_operating_point``), phase margin 61.4 to
        73.8 degrees, CM margin 87.5 to 92.2 degrees. With mismatch (8
        samples, ``make mismatch``) the outputs stand -11.5 to +12.4 mV from
-       vcmo, 7 of 256 runs outside 10 mV, which is listed as open.
+       vcmo, 7 of 256 runs outside 10 mV. With three quarters of the loads
+       under CMFB and the OTA drawn, the oppoint bench's 8 samples at tt
+       stand -6.4 to +7.4 mV from vcmo (row
+       ``loop_operating_point_mismatch``, CI run of 0f22d84).
    * - R5
      - Under constant-gm bias the output devices need more than the 0.29 V
        that each stack has at the window edges at 1.08 V.
@@ -91,8 +94,10 @@ with the other blocks on the schematic.
      - The startup bench ramps vdd in 10 ns and 10 us with pd high, then
        releases it, at codes 0, 2 and 7: ``current_ratio`` 1.00 for every
        event at four corners.
-       An Icarus run from all 64 start states with pd low passed outside
-       the project; the project's logic bench is not built yet.
+       The logic bench (Icarus, ``benches/sequencer_tb.sv``) forces each
+       of the 64 start states of the six flops with pd low and checks that
+       ready never rises ahead of run and that the count is full from edge 6
+       to 8: no failure (row ``logic_bench``, signoff sim logic).
    * - R8
      - Current sources near their Vdsat limit give a large noise factor, so
        the sampled noise exceeds 250 uVrms.
@@ -107,8 +112,14 @@ with the other blocks on the schematic.
      - blocks the model row
      - MIM at the folding node for a damping near 0.85, and model phases
        for damping at and above 1.
-     - Loop bench: damping in hold 0.75 to 0.99 over every corner and
-       code. The model's tests cover damping 0.6, 1.0 and 1.8.
+     - The folding node got no MIM in the end. The output's 250 ohm and
+       0.73 pF put a zero near the folding pole (R15), so the loop is nearly
+       one-pole around its crossover. The model bench fits the OTA's gain
+       in the hold loop with the two-pole open loop and finds delta 1.8 to
+       4.6 at the recorded codes, which the model's over-damped phase
+       covers. Its time is within -5.7% to +3.6% of the transistors' at
+       every corner (row ``model_agreement``, model bench, OTA extracted;
+       doc/model.md). The model's tests cover damping 0.05 to 1.8.
    * - C1
      - ready can announce samples that are still settling, and the wakeup
        row, which looks for the first good sample, still passes.
@@ -193,7 +204,10 @@ with the other blocks on the schematic.
      - Loop bench (schematic, loads a quarter fixed): NMOS half 50.3 to
        51.6 dB at tt, damping in hold 0.75 to 1.01, booster closed-loop
        bandwidth 476 to 1731 MHz over every corner and code. Settling bench: errors at 6 ns of 0.02 to 1.7 mV.
-       The model bench is not built yet.
+       Model bench (OTA extracted): at the model's settling time, 20 to 29%
+       of the transistors' error is a tail slower than the linear phase's
+       exponential, the doublet's share and any other slow pole's, and the
+       model's time is within 6% of the transistors' at every corner.
    * - R15
      - Raising the load through Cs moves the unity-feedback crossover
        close to the folding pole.

@@ -218,6 +218,88 @@ foresees. The ss rows after trim are optimistic. gm rises with the trim, and
 the model leaves out the corner spread of MIM, switch resistance and clock
 delay. The transistor settling bench is the judge.
 
+## Fitted per corner (model bench)
+
+The model bench (`benches/model.py`, bench `model` of signoff/track_hold.toml)
+takes every parameter from block runs at the corner and the recorded trim
+code, with the OTA extracted. It then predicts the settling time of each
+history of the settling bench, picks the worst, and runs the transistor
+settling of that history on the macro's core (track_hold_core, from a settled
+start, the history held at edge 4). Bench `prediction` is the same script with
+`--prediction`, which stops after the model and feeds the row model_settle.
+
+| parameter | block run | how |
+|---|---|---|
+| I0, I1 | OTA with its outputs held at vcmo, operating point | drain currents of M1 and M5 at rest, all fingers |
+| beta1, VDsat1 | the same, inputs swept by ±0.5 V (`extract.fit_pair`) | eq. (1) fitted to M2's share of the pair current; VDsat1 is kept at or under sqrt(2 tail/beta1), where eq. (31) still holds |
+| beta5, VDsat5 | the same sweep (`extract.fit_saturated`) | the line of M5's current against its Vgs across I1 − I0 to I1 + I0 gives beta5·VDsat5; VDsat5 is the device's own saturation voltage at rest |
+| feedback factor | OTA and sampler in hold, AC (run 1 and 4) | a source in series with each OTA input closes the loop around it; run 4 gives the share of that source the OTA's input takes, and run 1 the factor |
+| A0, omega_n, delta | run 1 (`extract.open_loop_poles`) | the OTA's gain v(out)/v(in) inside the hold loop fitted with the two-pole open loop of eq. (18) up to where the loop gain falls to one, then eqs. (20) and (21) |
+| CL | run 2 | Im(Y)/omega at the outputs with the top plates held, 5 to 50 MHz, less beta·Cs |
+| C2 | run 3 | Im(Y)/omega at the folding nodes with the outputs held, 0.2 to 1 GHz |
+| clock to S3 | clock generator and sampler, transient | clk falling to the S3 gate 0.75 vdd above the output |
+
+Cs and the ADC capacitor are read in the same AC runs. The model starts from
+the output that S3's closing leaves, (C_adc V_previous + (1 − beta) Cs
+V_input)/CL, and its time is counted from clk falling, so the clock-to-S3
+delay is added. The band is the settling bench's 0.25 mV.
+
+The booster's doublet and any other slow pole are outside the two-pole model.
+The bench fits an exponential to the transistor error from 50 mV down to 5 mV
+and prints the share of the transistor error at the model's settling time
+that this exponential does not explain (slow_tail_pct).
+
+Figures (signoff sim model at each corner on c26f4b9, OTA extracted,
+sampler, bias and clock generator from their schematics):
+
+| corner | code | I0 (uA) | VDsat1 (mV) | C2 (fF) | CL (fF) | beta | A0 (dB) | delta | omega_n (Grad/s) | model (ns) | transistors (ns) | error | slow tail |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 251.6 | 104.4 | 1540 | 2814 | 0.646 | 50.9 | 2.53 | 7.68 | 6.887 | 7.115 | −3.2% | 20.5% |
+| ss_hot | 2 | 311.3 | 124.3 | 1635 | 3036 | 0.670 | 48.2 | 2.89 | 8.65 | 7.210 | 7.356 | −2.0% | 28.6% |
+| ss_cold | 2 | 221.6 | 80.6 | 1571 | 3025 | 0.668 | 51.8 | 4.62 | 15.17 | 7.706 | 7.439 | +3.6% | 28.9% |
+| ff_hot | 0 | 238.4 | 122.1 | 1525 | 2615 | 0.624 | 50.2 | 1.82 | 4.69 | 7.093 | 7.519 | −5.7% | 28.6% |
+
+The worst history is −0.5 V to +0.5 V at every corner. The transistor times
+are within 0.05 ns of the settling bench's, which holds the same history at
+edge 7.
+
+Note that the loop is nearly one-pole around its crossover. The 250 ohm in
+series with the output capacitor puts a zero close to the folding pole, so
+the fitted second pole (2.7 to 22 GHz) is loosely set and delta comes out
+between 1.8 and 4.6. The settling is set by the slow closed-loop pole, near
+beta times the gain-bandwidth product, which the fit holds well. The feedback
+factor is 0.62 to 0.67, not the plan's 0.85, since the OTA's input
+capacitance is some 0.86 pF once the Miller part through the folding node is
+counted.
+
+The model is early at three corners. The input pair runs at a gm/Id near 20,
+so it leaves full steering gradually, while the velocity-saturation law of
+eq. (31) ends slewing at once. The transistors then spend some 0.5 ns in
+partial steering that the model's linear phase covers at the small-signal
+rate.
+
+### Attempts at model_agreement
+
+1. The closed hold loop's response v(out)/v(source), fitted with 1/H = 1 +
+   2 delta s/omega_n + s²/omega_n² up to 60 degrees of lag: delta 1.32,
+   omega_n 4.0 Grad/s at tt, a model time of 6.241 ns against 7.115 ns,
+   −12.3% (signoff sim model at tt, OTA extracted). That fit let the
+   feed-through above 1 GHz pull its slow pole up to 1.8 Grad/s, against the
+   1.55 Grad/s of beta times the gain-bandwidth product.
+2. The OTA's own gain inside the same loop, fitted with eq. (18) up to unity
+   loop gain and closed with eqs. (20) and (21), as the paper does: −3.2%,
+   −2.0%, +3.6% and −5.7% (the table above). Met at every corner.
+
+### Linearity (make linearity)
+
+`make linearity` runs the prediction and function benches at every corner
+and sweeps 64 input levels from −0.5 to +0.5 V through the model
+(scripts/linearity.py). Each level is reached from the opposite full-scale
+sample and read at the ADC's sampling instant. The model holds A0 and the
+feedback factor constant over the window, so it shows the gain error and the
+settling left at 12.95 ns, and not the charge injection, offset and the gain
+drop at the window's edges that the function bench sees.
+
 ## Failures met, causes and fixes
 
 1. **epsilon read as relative to V_o,final.** The first reading gave 245.5 ps
@@ -245,3 +327,18 @@ delay. The transistor settling bench is the judge.
 4. **Root tolerance.** At delta = 0.3 a time tolerance of 1e-18 s left the
    error at the exit 2e-8 off epsilon, because the slope there is steep. Fix:
    xtol 1e-22 s.
+5. **The flip switch's bootstrap in an AC run.** With p2 held high from the
+   start, the operating point put the boost capacitor's top plate at 1.59 V
+   and the switch's gate at 0.92 V, the track state of its gate latch, so S3
+   was off and the hold loop closed only at some 10 MHz. Fix: inductors from
+   the level that the clock generator's transient gives (gate 0.99 V above
+   the output at tt) hold both the top plate and the gate at DC.
+6. **A run left an AC ground behind.** Run 4 of the hold loop came after run
+   2 had set the OTA inputs' 1 F grounds, and gave a share of 1. Fix: each run
+   sets back what the one before it changed.
+7. **The pair law at ss_cold.** The pair's shoulders are rounder there and
+   the fit ran off to VDsat1 = 4 V, a square-law pair, for which eq. (31)
+   does not hold, so the model had no slewing at all (−20%). Fix: VDsat1 is
+   fitted as a fraction of sqrt(2 tail/beta1), at which the law is a
+   square-law pair and eq. (31) is still continuous.
+
