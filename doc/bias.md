@@ -256,6 +256,19 @@ The sg13_lv NMOS has an Early voltage of only 0.6 to 1.5 V at Vds 0.2 V for ever
 | Trim law 0.31% off at ff_hot, code 7 | scaled NMOS pass devices at L 0.5 um on the NMOS side have Vgs = 0 when off and leak up to 100 nA each, which drains the lines only at low codes | only the reverse-biased device of each gate grows, 0.026% now |
 | Power-down current 0.143 uA at ff_hot | the boost switches hold vdd in power-down, and 4 um and 2 um devices leaked 27 nA | 2 um and 1 um switches with shorter resistors, 0.135 uA |
 
+## Planted fault
+
+tests/faults/tail_line_half.patch draws the bottom device of ibn1's fixed
+segment with two half units, as the trim0 segment beside it, instead of
+four. ibn1 is the OTA's tail line vbt, so the line carries (code + 1) units
+instead of (code + 2), and at ff_hot, whose recorded code is 0, the OTA's
+tail and sinks run at half their current. The macro still works, but the
+settling model sees I0 fall from 238 to 131 uA and predicts 11.7 ns for the
+worst history at ff_hot, against 9 ns (prediction bench on a patched copy,
+ff_hot, OTA extracted), so the row model_settle fails. signoff runs that row
+at every corner on a patched copy (the [[fault]] entry in
+signoff/track_hold.toml).
+
 ## Not run and open points
 
 - bias_lines_settled is missed at ss_hot (2.24 to 2.27 mV) and ss_cold (1.95 to 2.02 mV). vbb, driven like vbp, is within 0.02 mV at edge 4, and the offset is the OTA's under precharge with the clock running. The OTA's vbp line (and vbnc at ss_cold) would have to hold its level during precharge, and that is outside this block. Neither the precharge path from cms to vbp nor Cr's switch to vbp is the cause (see the attempts).

@@ -300,6 +300,20 @@ feedback factor constant over the window, so it shows the gain error and the
 settling left at 12.95 ns, and not the charge injection, offset and the gain
 drop at the window's edges that the function bench sees.
 
+Record of `make linearity` on the code of c26f4b9 (the model from the prediction bench
+with the OTA extracted, the function bench on the same netlists):
+
+| corner | code | model, worst of 64 levels (%FS) | at level (V) | transistors, function bench, worst of 8 levels (%FS) |
+|---|---|---|---|---|
+| tt | 1 | +0.216 | -0.500 | 0.487 |
+| ss_hot | 2 | +0.287 | -0.500 | 0.848 |
+| ss_cold | 2 | +0.190 | -0.500 | 0.411 |
+| ff_hot | 0 | +0.237 | -0.500 | 0.550 |
+
+The model's error is the loop's gain error, 1/(beta A0) of the level, and
+grows with the level, so its worst is at full scale. The transistors add
+about 0.2 to 0.6% FS more, which the model does not describe.
+
 ## Failures met, causes and fixes
 
 1. **epsilon read as relative to V_o,final.** The first reading gave 245.5 ps
