@@ -13,9 +13,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import ADC_HOLD, PERIOD, RELEASE, clock_fall
+from benches.macro import ADC_HOLD, PERIOD, clock_fall
 from benches.noise import read_spectra
 from benches.settling import BAND
+from benches.wakeup import RELEASES
 from walltrack import AmplifierParameters, output_waveform
 from walltrack.measure import read_wrdata
 
@@ -89,10 +90,11 @@ def wakeup(runs, out):
     path = folder / "wakeup_clk_high.txt"
     columns = np.loadtxt(path, ndmin=2).shape[1] // 2
     time, (difference, ready, prech, *_) = read_wrdata(path, columns)
+    release = RELEASES["clk_high"]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    upper.plot((time - RELEASE) * 1e9, difference)
-    lower.plot((time - RELEASE) * 1e9, ready, label="ready")
-    lower.plot((time - RELEASE) * 1e9, prech, label="prech")
+    upper.plot((time - release) * 1e9, difference)
+    lower.plot((time - release) * 1e9, ready, label="ready")
+    lower.plot((time - release) * 1e9, prech, label="prech")
     upper.set_ylabel("ADC input (V)")
     lower.set_ylabel("(V)")
     lower.set_xlabel("time from pd falling (ns)")
