@@ -101,12 +101,13 @@ Two commands do all of the set-up on a fresh machine of this project's kind:
 - `make test` is what CI runs (`.ci/run` installs the Python packages first):
   the unit tests of the settling model, the measurements and the layout
   rule scripts, the check that the committed sequencer netlist is the one
-  synthesis gives, the drawn OTA (`make layout`) with our own LU.b and
+  synthesis gives, the trim search in logic (`make trim-logic`, its
+  synthesis check and testbench), the drawn OTA (`make layout`) with our own LU.b and
   wide-metal checks, then `signoff run` on every configuration in signoff/
   (the macro over every corner with the OTA extracted, and the OTA alone
   with its DRC and LVS), and the list of open items.
 
-The project needs ngspice 45, Yosys with read_slang, KLayout, OpenROAD with
+The project needs ngspice 45, Yosys with read_slang, Icarus Verilog 13, KLayout, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with numpy, scipy, pytest and klayout,
 and `signoff`, the sign-off tool that judges the benches against the
 specification's limits (`signoff help`). Only a run that ends in SIGNOFF PASS is signed off. Until
@@ -127,7 +128,7 @@ shortest bench at the crossings of the specification's ranges), and
 | folder | contents |
 |---|---|
 | cells | one subcircuit a block: ota, sampler, bias, clockgen, the generated sequencer, and the top level |
-| rtl | the sequencer in SystemVerilog |
+| rtl | the sequencer and the trim search (not in the macro) in SystemVerilog |
 | flow | the sequencer's design configuration, SDC and hook scripts for OpenROAD-flow-scripts |
 | scripts | synthesis script, the generator of cells/sequencer.spice, the OTA's layout script and our own layout rule checks |
 | benches | ngspice decks and the command benches that write them |
