@@ -130,7 +130,7 @@ shortest bench at the crossings of the specification's ranges), and
 | cells | one subcircuit a block: ota, sampler, bias, clockgen, the generated sequencer, and the top level |
 | rtl | the sequencer and the trim search (not in the macro) in SystemVerilog |
 | flow | the sequencer's design configuration, SDC and hook scripts for OpenROAD-flow-scripts |
-| scripts | synthesis script, the generator of cells/sequencer.spice, the OTA's layout script and our own layout rule checks |
+| scripts | synthesis scripts, the trim search's testbench runner, the generator of cells/sequencer.spice, the OTA's layout script and our own layout rule checks |
 | benches | ngspice decks and the command benches that write them |
 | walltrack | the settling model (Python) and the waveform measurements |
 | tests | unit tests, with tests/cases for our own inputs |

@@ -140,6 +140,74 @@ Before the repair after the tree, the worst hold slack was already 0.043 ns (sta
 | the OR and the clock gate skipped by the grid's global_connect (ODB-0383), which would leave them without supplies | global_connect skips dont_touch instances | the supplies are connected in the same hook, ahead of the mark |
 | ODB-0370 in the tree build | the tree builder disconnects the gate's CLK, which dont_touch forbids | the mark is lifted for the tree and set again before repair |
 
+## Trim search (not in the macro)
+
+The macro still takes its trim code on the static pins trim0 to trim2, chosen per corner by the settling search of `make trim` and recorded in `benches/trim_codes.csv`. The trim search in logic (`rtl/trim_search.sv`) is a separate block that would choose the code at start-up instead, from a settling verdict on the running macro. It is not instantiated in track_hold, and the analog comparator that would make its `settled` input is not designed.
+
+### Operation
+
+While pd is high, every flop is reset and the block puts out code 3 with done and miss low. After the release it waits for start, which we take from the sequencer's ready. start must be synchronous to clk and is looked at only until the search begins, so a level that stays high and a pulse over one rising edge work the same way. On the first rising edge with start high the first trial begins on code 3.
+
+Each trial holds its code for CHECK_PERIODS periods of clk. settled is sampled on the CHECK_PERIODS-th rising edge after the edge that put the code on the pins, so the comparator must give its verdict for that code within that time. A passing code becomes the upper bound of the search and a failing one raises the lower bound to the code above it, as in the simulation's search. When the bounds meet, the block puts out the lowest passing code and raises done on the same edge. It then holds code, done and miss until pd, whatever start and settled do.
+
+| passing codes | codes tried | trials | result |
+|---|---|---|---|
+| 0 to 7 | 3, 1, 0 | 3 | 0 |
+| 2 to 7 | 3, 1, 2 | 3 | 2 |
+| 5 to 7 | 3, 5, 4 | 3 | 5 |
+| 3 to 6 (the shape at ss_hot, where code 7 runs out of headroom) | 3, 1, 2 | 3 | 3 |
+| 7 only | 3, 5, 6, 7 | 4 | 7 |
+| none | 3, 5, 6, 7 | 4 | 7, miss high |
+
+A search takes three trials, or four when codes 3, 5 and 6 all fail and code 7 has to be tried. done therefore rises 3 or 4 times CHECK_PERIODS rising edges after the edge that first saw start. With start from ready and the default CHECK_PERIODS of 4, that is edge 19 or edge 23 after the release of pd (one edge later for a release that loses its first edge). The default is a placeholder. It must be set from the comparator's own delay and from the time the OTA's bias takes to follow a change of code, and neither is known yet.
+
+### When no code passes
+
+The simulation's search falls back on the fastest code it tried, which needs the settling times themselves. The block only has a verdict, so it holds the highest code tried and raises miss. Every search that ends this way has tried codes 3, 5, 6 and 7, so the code held is always 7. Note that code 7 is not always the fastest. At ss_hot it settled in 9.98 ns against 4.79 ns at code 5 (OTA notes, Design failures), so miss must be read as "no code met the target" and not as "code 7 is the best code".
+
+### Ports
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | sample clock |
+| pd | in | power-down, active high, asynchronous reset of every flop |
+| start | in | begins the search, the sequencer's ready, synchronous to clk |
+| settled | in | verdict on the code on the pins, 1 when the held sample was within the band at the check instant |
+| code[2:0] | out | trim code, 3 during pd and before start, the trial code during the search, the result from done on |
+| done | out | the search has ended, held until pd |
+| miss | out | no trial passed, valid with done |
+
+| parameter | default | meaning |
+|---|---|---|
+| CHECK_PERIODS | 4 | clk periods from a change of code to the edge that samples settled, at least 1 |
+
+Every flop is reset by pd, so code, done and miss are known as soon as pd is asserted. In the RTL an unknown verdict cannot make code or miss unknown, because settled is only ever used to choose a branch. In the netlist it can, and pd clears it. The search also ends from register values that reset never gives. With start high, any value of the state, the bounds, the code and the period count reaches done within five trials (one on whatever code is held, three of a fresh bisection and one on code 7), because every trial either narrows the bounds or ends the search.
+
+### Synthesis
+
+`scripts/synth_trim_search.tcl` synthesises the block with read_slang to the kit's cells from the typical Liberty, as for the sequencer, into `build/trim_logic/`. FSM recoding is turned off so that the netlist keeps the two-bit state register, whose every value the testbench drives. The script fails on any latch in the generic netlist, on any kit cell that has a latch group in the Liberty, and on any cell left unmapped. With the default CHECK_PERIODS it gives 113 cells and 1696 um², of which 16 are sg13g2_dfrbpq_1 flops (784 um²).
+
+### Testbench
+
+`benches/trim_search_tb.sv` is a self-checking Icarus testbench with its own reference model of the search: the bisection over codes 0 to 7 as the simulation takes it, with the highest code tried and miss when none passes. Its comparator model gives the right verdict for the code on the pins only at the edge where the block must sample it, and the inverse before that, so a check one edge early reads the wrong verdict and a late one moves done. At every edge of a search the bench compares code, done and miss with the reference, and it checks that done rises exactly at the number of trials times CHECK_PERIODS.
+
+| case | what is checked |
+|---|---|
+| codes from T up passing, T = 0 to 8 (8: none passes), start as a level and as a pulse | every trial code, the result, miss and the edge of done |
+| codes 3 to 6, codes 5 and 6, code 7 only | the same, for verdicts that do not rise with the code |
+| each of the 256 patterns of verdicts over the eight codes | the same |
+| after done, start and settled driven at random for 2 CHECK_PERIODS + 2 edges | code, done and miss held |
+| pd asserted 7 ns after each edge of a search, for codes 3 to 6 and for none passing | code 3, done and miss low and known at once and for a period, then the whole search again from the release |
+| power-up with every flop unknown, pd from unknown to high | code 3, done and miss low, known |
+| unknown settled and start during a search, then pd | the same |
+| every flop unknown with pd low, then pd (RTL only) | the same |
+| every value of state, bounds and period count, forced with start high (RTL only) | done within five trials, then code, done and miss held |
+| outputs at every change, from power-up on | never X or Z |
+
+Each failure is printed on its own line, and the bench ends with `failures = N`. `make trim-logic` runs the synthesis check and then `scripts/trim_search_bench.py` three times: on the RTL with CHECK_PERIODS of 4 and of 1, and on the synthesised netlist (CHECK_PERIODS 4) with the kit's Verilog models. It fails on a failure, a missing tool, a compile error or a missing or inconsistent failures line. The netlist run needs Icarus 13, because older versions leave the flops' delayed nets undriven. The whole target takes about 2 s, so it is part of `make test`.
+
+All three runs gave failures = 0 (`make trim-logic` on the code of commit f6aa383, Icarus 13.0 with zero-delay cell models, Yosys 0.69). With faults put into the RTL by hand, the bench reported 587 failures with the check one edge early, 642 with it one edge late, 34 with miss never raised, 110 with code 7 never tried, 136 with the result forced odd and 1124 with code left out of the reset.
+
 ## Design failures
 
 | case | cause | fix |
@@ -147,3 +215,5 @@ Before the repair after the tree, the worst hold slack was already 0.043 ns (sta
 | 0.47 uA in power-down at tt with the clock gate at the root | the gate's internal clock buffers switch about 10 fF on every clk edge even when it is closed | OR with pd ahead of the gate, and the gate enabled by run. 0.005 uA at tt and 0.16 uA at ff_hot. |
 | run one edge early in RTL simulation for a release in clk high, with clk blocked low by an AND ahead of the gate | the AND opened mid-phase, and only a delay cell on the gate's enable kept that edge out, which a zero-delay simulation does not model | root clock held high instead, where the release cannot make a rising edge |
 | all flops unknown in the Icarus testbench | pd was set high in its declaration, so the asynchronous reset saw no edge at time zero | the testbench drives pd from unknown to high after time zero, as the logic bench does |
+| a latch added to the trim search passed its first latch check | the two type patterns were in one pair of Tcl braces, so Yosys took them as one pattern, which matched nothing | one pair of braces a pattern, and the check was run again with the latch, which it then stopped on |
+| the trim search's netlist had a one-hot state register of three flops, whose values outside the encoding the testbench never drives | Yosys recodes the state machine by default | synthesis with FSM recoding off (synth -nofsm) |
