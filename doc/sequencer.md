@@ -148,7 +148,7 @@ The macro still takes its trim code on the static pins trim0 to trim2, chosen pe
 
 While pd is high, every flop is reset and the block puts out code 3 with done and miss low. After the release it waits for start, which we take from the sequencer's ready. start must be synchronous to clk and is looked at only until the search begins, so a level that stays high and a pulse over one rising edge work the same way. On the first rising edge with start high the first trial begins on code 3.
 
-Each trial holds its code for CHECK_PERIODS periods of clk. settled is sampled on the CHECK_PERIODS-th rising edge after the edge that put the code on the pins, so the comparator must give its verdict for that code within that time. A passing code becomes the upper bound of the search and a failing one raises the lower bound to the code above it, as in the simulation's search. When the bounds meet, the block puts out the lowest passing code and raises done on the same edge. It then holds code, done and miss until pd, whatever start and settled do.
+Each trial holds its code for CHECK_PERIODS periods of clk. settled is sampled on the CHECK_PERIODS-th rising edge after the edge that began the trial (for the first trial, the edge that saw start), so the comparator must give its verdict for that code within that time. A passing code becomes the upper bound of the search and a failing one raises the lower bound to the code above it, as in the simulation's search. When the bounds meet, the block puts out the lowest passing code and raises done on the same edge. It then holds code, done and miss until pd, whatever start and settled do.
 
 | passing codes | codes tried | trials | result |
 |---|---|---|---|
