@@ -30,7 +30,7 @@ typical: build
 	for bench in $(TT_BENCHES); do grep -h '^row ' build/typical/$$bench.log || echo "$$bench: no row printed"; done; \
 	exit $$status
 
-test: deps pytest check-sequencer trim-logic layout-rules signoff pending
+test: deps pytest check-sequencer layout-rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q

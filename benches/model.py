@@ -16,8 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.macro import (ADC_HOLD, VCMI, BenchError, clock_fall, clock_rise, corner, fail, macro_deck, measured,
                            ota_devices, read_subcircuits, recorded_code, run_ngspice)
 from benches.settling import BAND, HISTORY, NORMAL, S3_ON
-from walltrack import AmplifierParameters, gain_from_decibels, output_waveform, settling_times
-from walltrack import closed_loop_poles
+from walltrack import AmplifierParameters, closed_loop_poles, settling_times
 from walltrack.extract import (capacitance, feedback_factor, fit_pair, fit_saturated, gain_bandwidth, late_tail,
                                open_loop_poles)
 from walltrack.measure import MeasureError, crossings, read_wrdata, settling_time, value_at
@@ -108,8 +107,7 @@ def sweep_run(where, code, devices):
                f"dc vid {-SWEEP} {SWEEP} 0.005",
                f"wrdata sweep.txt {currents[0]} {currents[1]} {currents[2]} v(vbnc)-v(xota.fp)"]
     text = run_ngspice(finish(lines, control), where.folder / "sweep.sp")
-    time, (m1, m2, m5, vgs5) = read_wrdata(where.folder / "sweep.txt", 4)
-    vid = time
+    vid, (m1, m2, m5, vgs5) = read_wrdata(where.folder / "sweep.txt", 4)
     pair_m1, pair_m2 = np.abs(m1) * count["xm1"], np.abs(m2) * count["xm2"]
     cascode = np.abs(m5) * count["xm5"]
     return {"I0": measured(text, "rest_i1"), "I1": measured(text, "rest_i5"), "gm1": measured(text, "rest_gm1"),
@@ -131,7 +129,7 @@ def sampler_capacitor(netlist):
 
 
 def loop_run(where, code, boost):
-    """Three AC runs of the OTA and sampler in hold.
+    """Four AC runs of the OTA and sampler in hold.
 
     1. A source in series with each OTA input closes the hold loop around
        it, which gives the OTA's gain, the closed loop and the feedback factor.
@@ -176,7 +174,7 @@ def loop_run(where, code, boost):
         "Vcsd csd 0 dc 0 ac 1", "Vcss css 0 dc 0",
         f"XCcopy csd css cap_cmim w={width} l={length}",
         "",
-        "* runs 2 and 3",
+        "* drives and AC grounds of runs 2 to 4, off in run 1",
         "Cgndp tpo 0 1e-18", "Cgndn tno 0 1e-18",
         "Cshortp outp 0 1e-18", "Cshortn outn 0 1e-18",
         "Ioutp 0 outp dc 0 ac 0", "Ioutn 0 outn dc 0 ac 0",

@@ -103,14 +103,53 @@ The drawn OTA, 129.0 x 217.8 um (`make layout-png`, doc/layout.md).
 
 The behavioural model is the Python package walltrack (doc/model.md). Its
 parameters at each corner come from block runs at the recorded code, with
-the OTA extracted:
+the OTA extracted (model bench at each corner, run by `make plots` on the
+code of c26f4b9; the CI run below gives the same figures):
 
-MODEL_TABLE
+| corner | code | I0 (uA) | I1 (uA) | beta1 (mA/V²) | VDsat1 (mV) | beta5 (mA/V²) | VDsat5 (mV) | C2 (fF) | CL (fF) | beta | A0 (dB) | delta | omega_n (Grad/s) | clk to S3 (ns) | model (ns) | transistors (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 251.6 | 333.5 | 51.9 | 104.4 | 59.8 | 119.3 | 1540 | 2814 | 0.646 | 50.8 | 2.53 | 7.68 | 0.896 | 6.887 | 7.115 |
+| ss_hot | 2 | 311.3 | 415.6 | 45.3 | 124.3 | 51.9 | 141.9 | 1635 | 3036 | 0.670 | 48.2 | 2.89 | 8.65 | 1.335 | 7.210 | 7.356 |
+| ss_cold | 2 | 221.5 | 308.9 | 76.7 | 80.6 | 88.0 | 94.3 | 1571 | 3025 | 0.667 | 51.8 | 4.62 | 15.17 | 1.375 | 7.706 | 7.439 |
+| ff_hot | 0 | 238.4 | 308.1 | 35.8 | 122.1 | 41.2 | 139.1 | 1525 | 2615 | 0.624 | 50.2 | 1.82 | 4.69 | 0.663 | 7.093 | 7.519 |
+
+The model's time is within -5.7% to +3.6% of the transistors' at every
+corner (row model_agreement), and its own worst-history time stays under
+9 ns (row model_settle). It is early where the input pair, which runs near
+weak inversion, leaves full steering more slowly than the velocity-saturation
+law of the model assumes (doc/model.md).
 
 `make linearity` sweeps 64 input levels through the model at each corner.
 
-LINEARITY_TABLE
+| corner | code | model, worst of 64 levels (%FS) | transistors, function bench, worst of 8 levels (%FS) |
+|---|---|---|---|
+| tt | 1 | 0.216 | 0.487 |
+| ss_hot | 2 | 0.287 | 0.848 |
+| ss_cold | 2 | 0.190 | 0.411 |
+| ff_hot | 0 | 0.237 | 0.550 |
+
+The model's error is the loop's gain error at full scale. The transistors
+add the switches' charge injection and the gain drop at the window's edges,
+which the model does not describe (make linearity on the code of c26f4b9).
 
 ## Not run, and open
 
-OPEN_ITEMS
+- Our own row bias_lines_settled misses at the ss corners: vbp stands 1.44 mV
+  (ss_hot) and 1.47 mV (ss_cold) from its settled level when the precharge
+  ends, against 1 mV. Four attempts are recorded in doc/ota.md and
+  doc/bias.md. Every sample from ready on is still within 0.05% (row
+  ready_valid).
+- The stretch row settle_fast (6 ns at tt) reads 7.13 ns.
+- At the crossings of the operating range (make crossings, schematic) the
+  gain at codes 6 and 7 at 1.08 V and 85 C falls to 45.4 dB, and the function
+  at ss_hot with fast resistors reads 1.15% FS (doc/crossings.md). No
+  corner records those codes.
+- Only the OTA is drawn. The sampler, bias, clock generator and sequencer
+  are simulated from their schematics with estimated wire loads, and the
+  sequencer from its synthesised netlist, not the routed one.
+- Mismatch runs in CI only at tt (8 fixed-seed samples). `make mismatch`
+  takes settling and the operating point to the other corners
+  (doc/settling.md).
+- Noise is an estimate from .noise and kT/C, since ngspice has no periodic
+  noise analysis.
+- The OTA's extraction is capacitance only.

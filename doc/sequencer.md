@@ -204,7 +204,7 @@ Every flop is reset by pd, so code, done and miss are known as soon as pd is ass
 | every value of state, bounds and period count, forced with start high (RTL only) | done within five trials, then code, done and miss held |
 | outputs at every change, from power-up on | never X or Z |
 
-Each failure is printed on its own line, and the bench ends with `failures = N`. `make trim-logic` runs the synthesis check and then `scripts/trim_search_bench.py` three times: on the RTL with CHECK_PERIODS of 4 and of 1, and on the synthesised netlist (CHECK_PERIODS 4) with the kit's Verilog models. It fails on a failure, a missing tool, a compile error or a missing or inconsistent failures line. The netlist run needs Icarus 13, because older versions leave the flops' delayed nets undriven. The whole target takes about 2 s, so it is part of `make test`.
+Each failure is printed on its own line, and the bench ends with `failures = N`. `make trim-logic` runs the synthesis check and then `scripts/trim_search_bench.py` three times: on the RTL with CHECK_PERIODS of 4 and of 1, and on the synthesised netlist (CHECK_PERIODS 4) with the kit's Verilog models. It fails on a failure, a missing tool, a compile error or a missing or inconsistent failures line. The netlist run needs Icarus 13, because older versions leave the flops' delayed nets undriven. The whole target takes about 2 s. It is left out of `make test`, because CI installs Debian's Icarus where none is present, and that version can't run the netlist.
 
 All three runs gave failures = 0 (`make trim-logic` on the code of commit f6aa383, Icarus 13.0 with zero-delay cell models, Yosys 0.69). With faults put into the RTL by hand, the bench reported 587 failures with the check one edge early, 642 with it one edge late, 34 with miss never raised, 110 with code 7 never tried, 136 with the result forced odd and 1124 with code left out of the reset.
 
