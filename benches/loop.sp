@@ -92,7 +92,7 @@ foreach code 0 1 2 3 4 5 6 7
 
   * Both loops in one run: by symmetry the differential drive leaves the
   * sense node still and the common-mode drive leaves the difference still.
-  ac dec 40 1k 20g
+  ac dec 20 1k 20g
   let f = real(frequency)
   let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
   let gain_mag = db(gain)
@@ -144,7 +144,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter cshortp = 1
   alter cshortn = 1
   alter vbstp acmag = 1
-  ac dec 40 1meg 20g
+  ac dec 20 1meg 20g
   let f = real(frequency)
   let track = db(v(xota.dp) / v(xota.refp))
   let k = mean(track gt (track[0] - 3)) * length(track)
@@ -153,7 +153,7 @@ foreach code 0 1 2 3 4 5 6 7
   set boost_p = "$&boost_p"
   alter vbstp acmag = 0
   alter vbstn acmag = 1
-  ac dec 40 1meg 20g
+  ac dec 20 1meg 20g
   let f = real(frequency)
   let track = db(v(xota.dn) / v(xota.refn))
   let k = mean(track gt (track[0] - 3)) * length(track)
