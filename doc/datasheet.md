@@ -63,12 +63,47 @@ phases or levels that the row takes. "OTA extracted" means the OTA is the
 netlist extracted from its layout (capacitance only) and the other blocks are
 schematics. "no SPICE" rows run in Icarus and OpenROAD.
 
-RESULTS_TABLE
+The table is typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of a6685c9 on a clean clone (33.1 minutes in all).
+
+| row | limit | tt | ss_hot | ss_cold | ff_hot | netlist |
+|---|---|---|---|---|---|---|
+| settle | ≤ 9 ns | 7.126 | 7.336 | 7.43 | 7.56 | OTA extracted |
+| settle_mismatch | ≤ 9 ns | 6.663 to 7.975 (8 samples) |  |  |  | OTA extracted |
+| settle_fast (stretch) | ≤ 6 ns | 7.126 |  |  |  | OTA extracted |
+| gain | ≥ 46 dB | 49.53 | 46.82 | 50.53 | 48.11 | OTA extracted |
+| phase_margin | ≥ 60 deg | 65.96 | 69.14 | 70.39 | 61.03 | OTA extracted |
+| cm_phase_margin | ≥ 60 deg | 89.55 | 90 | 88.82 | 90.93 | OTA extracted |
+| noise | ≤ 250 uVrms | 200.6 | 190.5 | 190.5 | 214.5 | OTA extracted |
+| wakeup | ≤ 200 ns | 125.1 | 125.1 | 125.1 | 131 | OTA extracted |
+| powerdown_current | ≤ 2 uA |  |  |  | 1.643 | OTA extracted |
+| supply_current | ≤ 3 mA | 2.347 |  |  |  | OTA extracted |
+| startup | 0.95 to 1.05 | 1 | 1 | 1 | 1 | schematic |
+| function_tt | ≤ 1 %FS | 0.4869 |  |  |  | OTA extracted |
+| function | ≤ 1 %FS | 0.4869 | 0.8484 | 0.4115 | 0.5496 | OTA extracted |
+| model_agreement | ≤ 10 % | -3.2 | -1.98 | 3.58 | -5.67 | OTA extracted |
+| logic_bench | ≤ 0 | 0 |  |  |  | no SPICE |
+| flow_setup_slack | ≥ 0 ns | 4.724 |  |  |  | no SPICE |
+| flow_hold_slack | ≥ 0 ns | 0.1963 |  |  |  | no SPICE |
+| flow_violations | ≤ 0 | 0 |  |  |  | no SPICE |
+| ready_valid | ≤ 0.05 % | 0.0171 | 0.0298 | 0.004 | 0.0337 | OTA extracted |
+| bias_lines_settled | ≤ 1 mV | 0.56 | 1.436 | 1.469 | 0.775 | OTA extracted |
+| model_settle | ≤ 9 ns | 6.887 | 7.21 | 7.706 | 7.093 | OTA extracted |
+| loop_operating_point | -10 to 10 mV | -2.671 | -2.414 | -3.157 | -2.896 | OTA extracted |
+| loop_operating_point_mismatch | -10 to 10 mV | -6.382 to 7.362 (8 samples) |  |  |  | OTA extracted |
+| nonoverlap | 0.2 to 0.6 ns | 0.3053 | 0.4407 | 0.4727 | 0.2158 | schematic |
+| refresh_nonoverlap | ≥ 0.05 ns | 0.1957 | 0.2667 | 0.3049 | 0.1191 | schematic |
+| output_hold | ≥ 0.7 ns | 1.109 | 1.703 | 1.549 | 0.8923 | schematic |
+| hold_start | ≤ 1.2 ns | 0.7383 | 1.102 | 1.122 | 0.5345 | schematic |
+| input_switch | ≤ 400 ohm | 115.6 | 275 | 281.8 | 89.5 | schematic |
+| top_plate_switch | ≤ 200 ohm | 130.1 | 181.4 | 153.2 | 131.7 | schematic |
+| flip_switch | ≤ 300 ohm | 124 | 188.4 | 182.6 | 107.5 | schematic |
+| output_short | ≤ 2000 ohm | 576.9 | 1093 | 1040 | 476.7 | schematic |
 
 ## Curves
 
 The plots are made by `make plots` (scripts/datasheet_plots.py) from the
-benches' own output, on the same code as the table.
+benches' own output, on the code of c26f4b9. The model, wakeup and noise
+benches that they use have not changed in what they simulate since.
 
 ![Settling](plots/settling.png)
 
@@ -104,7 +139,7 @@ The drawn OTA, 129.0 x 217.8 um (`make layout-png`, doc/layout.md).
 The behavioural model is the Python package walltrack (doc/model.md). Its
 parameters at each corner come from block runs at the recorded code, with
 the OTA extracted (model bench at each corner, run by `make plots` on the
-code of c26f4b9; the CI run below gives the same figures):
+code of c26f4b9; the CI run of the table above gives the same times):
 
 | corner | code | I0 (uA) | I1 (uA) | beta1 (mA/V²) | VDsat1 (mV) | beta5 (mA/V²) | VDsat5 (mV) | C2 (fF) | CL (fF) | beta | A0 (dB) | delta | omega_n (Grad/s) | clk to S3 (ns) | model (ns) | transistors (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -141,15 +176,20 @@ which the model does not describe (make linearity on the code of c26f4b9).
   ready_valid).
 - The stretch row settle_fast (6 ns at tt) reads 7.13 ns.
 - At the crossings of the operating range (make crossings, schematic) the
-  gain at codes 6 and 7 at 1.08 V and 85 C falls to 45.4 dB, and the function
-  at ss_hot with fast resistors reads 1.15% FS (doc/crossings.md). No
-  corner records those codes.
+  gain at codes 6 and 7 at 1.08 V and 85 C falls to 45.4 dB, codes that no
+  corner records, and the function at ss_hot with fast resistors reads
+  1.15% FS (doc/crossings.md).
 - Only the OTA is drawn. The sampler, bias, clock generator and sequencer
   are simulated from their schematics with estimated wire loads, and the
   sequencer from its synthesised netlist, not the routed one.
 - Mismatch runs in CI only at tt (8 fixed-seed samples). `make mismatch`
   takes settling and the operating point to the other corners
-  (doc/settling.md).
+  (doc/settling.md), and its settling samples at ss_cold and ff_hot were
+  run before three quarters of the OTA's loads were put under CMFB.
+- The model bench compares one history a corner, the worst by the model,
+  with the transistors. The other histories are predicted only.
+- The trim search in logic (`make trim-logic`, doc/sequencer.md) is a
+  separate block. The macro takes its code on static pins.
 - Noise is an estimate from .noise and kT/C, since ngspice has no periodic
   noise analysis.
 - The OTA's extraction is capacitance only.
