@@ -101,11 +101,12 @@ linearity: build
 
 # the datasheet's plots, made from the benches' own output into doc/plots
 plots: build
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 --out build/plots/model
 	-signoff sim $(CONFIG) wakeup noise --corner tt --samples 0 --out build/plots/tt
 	$(PYTHON) scripts/datasheet_plots.py build/plots/model build/plots/tt doc/plots
 
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: build
-	-signoff sim benches/crossings.toml switches clocks startup loop oppoint powerdown function --out build/crossings
+	-signoff sim benches/crossings.toml switches clocks startup loop oppoint powerdown settling function --out build/crossings
 	@echo "table in build/crossings/spec/table.md"

@@ -3,34 +3,54 @@
 The four sign-off corners pair slow transistors with the low supply and
 fast ones with the high supply. The specification's ranges also allow the
 crossings below, and `make crossings` runs each block's shortest bench once
-at each of them: switches, clocks, startup, loop, powerdown and the whole
-macro's function bench. The corners are in benches/crossings.toml. Each
-takes the trim code recorded for its nearest sign-off corner (2 for the ss
-crossings, 0 for the ff ones).
+at each of them: switches, clocks, startup, loop, oppoint, powerdown, the
+settling bench and the whole macro's function bench. The corners are in
+benches/crossings.toml.
 
-| crossing | process | vdd | temp | resistors, capacitors |
-|---|---|---|---|---|
-| ss_cold_1v32 | ss | 1.32 V | -40 C | wcs |
-| ff_hot_1v08 | ff | 1.08 V | 85 C | bcs |
-| ff_cold_1v32 | ff | 1.32 V | -40 C | bcs |
-| ss_hot_passives_bcs | ss | 1.08 V | 85 C | bcs |
-| ss_cold_passives_bcs | ss | 1.08 V | -40 C | bcs |
-| ff_hot_passives_wcs | ff | 1.32 V | 85 C | wcs |
+| crossing | process | vdd | temp | resistors, capacitors | trim code |
+|---|---|---|---|---|---|
+| ss_cold_1v32 | ss | 1.32 V | -40 C | wcs | 2 |
+| ff_hot_1v08 | ff | 1.08 V | 85 C | bcs | 0 |
+| ff_cold_1v32 | ff | 1.32 V | -40 C | bcs | 1 |
+| ss_hot_passives_bcs | ss | 1.08 V | 85 C | bcs | 1 |
+| ss_cold_passives_bcs | ss | 1.08 V | -40 C | bcs | 2 |
+| ff_hot_passives_wcs | ff | 1.32 V | 85 C | wcs | 1 |
+
+## Trim codes
+
+A crossing takes the code recorded for its nearest sign-off corner (2 for
+the ss crossings, 0 for the ff ones) unless that code misses the settling
+row there. Three crossings needed another code, which the settling search
+(`TRIM_SEARCH=1 signoff sim benches/crossings.toml settling --corner C`,
+schematic) found as follows.
+
+| crossing | worst history by code |
+|---|---|
+| ff_cold_1v32 | 0: 11.637 ns, 1: 5.842 ns, 3: 3.970 ns |
+| ff_hot_passives_wcs | 0: 10.174 ns, 1: 7.258 ns, 3: 5.035 ns |
+| ss_hot_passives_bcs | 1: 6.768 ns, 3: 9.226 ns, 5: 10.53 ns, 7: 10.64 ns |
+
+At ff_cold_1v32, code 0 gives the OTA too little current for 1.32 V with
+cold fast devices. The slewing ends late (5.5 to 6 ns) and a ringing of 0.5
+to 0.8 mV with a period near 3.5 ns follows, so the worst history leaves
+the 0.05% band only after 11.6 ns. Codes 1 and 3 settle without it. At
+ss_hot_passives_bcs, code 2 meets the settling row, but the function bench
+read 1.15% FS with it in the previous run of `make crossings`, and from
+code 3 up the window edges run out of headroom at 1.08 V and 85 C. Code 1
+meets both rows.
 
 ## Results
 
-Schematic figures from `make crossings` (build/crossings/spec/table.md), run
-on the design of commit 4daa799, with three quarters of the loads under
-CMFB, the refresh phases held during the precharge and the sampler's top
-plates at vss until run rises. The operating point comes from the oppoint
-bench.
+Schematic figures from `make crossings` (build/crossings/spec/table.md),
+run on the design of commit 8c0a72d with the codes above. The operating
+point comes from the oppoint bench.
 
 | row | limit | worst | where | range over the crossings |
 |---|---|---|---|---|
 | input_switch | 400 ohm | 281.8 ohm | ss_cold_passives_bcs | 59.5 to 281.8 ohm |
 | flip_switch | 300 ohm | 188.4 ohm | ss_hot_passives_bcs | 92.1 to 188.4 ohm |
 | nonoverlap | 0.2 to 0.6 ns | 0.221 ns | ff_cold_1v32 | 0.221 to 0.399 ns |
-| refresh_nonoverlap | 0.05 ns | 0.137 ns | ff_hot_1v08 | 0.137 to 0.259 ns (`signoff sim benches/crossings.toml clocks`, after the row was added) |
+| refresh_nonoverlap | 0.05 ns | 0.137 ns | ff_hot_1v08 | 0.137 to 0.259 ns |
 | output_hold | 0.7 ns | 0.750 ns | ff_cold_1v32 | 0.750 to 1.703 ns |
 | hold_start | 1.2 ns | 1.046 ns | ss_cold_passives_bcs | 0.515 to 1.046 ns |
 | startup | 0.95 to 1.05 | 1.00 | every crossing | 1.00 |
@@ -39,21 +59,41 @@ bench.
 | cm_phase_margin, every code | 60 deg | 87.2 deg | ff_cold_1v32 | 87.2 to 92.9 deg |
 | loop_operating_point, every code | 10 mV | -3.7 mV | ss_cold_passives_bcs | -3.7 to 1.3 mV |
 | powerdown_current | 2 uA | 1.65 uA | ff_hot_passives_wcs | 0.003 to 1.65 uA |
-| function | 1% FS | 1.15% FS | ss_hot_passives_bcs | 0.35 to 1.15% FS |
+| settle | 9 ns | 8.069 ns | ff_hot_1v08 | 5.184 to 8.069 ns |
+| function | 1% FS | 0.931% FS | ss_hot_passives_bcs | 0.346 to 0.931% FS |
 
-Every block works at every crossing. Two rows are missed there, and both
-are listed in signoff/pending under the crossings configuration's name:
+Every block works at every crossing, and the settling waveforms of the
+worst history were plotted from the bench's own output at ff_hot_1v08,
+ss_hot_passives_bcs, ff_cold_1v32 and ff_hot_passives_wcs. Each slews and
+then settles monotonically into the band, except ff_cold_1v32, which
+undershoots by about 0.01% once near 6.7 ns and stays inside the band.
 
-- The gain falls under 46 dB at the hot crossings with 1.08 V only at the
-  top codes: at ff_hot_1v08 45.98 dB at code 6 and 45.36 dB at code 7, at
-  ss_hot_passives_bcs 45.42 dB at code 7. Their nearest corners record codes
-  0 and 2, where the gain is 48.5 and 47.9 dB. The NMOS half limits it, as
-  at ss_hot, and the top codes raise every Vdsat of the output stacks.
-- The function bench at ss_hot_passives_bcs gives 1.15% FS, against 0.85%
-  FS at ss_hot. The held samples scale by about 0.977 at full scale, which
-  is the loop's finite gain at the window edges with the bias of fast
-  resistors.
+One row is missed. The gain falls under 46 dB at the hot crossings with
+1.08 V, only at the top codes: at ff_hot_1v08 45.98 dB at code 6 and
+45.36 dB at code 7, at ss_hot_passives_bcs 45.42 dB at code 7. No crossing
+uses those codes, and the codes used there keep 48.5 and 48.2 dB. The NMOS
+half limits the gain, as at ss_hot. At ff_hot_1v08, code 7, with the
+outputs at vcmo, the sinks M3/M4 and the cascodes M5/M6 each stand only 44
+to 48 mV above Vdsat, and the cascodes' gm·ro is 16 there against 20 at
+code 0 (headroom bench with probes added, on a scratch copy). The row is
+listed in signoff/pending under the crossings configuration's name.
 
-No crossing was mended, so none was added as a corner of a row of our own.
-The previous run of `make crossings`, before the changes above, gave the
-same two misses (45.40 dB and 1.17% FS).
+### Attempts at the gain of the top codes
+
+Each attempt was run on a scratch copy with the loop bench at the two
+crossings and at ff_hot and ss_hot (`signoff sim` of the loop bench,
+schematic). None was kept.
+
+| attempt | change | ff_hot_1v08, code 7 | ss_hot_passives_bcs, code 7 | ff_hot phase margin, worst code | ss_hot gain, worst code |
+|---|---|---|---|---|---|
+| present design | | 45.36 dB | 45.42 dB | 61.4 deg | 46.8 dB |
+| 1 | NMOS cascodes M5/M6 560 um (from 400 um), their bias copies scaled with them | 45.38 dB | 45.40 dB | 61.4 deg | 46.9 dB |
+| 2 | sinks M3/M4 at L 3.5 um and 690 um (from 2.5 um and 490 um), the sink diode scaled with them | 45.62 dB | 45.67 dB | 59.5 deg | 47.2 dB |
+| 3 | attempts 1 and 2 together | 45.67 dB | 45.65 dB | 60.1 deg | 47.2 dB |
+
+Wider cascodes leave the gain at the crossings where it was. Longer sinks
+gain only 0.3 dB, and the phase margin at ff_hot falls under 60 degrees
+with them. What remains is the fallback of the track_hold architecture
+(section Bias and trim) for a trim that does not fit the stacks, which
+switches unit cells of every OTA device with the code so that the current
+density stays put. That changes the drawn OTA throughout and was not built.

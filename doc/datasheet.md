@@ -175,10 +175,12 @@ which the model does not describe (make linearity on the code of c26f4b9).
   doc/bias.md. Every sample from ready on is still within 0.05% (row
   ready_valid).
 - The stretch row settle_fast (6 ns at tt) reads 7.13 ns.
-- At the crossings of the operating range (make crossings, schematic) the
-  gain at codes 6 and 7 at 1.08 V and 85 C falls to 45.4 dB, codes that no
-  corner records, and the function at ss_hot with fast resistors reads
-  1.15% FS (doc/crossings.md).
+- At the crossings of the operating range (make crossings on 8c0a72d,
+  schematic) every row is met except the gain at codes 6 and 7 at 1.08 V
+  and 85 C, which falls to 45.36 dB. No corner or crossing uses those
+  codes. Three attempts are recorded in doc/crossings.md, the best at
+  45.67 dB. Three crossings use code 1 rather than their nearest corner's
+  code, which misses settling or the function there.
 - Only the OTA is drawn. The sampler, bias, clock generator and sequencer
   are simulated from their schematics with estimated wire loads, and the
   sequencer from its synthesised netlist, not the routed one.
