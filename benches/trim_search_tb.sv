@@ -221,6 +221,16 @@ module trim_search_tb;
     endfunction
 
 `ifndef NETLIST
+    task automatic release_registers;
+        release dut.state;
+        release dut.low;
+        release dut.high;
+        release dut.count;
+        release dut.code;
+        release dut.done;
+        release dut.miss;
+    endtask
+
     // Every value of the search's own registers, forced with pd low and
     // start high, must reach done and then hold it with a known code.
     task automatic every_state;
@@ -248,13 +258,7 @@ module trim_search_tb;
             force dut.done = 1'b0;
             force dut.miss = 1'b0;
             #0.01;
-            release dut.state;
-            release dut.low;
-            release dut.high;
-            release dut.count;
-            release dut.code;
-            release dut.done;
-            release dut.miss;
+            release_registers();
             settled = passing[code];
 
             done_edge = -1;
@@ -367,13 +371,7 @@ module trim_search_tb;
         force dut.done = 1'bx;
         force dut.miss = 1'bx;
         #0.01;
-        release dut.state;
-        release dut.low;
-        release dut.high;
-        release dut.count;
-        release dut.code;
-        release dut.done;
-        release dut.miss;
+        release_registers();
         #5.0;
         assert_pd("pd asserted over unknown flops");
         $display("case unknown flops, then pd: done");

@@ -4,7 +4,7 @@ LOGIC_BUILD ?= build/logic
 YOSYS ?= yosys
 PYTHON ?= python3
 
-LOGIC_SOURCES := rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/sequencer_netlist.py
+LOGIC_SOURCES := rtl/sequencer.sv scripts/synth_sequencer.tcl scripts/kit_mapping.tcl scripts/sequencer_netlist.py
 
 .PHONY: sequencer check-sequencer trim-logic
 
@@ -28,7 +28,7 @@ check-sequencer: $(LOGIC_SOURCES)
 # RTL at two check delays and on the netlist. The netlist is synthesised with
 # the default CHECK_PERIODS, so its run uses the same value.
 TRIM_BUILD ?= build/trim_logic
-TRIM_SOURCES := rtl/trim_search.sv benches/trim_search_tb.sv scripts/synth_trim_search.tcl scripts/trim_search_bench.py
+TRIM_SOURCES := rtl/trim_search.sv benches/trim_search_tb.sv scripts/synth_trim_search.tcl scripts/kit_mapping.tcl scripts/trim_search_bench.py benches/icarus.py
 
 trim-logic: $(TRIM_SOURCES)
 	@command -v $(YOSYS) >/dev/null || { echo "error: $(YOSYS) is not on the PATH"; exit 1; }

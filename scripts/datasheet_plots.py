@@ -26,6 +26,13 @@ SIZE = (7.5, 5.0)
 DPI = 80
 
 
+def finish(figure, axes, path, minor=True):
+    for axis in axes:
+        axis.grid(True, which="both" if minor else "major", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+
+
 def model_waveform(record, previous, level, time):
     p = AmplifierParameters(**record["parameters"])
     initial = (record["cadc"] * previous + (1 - p.feedback_factor) * record["cs"] * level) / p.CL
@@ -57,10 +64,7 @@ def settling(runs, out):
     lower.set_xlabel("time from clk falling (ns)")
     upper.legend(fontsize=7, ncol=2)
     upper.set_title("Hold settling of the worst history, OTA extracted (model bench)")
-    for axis in (upper, lower):
-        axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "settling.png", dpi=DPI)
+    finish(figure, (upper, lower), out / "settling.png")
 
 
 def ota_gain(runs, out):
@@ -79,10 +83,7 @@ def ota_gain(runs, out):
     lower.set_ylabel("phase (deg)")
     lower.set_xlabel("frequency (Hz)")
     upper.set_title("OTA open-loop gain in hold, tt, OTA extracted (model bench)")
-    for axis in (upper, lower):
-        axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "ota_gain.png", dpi=DPI)
+    finish(figure, (upper, lower), out / "ota_gain.png")
 
 
 def wakeup(runs, out):
@@ -100,10 +101,7 @@ def wakeup(runs, out):
     lower.set_xlabel("time from pd falling (ns)")
     lower.legend(fontsize=8)
     upper.set_title("Wake-up from power-down, tt, release with clk high (wakeup bench)")
-    for axis in (upper, lower):
-        axis.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "wakeup.png", dpi=DPI)
+    finish(figure, (upper, lower), out / "wakeup.png", minor=False)
 
 
 def noise(runs, out):
@@ -117,9 +115,7 @@ def noise(runs, out):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/sqrt(Hz))")
     axis.set_title("Differential output noise density in hold, tt, 85 C, OTA extracted (noise bench)")
-    axis.grid(True, which="both", alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "noise.png", dpi=DPI)
+    finish(figure, (axis,), out / "noise.png")
 
 
 def main():

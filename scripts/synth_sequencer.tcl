@@ -1,7 +1,6 @@
 # Synthesis of the sequencer to sg13g2 standard cells (yosys -c)
 
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-set liberty $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+source scripts/kit_mapping.tcl
 set out [expr {[info exists ::env(LOGIC_BUILD)] ? $::env(LOGIC_BUILD) : "build/logic"}]
 file mkdir $out
 
@@ -10,14 +9,7 @@ yosys read_slang rtl/sequencer.sv --top sequencer
 yosys hierarchy -check -top sequencer
 yosys synth -flatten -top sequencer
 
-# Map the flops, then merge the reset inverters that dfflibmap adds per flop
-yosys dfflibmap -liberty $liberty
-yosys opt
-yosys abc -liberty $liberty
-yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-yosys opt_clean -purge
-yosys rename -enumerate
-yosys check -assert
+map_to_kit $liberty
 
 yosys tee -o $out/sequencer_stat.txt stat -liberty $liberty
 yosys write_verilog -noattr -noexpr $out/sequencer.v

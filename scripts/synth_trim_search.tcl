@@ -1,7 +1,6 @@
 # Synthesis check of the trim search to sg13g2 standard cells (yosys -c)
 
-set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-set liberty $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+source scripts/kit_mapping.tcl
 set out [expr {[info exists ::env(TRIM_BUILD)] ? $::env(TRIM_BUILD) : "build/trim_logic"}]
 file mkdir $out
 
@@ -31,13 +30,7 @@ yosys synth -flatten -nofsm -top trim_search
 # no latch may come out of the RTL
 yosys select -assert-none {t:$*latch*} {t:$_*LATCH*}
 
-yosys dfflibmap -liberty $liberty
-yosys opt
-yosys abc -liberty $liberty
-yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-yosys opt_clean -purge
-yosys rename -enumerate
-yosys check -assert
+map_to_kit $liberty
 yosys select -assert-none {*}$latch_cells
 # every cell must be a kit cell, so nothing is left unmapped
 yosys select -assert-none {t:$*}

@@ -44,33 +44,33 @@ benches/trim_codes.csv (CI run of a6685c9 on a clean clone with an empty HOME,
 the same, gave the same figures in 59.3 minutes. On its host one
 loop deck took 102 s alone and 156 s beside seven others.
 
-| figure | limit | tt | ss_hot | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| trim code (recorded, `make trim` on the schematic) |  | 1 | 2 | 2 | 0 | settling |
-| hold settling, worst history | 9 ns | 7.13 ns | 7.34 ns | 7.43 ns | 7.56 ns | settling |
-| settling with mismatch, 8 samples | 9 ns | 6.66 to 7.97 ns |  |  |  | settling |
-| settling model against the transistors (worst history) | 10% | -3.2% | -2.0% | +3.6% | -5.7% | model |
-| settling model's own time, worst history | 9 ns | 6.89 ns | 7.21 ns | 7.71 ns | 7.09 ns | prediction |
-| OTA DC gain, worst code | 46 dB | 49.5 dB | 46.8 dB | 50.5 dB | 48.1 dB | loop |
-| phase margin, unity feedback, worst code | 60 deg | 66.0 deg | 69.1 deg | 70.4 deg | 61.0 deg | loop |
-| common-mode phase margin, worst code | 60 deg | 89.5 deg | 90.0 deg | 88.8 deg | 90.9 deg | loop |
-| sampled output noise at 85 C (estimate) | 250 uVrms | 200.6 uVrms | 190.5 uVrms | 190.5 uVrms | 214.5 uVrms | noise |
-| wake-up to the first sample within 0.05%, worst release phase | 200 ns | 125.1 ns | 125.1 ns | 125.1 ns | 131.0 ns | wakeup |
-| worst sample from ready on, against the settled value | 0.05% | 0.017% | 0.030% | 0.004% | 0.034% | wakeup |
-| OTA bias lines when precharge ends (our own row) | 1 mV | 0.56 mV | 1.44 mV | 1.47 mV | 0.78 mV | wakeup |
-| outputs' common mode against vcmo in hold, every code | 10 mV | -2.7 to -0.9 mV | -2.4 to -1.4 mV | -3.2 to -2.9 mV | -2.9 to 1.5 mV | oppoint |
-| the same, 8 mismatch samples | 10 mV | -6.4 to 7.4 mV |  |  |  | oppoint |
-| held output against input, worst of eight levels | 1% FS | 0.49% FS | 0.85% FS | 0.41% FS | 0.55% FS | function |
-| supply current at 40 MS/s | 3 mA | 2.35 mA |  |  |  | supply |
-| power-down current, clock running | 2 uA |  |  |  | 1.64 uA | powerdown |
-| reference current after each start event | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | startup |
-| p1 to p2 non-overlap | 0.2 to 0.6 ns | 0.31 ns | 0.44 ns | 0.47 ns | 0.22 ns | clocks |
-| output hold after clk rises | 0.7 ns | 1.11 ns | 1.70 ns | 1.55 ns | 0.89 ns | clocks |
-| clk falling to p2 at 85% | 1.2 ns | 0.74 ns | 1.10 ns | 1.12 ns | 0.53 ns | clocks |
-| CMFB refresh phases p1c to p2c non-overlap (our own row) | at least 0.05 ns | 0.20 ns | 0.27 ns | 0.30 ns | 0.12 ns | clocks |
-| OTA alone, DC gain over every code (signoff/ota.toml) | 46 dB | 49.5 dB | 46.7 dB | 50.6 dB | 48.1 dB | ota_loop |
-| sequencer testbench failures (Icarus) | 0 | 0 |  |  |  | logic |
-| sequencer place and route: setup, hold slack; violations | 0 ns; 0 | 4.72 ns, 0.196 ns; 0 |  |  |  | flow |
+| figure | limit | tt | ss_hot | ss_cold | ff_hot | from | bench |
+|---|---|---|---|---|---|---|---|
+| trim code (recorded, `make trim` on the schematic) |  | 1 | 2 | 2 | 0 | schematic | settling |
+| hold settling, worst history | 9 ns | 7.13 ns | 7.34 ns | 7.43 ns | 7.56 ns | OTA extracted | settling |
+| settling with mismatch, 8 samples | 9 ns | 6.66 to 7.97 ns |  |  |  | OTA extracted | settling |
+| settling model against the transistors (worst history) | 10% | -3.2% | -2.0% | +3.6% | -5.7% | model against the OTA extracted | model |
+| settling model's own time, worst history | 9 ns | 6.89 ns | 7.21 ns | 7.71 ns | 7.09 ns | model, parameters from runs with the OTA extracted | prediction |
+| OTA DC gain, worst code | 46 dB | 49.5 dB | 46.8 dB | 50.5 dB | 48.1 dB | OTA extracted | loop |
+| phase margin, unity feedback, worst code | 60 deg | 66.0 deg | 69.1 deg | 70.4 deg | 61.0 deg | OTA extracted | loop |
+| common-mode phase margin, worst code | 60 deg | 89.5 deg | 90.0 deg | 88.8 deg | 90.9 deg | OTA extracted | loop |
+| sampled output noise at 85 C (estimate) | 250 uVrms | 200.6 uVrms | 190.5 uVrms | 190.5 uVrms | 214.5 uVrms | OTA extracted | noise |
+| wake-up to the first sample within 0.05%, worst release phase | 200 ns | 125.1 ns | 125.1 ns | 125.1 ns | 131.0 ns | OTA extracted | wakeup |
+| worst sample from ready on, against the settled value | 0.05% | 0.017% | 0.030% | 0.004% | 0.034% | OTA extracted | wakeup |
+| OTA bias lines when precharge ends (our own row) | 1 mV | 0.56 mV | 1.44 mV | 1.47 mV | 0.78 mV | OTA extracted | wakeup |
+| outputs' common mode against vcmo in hold, every code | 10 mV | -2.7 to -0.9 mV | -2.4 to -1.4 mV | -3.2 to -2.9 mV | -2.9 to 1.5 mV | OTA extracted | oppoint |
+| the same, 8 mismatch samples | 10 mV | -6.4 to 7.4 mV |  |  |  | OTA extracted | oppoint |
+| held output against input, worst of eight levels | 1% FS | 0.49% FS | 0.85% FS | 0.41% FS | 0.55% FS | OTA extracted | function |
+| supply current at 40 MS/s | 3 mA | 2.35 mA |  |  |  | OTA extracted | supply |
+| power-down current, clock running | 2 uA |  |  |  | 1.64 uA | OTA extracted | powerdown |
+| reference current after each start event | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | schematic (bias) | startup |
+| p1 to p2 non-overlap | 0.2 to 0.6 ns | 0.31 ns | 0.44 ns | 0.47 ns | 0.22 ns | schematic (clock generator) | clocks |
+| output hold after clk rises | 0.7 ns | 1.11 ns | 1.70 ns | 1.55 ns | 0.89 ns | schematic (clock generator) | clocks |
+| clk falling to p2 at 85% | 1.2 ns | 0.74 ns | 1.10 ns | 1.12 ns | 0.53 ns | schematic (clock generator) | clocks |
+| CMFB refresh phases p1c to p2c non-overlap (our own row) | at least 0.05 ns | 0.20 ns | 0.27 ns | 0.30 ns | 0.12 ns | schematic (clock generator) | clocks |
+| OTA alone, DC gain over every code (signoff/ota.toml) | 46 dB | 49.5 dB | 46.7 dB | 50.6 dB | 48.1 dB | OTA extracted | ota_loop |
+| sequencer testbench failures (Icarus) | 0 | 0 |  |  |  | RTL | logic |
+| sequencer place and route: setup, hold slack; violations | 0 ns; 0 | 4.72 ns, 0.196 ns; 0 |  |  |  | routed netlist | flow |
 
 The drawn OTA passes DRC and LVS (`signoff run signoff/ota.toml`, SIGNOFF
 PASS in the same CI run). The sequencer's logic bench and its place and
