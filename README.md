@@ -40,9 +40,9 @@ figures below come from `signoff run signoff/track_hold.toml` as CI runs it,
 with the OTA drawn and extracted (capacitance only) and the other blocks on
 their schematics, at the trim code recorded for each corner in
 benches/trim_codes.csv (CI run of a6685c9 on a clean clone with an empty HOME,
-33.1 minutes in all). The CI run of 684a109, whose benches and circuits are
-the same, gave the same figures in 59.3 minutes. On its host one
-loop deck took 102 s alone and 156 s beside seven others.
+33.1 minutes in all). The CI runs of 684a109 and 36038ab, whose benches and
+circuits are the same, gave the same figures in 59.3 and 57.5 minutes. On
+their host one loop deck took 102 s alone and 156 s beside seven others.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | from | bench |
 |---|---|---|---|---|---|---|---|
