@@ -51,12 +51,12 @@ XMct vdd gate top top sg13_lv_pmos w=1u l=0.13u          ; charges the top plate
 * gate drive in hold
 XMg top turn gate top sg13_lv_pmos w=2u l=0.13u           ; wider, it sets how fast the gate rises at hold start
 XMturn top gate turn top sg13_lv_pmos w=1u l=0.13u        ; keeps XMg off in track; at 0.5 um mismatch at ss_cold let XMg fight the discharge and S3 missed every other hold
-XMx1 turn p2 base vss sg13_lv_nmos w=2u l=0.13u           ; turns XMg on while the bottom plate is still at vss, against XMturn
+XMx1 turn p2 base vss sg13_lv_nmos w=2u l=0.13u           ; turns XMg on at hold start, against XMturn, while the bottom plate is still low
 XMx2 turn gate base vss sg13_lv_nmos w=0.5u l=0.13u       ; holds it on once the bottom plate follows the output
 XMb base gate out vss sg13_lv_nmos w=2u l=0.13u           ; bottom plate to the output, so the gate rides one vdd share above it
 
 * gate discharge, cascoded since the gate reaches twice vdd
-XMd1 gate vdd mid vss sg13_lv_nmos w=2u l=0.13u           ; takes half of the 2 vdd swing off XMd2
+XMd1 gate vdd mid vss sg13_lv_nmos w=2u l=0.13u           ; keeps the boosted gate off XMd2
 XMd2 mid p2b vss vss sg13_lv_nmos w=2u l=0.13u            ; discharges the gate when hold ends
 
 Ccw_gate gate vss 3f

@@ -6,7 +6,8 @@ had only the specification and the plan. Each fault below was shown with a
 failing case worked by hand. A second reading of the plan added the cases
 C1 to C4. The first whole-macro cut was then run at every corner, and its
 waveforms and netlists were read (R10, R11), and the revised plan had a
-second review (R12 to R16). The last column says what the named run of the
+second review (R12 to R16). Rows A1 and on were found in the landed
+design. The last column says what the named run of the
 present design showed, at the trim code recorded for each corner (tt 1,
 ss_hot 2, ss_cold 2, ff_hot 0). Figures are from the schematic unless they
 say extracted or OTA drawn, both of which mean the OTA's extracted layout
@@ -225,3 +226,9 @@ with the other blocks on the schematic.
        it.
      - Noise bench at 85 C: noise factor 3.21 to 4.16, total 200.5 uVrms
        at tt and 218.3 uVrms at ff_hot, against a budget of 233 uVrms.
+   * - A1
+     - The switch notes said no flip-switch device sees more than vdd, but
+       the boost capacitor's bottom plate dips below vss at hold start.
+     - documents
+     - The notes now say that XMx1 and XMd1 see more than vdd.
+     - None run; no row is missed.

@@ -17,8 +17,9 @@ has the lowest on-resistance of the lengths we swept (0.2 to 0.4 um); it is
 S3 is an NMOS whose gate is lifted one boost-capacitor share of vdd above the
 output in hold (the `flipswitch` subcircuit in cells/sampler.spice). Its
 source is the OTA output, so the boost capacitor's bottom plate is driven by a
-low-impedance node. The gate-to-channel voltage never exceeds vdd, so no
-device sees more than the supply across its oxide. S4 uses a long NMOS (L =
+low-impedance node. At the start of hold the bottom plate dips below vss, so
+XMx1's gate-to-source voltage and, late in hold, XMd1's drain-to-source
+voltage exceed vdd. S4 uses a long NMOS (L =
 0.5 um), since it only has to equalise the two outputs at vcmo during track.
 
 ## Sweep at ss_cold
