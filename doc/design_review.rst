@@ -232,3 +232,9 @@ with the other blocks on the schematic.
      - documents
      - The notes now say that XMx1 and XMd1 see more than vdd.
      - None run; no row is missed.
+   * - A2
+     - ff transistors at 1.08 V and -40 C had no recorded trim code, and
+       the ff code 0 settles slowly there.
+     - blocks the settling row there
+     - The crossing ff_cold_1v08 takes code 1.
+     - Settling search, schematic: 8.353 ns at code 0, 5.988 ns at code 1.

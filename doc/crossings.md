@@ -11,6 +11,7 @@ benches/crossings.toml.
 |---|---|---|---|---|---|
 | ss_cold_1v32 | ss | 1.32 V | -40 C | wcs | 2 |
 | ff_hot_1v08 | ff | 1.08 V | 85 C | bcs | 0 |
+| ff_cold_1v08 | ff | 1.08 V | -40 C | bcs | 1 |
 | ff_cold_1v32 | ff | 1.32 V | -40 C | bcs | 1 |
 | ss_hot_passives_bcs | ss | 1.08 V | 85 C | bcs | 1 |
 | ss_cold_passives_bcs | ss | 1.08 V | -40 C | bcs | 2 |
@@ -18,18 +19,25 @@ benches/crossings.toml.
 
 ## Trim codes
 
-A crossing takes the code recorded for its nearest sign-off corner (2 for
-the ss crossings, 0 for the ff ones) unless that code misses the settling
-row there. Three crossings needed another code, which the settling search
-(`TRIM_SEARCH=1 signoff sim benches/crossings.toml settling --corner C`,
-schematic) found as follows.
+ss_cold_1v32 and ss_cold_passives_bcs take code 2 and ff_hot_1v08 takes
+code 0, the codes of the sign-off corners nearest to them, which meet the
+settling row there. The other four take code 1. At ff_cold_1v08,
+ff_cold_1v32 and ff_hot_passives_wcs that is the lowest code that the
+settling search (`TRIM_SEARCH=1 signoff sim benches/crossings.toml settling
+--corner C`, schematic) finds within its 8 ns target, and
+ss_hot_passives_bcs takes it for the function row. The settling runs gave
+the following worst histories.
 
 | crossing | worst history by code |
 |---|---|
+| ff_cold_1v08 | 0: 8.353 ns, 1: 5.988 ns, 3: 3.998 ns |
 | ff_cold_1v32 | 0: 11.637 ns, 1: 5.842 ns, 3: 3.970 ns |
 | ff_hot_passives_wcs | 0: 10.174 ns, 1: 7.258 ns, 3: 5.035 ns |
 | ss_hot_passives_bcs | 1: 6.768 ns, 3: 9.226 ns, 5: 10.53 ns, 7: 10.64 ns |
 
+The search at ff_cold_1v08 ran on the design of a9953a7, the others on
+that of 8c0a72d. At ff_cold_1v08, code 0 is outside the search's target
+and leaves the settling row little margin, so that crossing takes code 1.
 At ff_cold_1v32, code 0 gives the OTA too little current for 1.32 V with
 cold fast devices. The slewing ends late (5.5 to 6 ns) and a ringing of 0.5
 to 0.8 mV with a period near 3.5 ns follows, so the worst history leaves
@@ -39,11 +47,16 @@ read 1.15% FS with it in the previous run of `make crossings`, and from
 code 3 up the window edges run out of headroom at 1.08 V and 85 C. Code 1
 meets both rows.
 
+No code is recorded for the crossings that were not run: ss transistors at
+1.32 V and 85 C, and tt transistors at either end of the supply or
+temperature range.
+
 ## Results
 
 Schematic figures from `make crossings` (build/crossings/spec/table.md),
 run on the design of commit 8c0a72d with the codes above. The operating
-point comes from the oppoint bench.
+point comes from the oppoint bench. ff_cold_1v08 was added after that run,
+so only its settling search above has run there.
 
 | row | limit | worst | where | range over the crossings |
 |---|---|---|---|---|
