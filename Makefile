@@ -108,5 +108,5 @@ plots: build
 
 # each block's shortest bench at the crossings of the specification's ranges
 crossings: build
-	-signoff sim benches/crossings.toml switches clocks startup loop oppoint powerdown settling function --out build/crossings
+	-signoff sim benches/crossings.toml switches clocks startup loop oppoint powerdown settling function wakeup --out build/crossings
 	@echo "table in build/crossings/spec/table.md"

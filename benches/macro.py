@@ -108,21 +108,27 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.4e} {value:.5g}" for time, value in points) + ")"
 
 
-def input_steps(levels, vdd):
-    """Differential input levels, one for each track phase, changed early in track.
+def input_steps(levels, vdd, in_hold=False):
+    """Differential input levels, one for each track phase, changed 1 ns into track.
 
-    levels[k] is the input sampled at the clk falling edge before rising edge k + 1.
+    levels[k] is the input sampled at the clk falling edge before rising edge
+    k + 1. With in_hold=True each level comes 1 ns into the hold before its
+    track phase instead, as a driver that moves while the macro holds.
     """
-    positive, negative = [(0.0, VCMI + levels[0] / 2)], [(0.0, VCMI - levels[0] / 2)]
-    for k in range(1, len(levels)):
-        change = clock_rise(k) + 1e-9
+    first = 0
+    if in_hold:
+        while first + 1 < len(levels) and clock_fall(first + 1) + 1e-9 <= 0:
+            first += 1
+    positive, negative = [(0.0, VCMI + levels[first] / 2)], [(0.0, VCMI - levels[first] / 2)]
+    for k in range(first + 1, len(levels)):
+        change = (clock_fall(k) if in_hold else clock_rise(k)) + 1e-9
         positive += [(change, VCMI + levels[k - 1] / 2), (change + EDGE, VCMI + levels[k] / 2)]
         negative += [(change, VCMI - levels[k - 1] / 2), (change + EDGE, VCMI - levels[k] / 2)]
     return pwl(positive), pwl(negative)
 
 
 def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0.0,), options="", clock_running=True,
-               core=False, settled=False):
+               core=False, settled=False, in_hold=False):
     """A deck with the macro, its sources, the ADC load and the given control lines.
 
     With core=True the bench drives run and prech and simulates
@@ -134,7 +140,7 @@ def macro_deck(corner, code, body, analysis, stop, pd_release=RELEASE, levels=(0
     if settled and not core:
         raise BenchError("a settled start drives run and prech itself, so it needs core=True")
     bits = [(code >> bit) & 1 for bit in range(3)]
-    positive, negative = input_steps(list(levels), corner.vdd)
+    positive, negative = input_steps(list(levels), corner.vdd, in_hold)
     if not clock_running:
         clock = "dc 0"
     elif settled:

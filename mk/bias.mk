@@ -16,7 +16,7 @@ bias:
 	exit $$status
 
 # the OTA's bias lines when precharge ends (bias_lines_settled) come from the
-# whole-macro wakeup bench, about 5 minutes a corner
+# whole-macro wakeup bench, about 20 minutes a corner with the OTA extracted
 bias-wakeup:
 	@status=0; \
 	for corner in $(BIAS_CORNERS); do \

@@ -13,10 +13,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.macro import ADC_HOLD, PERIOD, clock_fall
+from benches.macro import ADC_HOLD, PERIOD, clock_fall, clock_rise
 from benches.noise import read_spectra
 from benches.settling import BAND
-from benches.wakeup import RELEASES
+from benches.wakeup import BAND as WAKE_BAND
+from benches.wakeup import LAST_EDGE, RELEASES, level, settled_samples
 from walltrack import AmplifierParameters, output_waveform
 from walltrack.measure import read_wrdata
 
@@ -88,19 +89,25 @@ def ota_gain(runs, out):
 
 def wakeup(runs, out):
     folder = runs / "spec" / "wakeup" / "tt"
-    path = folder / "wakeup_clk_high.txt"
+    path = folder / "wakeup_clk_low.txt"
     columns = np.loadtxt(path, ndmin=2).shape[1] // 2
     time, (difference, ready, prech, *_) = read_wrdata(path, columns)
-    release = RELEASES["clk_high"]
+    release = RELEASES["clk_low"][0]
+    edges = [edge for edge in range(1, LAST_EDGE + 1) if clock_rise(edge) > release]
+    samples = {edge: np.interp(clock_rise(edge) + ADC_HOLD - 50e-12, time, difference) for edge in edges}
+    settled = settled_samples(samples)
+    error = [abs(samples[edge] / settled[1 if level(edge) > 0 else -1] - 1) * 100 for edge in edges]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    upper.plot((time - release) * 1e9, difference)
+    upper.semilogy([(clock_rise(edge) - release) * 1e9 for edge in edges], error, "o-")
+    upper.axhline(WAKE_BAND * 100, color="k", linewidth=0.8)
+    upper.set_ylim(1e-4, 100)
     lower.plot((time - release) * 1e9, ready, label="ready")
     lower.plot((time - release) * 1e9, prech, label="prech")
-    upper.set_ylabel("ADC input (V)")
+    upper.set_ylabel("sample error (%)")
     lower.set_ylabel("(V)")
     lower.set_xlabel("time from pd falling (ns)")
     lower.legend(fontsize=8)
-    upper.set_title("Wake-up from power-down, tt, release with clk high (wakeup bench)")
+    upper.set_title("Wake-up from power-down, tt, release with clk low (wakeup bench)")
     finish(figure, (upper, lower), out / "wakeup.png", minor=False)
 
 
