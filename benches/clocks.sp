@@ -16,8 +16,8 @@ Cp1e p1e 0 100f
 Cp1eb p1eb 0 30f
 Cp2 p2 0 100f
 Cp2b p2b 0 100f
-Cp1c p1c 0 50f
-Cp2c p2c 0 50f
+Cp1c p1c 0 100f
+Cp2c p2c 0 100f
 Chold_off hold_off 0 10f
 
 .control

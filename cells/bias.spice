@@ -210,10 +210,10 @@ XQ7 vcp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XQ8 ptp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * vcmo divider
-XMV vtop pd vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ; drops a few mV at 27 uA
-XRV1 vtop vcmo vss rppd w=1u l=85u ; one square shorter than XRV2 to make up for XMV
-XRV2 vcmo vss vss rppd w=1u l=86u ; 22 kOhm, the pair draws 27 uA at tt
-XCV vcmo vss cap_cmim w=17u l=17u ; 0.45 pF against the CMFB kicks, tau under 10 ns with the CMFB sampling capacitor
+XMV vtop pd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; drops about 20 mV at 170 uA, wider leaks more in power-down
+XRV1 vtop vcmo vss rppd w=2u l=26.2u ; 0.4 square shorter than XRV2 to make up for XMV
+XRV2 vcmo vss vss rppd w=2u l=27u ; 3.5 kOhm, so the refresh capacitors' kicks have gone by the end of hold
+XCV vcmo vss cap_cmim w=17u l=17u ; 0.45 pF against the CMFB kicks
 
 * wire loads
 Ccw_vbp vbp vss 10f

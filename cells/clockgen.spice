@@ -44,11 +44,15 @@ Xp2b_drive p2b p2b_x vdd vss sg13g2_inv_8
 * p2 position). Toggled from the first period of run instead, they dragged
 * vcmo some 30 mV and kicked vbp 5 to 10 mV, which outlasted the precharge
 * at the ss corners. Held across Cc instead, they took the precharge
-* divider's level and dragged vcmo 12 mV when the precharge ended. One gate
-* each from p1b and p2b keeps their non-overlap near that of p1 and p2, and
-* leaves the load on p1_n and p2_n, which set the sampler's timing, as it was.
-Xp1c p1c p1b prech vdd vss sg13g2_nor2_2       ; p1 and not prech, 50 fF of switch gates
-Xp2c p2c prech p2b vdd vss sg13g2_nand2b_2     ; p2 or prech
+* divider's level and dragged vcmo 12 mV when the precharge ended. Gates
+* from p1b and p2b keep their non-overlap near that of p1 and p2, and leave
+* the load on p1_n and p2_n, which set the sampler's timing, as it was. Two
+* in parallel for each phase hold the non-overlap under the refresh switches'
+* 100 fF, where one left 0.04 ns of overlap at ff_hot.
+Xp1c1 p1c p1b prech vdd vss sg13g2_nor2_2      ; p1 and not prech, 100 fF of switch gates
+Xp1c2 p1c p1b prech vdd vss sg13g2_nor2_2
+Xp2c1 p2c prech p2b vdd vss sg13g2_nand2b_2    ; p2 or prech
+Xp2c2 p2c prech p2b vdd vss sg13g2_nand2b_2
 
 * the sampler's top plates held at vss until run rises
 Xhold_off hold_off run vdd vss sg13g2_inv_1    ; not run, 10 fF of switch gates

@@ -71,16 +71,31 @@ XCcp outp cms cap_cmim w=14u l=14u                             ; 290 fF; the gat
 XCcn outn cms cap_cmim w=14u l=14u
 
 * CMFB refresh capacitors, charged to vcmo - vbp in hold, across Cc in track
-XCrp rop ros cap_cmim w=14u l=14u                              ; equal to Cc, halves Cc's error every period after start-up
-XCrn ron ros2 cap_cmim w=14u l=14u
-XSr1 rop p2 vcmo vss sg13_lv_nmos w=1u l=0.5u                  ; long L conducts at mid-supply in ss_cold
-XSr2 ros p2 vbp vss sg13_lv_nmos w=2u l=0.5u                   ; vbp sits up to 0.9 V, long L for the lower threshold
-XSr3 rop p1 outp vss sg13_lv_nmos w=1u l=0.5u
+* Cr at twice Cc takes two thirds of Cc's error off in each track, so the
+* output common mode left by the precharge has gone two periods after it. Cr
+* is off the outputs in hold.
+XCrp rop ros cap_cmim w=20u l=20u                              ; 590 fF
+XCrn ron ros2 cap_cmim w=20u l=20u
+XSr1 rop p2 vcmo vss sg13_lv_nmos w=4u l=0.5u                  ; long L conducts at mid-supply in ss_cold; 1 um left Cr a few mV short of Cc after a track
+XSr3 rop p1 outp vss sg13_lv_nmos w=4u l=0.5u
+XSr5 ron p2 vcmo vss sg13_lv_nmos w=4u l=0.5u
+XSr7 ron p1 outn vss sg13_lv_nmos w=4u l=0.5u
+
+* The plates on vbp and cms sit 0.55 to 0.75 V up, where neither device
+* alone conducts well at every corner, so these are transmission gates. The
+* PMOS halves take local inverses of p1 and p2.
+XSr2 ros p2 vbp vss sg13_lv_nmos w=2u l=0.5u                   ; long L for the lower threshold
+XSr2p ros p2l vbp vdd sg13_lv_pmos w=2u l=0.13u
 XSr4 ros p1 cms vss sg13_lv_nmos w=2u l=0.5u
-XSr5 ron p2 vcmo vss sg13_lv_nmos w=1u l=0.5u
+XSr4p ros p1l cms vdd sg13_lv_pmos w=2u l=0.13u
 XSr6 ros2 p2 vbp vss sg13_lv_nmos w=2u l=0.5u
-XSr7 ron p1 outn vss sg13_lv_nmos w=1u l=0.5u
+XSr6p ros2 p2l vbp vdd sg13_lv_pmos w=2u l=0.13u
 XSr8 ros2 p1 cms vss sg13_lv_nmos w=2u l=0.5u
+XSr8p ros2 p1l cms vdd sg13_lv_pmos w=2u l=0.13u
+XIr1n p1l p1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XIr1p p1l p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XIr2n p2l p2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XIr2p p2l p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * precharge of Cc at start-up
 * The outputs are precharged to a divider of the OTA's own rather than to
@@ -95,6 +110,11 @@ XPc1 outp prech pm vss sg13_lv_nmos w=20u l=0.5u ng=4          ; long L conducts
 XPc2 outn prech pm vss sg13_lv_nmos w=20u l=0.5u ng=4
 XPc3 cms prech vbp vss sg13_lv_nmos w=10u l=0.5u ng=2          ; 2 um could not pull cms back within the precharge at ss_cold
 XPc4 cms prechb vbp vdd sg13_lv_pmos w=10u l=0.5u ng=2         ; the outputs lift cms above vdd at release, where only a PMOS conducts
+* Half-size dummies take back the channel charge that XPc3 and XPc4 leave
+* on cms when the precharge ends, which shifted the output common mode
+* some 10 mV at ff, 1.08 V, 85 C.
+XPc3d cms prechb cms vss sg13_lv_nmos w=5u l=0.5u
+XPc4d cms prech cms vdd sg13_lv_pmos w=5u l=0.5u
 XIpn prechb prech vss vss sg13_lv_nmos w=1u l=0.13u             ; local inverter for XPc4, which loads it with 10 fF
 XIpp prechb prech vdd vdd sg13_lv_pmos w=2u l=0.13u
 

@@ -531,8 +531,9 @@ LOAD = mirrored_row(interleave(("XM9", "XM10"), ("XM9c", "XM10c"), unit_count("X
 # tail with its diode and the sink line's feed
 TAIL = spread(["XM0", "XMBNT", "XMBT"])
 
-# booster bias and the PMOS clamps
-PBIAS = spread(["XMBB", "XMQP", "XSpp", "XIpp", "XMQC", "XMBG", "XMpd1", "XMpd2", "XMpd3", "XMpd6", "XPc4"])
+# booster bias, the PMOS clamps and the PMOS halves of the refresh switches
+PBIAS = spread(["XMBB", "XMQP", "XSpp", "XIr1p", "XIr2p", "XIpp", "XMQC", "XMBG", "XMpd1", "XMpd2", "XMpd3", "XMpd6",
+                "XSr2p", "XSr6p", "XSr4p", "XSr8p", "XPc4", "XPc4d"])
 
 # each booster's NMOS half, the right one a mirror image of the left
 BOOSTER_NMOS = [(None, False)] + [(d, False) for d in alternate("XBp/XML1", "XBp/XML2", 2 * unit_count("XBp/XML1"))
@@ -543,8 +544,8 @@ BOOSTER_NMOS_RIGHT = [(booster_pairs().get(d, d), True) for d, _ in reversed(BOO
 NBIAS = [(None, False)] + [(d, False) for d in units_of("XMNC1", "XMNC2", "XMQ", "XMQCN", "XMBGN",
                                                         "XMpd9", "XMpd10", "XMpd11")] + [(None, False)]
 
-SWITCH = [(None, False)] + [(d, False) for d in units_of("XIpn", "XSr1", "XSr3", "XSr2", "XSr4", "XSr6", "XSr8",
-                                                         "XSr5", "XSr7", "XPc3")] + [(None, False)]
+SWITCH = [(None, False)] + [(d, False) for d in units_of("XIpn", "XIr1n", "XIr2n", "XSr1", "XSr3", "XSr2", "XSr4",
+                                                         "XSr6", "XSr8", "XSr5", "XSr7", "XPc3", "XPc3d")] + [(None, False)]
 
 PRECHARGE = [(None, False)] + [(d, False) for d in units_of("XPc1", "XSpn", "XPc2")] + [(None, False)]
 
@@ -613,13 +614,18 @@ def resistor_ends(device):
 # between Cr and Cc. A resize then needs no new coordinates.
 PMOS_ROWS = ["cascode", "load", "tail", "pbias"]
 NMOS_ROWS = SINKS[:SINK_ROWS // 2] + NCASCODES + SINKS[SINK_ROWS // 2:]
-X_PWELL = max(ROWS[name].right for name in PMOS_ROWS) + 1.2
-X_OUTER = max(max(r.right for r in ROWS.values()) + 1.4, X_PWELL + WELL_MARGIN + 2.0)
 CAP_GAP = 2.6
 
 
 def side(name):
     return microns(DEVICES[name]["params"]["w"]), microns(DEVICES[name]["params"]["l"])
+
+
+# The vss trunks come down to the cap channel over the outer edge of CL, clear
+# of its top-plate stub, so wider caps widen the ring.
+CAP_EDGE = CAP_GAP / 2 + sum(side(name)[0] for name in ("XCrp", "XCcp", "XCLp")) + 2 * CAP_GAP
+X_PWELL = max(ROWS[name].right for name in PMOS_ROWS) + 1.2
+X_OUTER = max(max(r.right for r in ROWS.values()) + 1.4, X_PWELL + WELL_MARGIN + 2.0, CAP_EDGE + 2.6)
 
 
 def column(slot):
@@ -665,17 +671,22 @@ TRUNKS = {
     "prech": [(column(4), ["switch", "precharge", "pbias"])],
     "vbp": [(column(7), ["switch", "load", "pbias"])],
     "cms": [(column(11), ["switch", "caps", "pbias"])],
-    "p1": [(column(12), ["switch"])],
+    # the sense-side plates of Cr sit at cms or at vbp, so they can lie beside cms
+    "ros": [(column(12), ["switch", "caps", "pbias"])],
     "rop": [(column(13), ["switch", "caps"])],
-    "ros": [(column(14), ["switch", "caps"])],
+    "ros2": [(column(14), ["switch", "caps", "pbias"])],
     "ron": [(column(15), ["switch", "caps"])],
-    "ros2": [(column(16), ["switch", "caps"])],
-    "pm": [(column(17), ["precharge", "caps"])],
-    "pn": [(column(18), ["precharge", "caps"])],
-    "vcmo": [(column(19), ["switch"])],
+    "p1": [(column(16), ["switch", "pbias"])],
+    "p1l": [(column(17), ["switch", "pbias"])],
+    "p2": [(column(18), ["switch", "pbias"])],
+    "p2l": [(column(19), ["switch", "pbias"])],
     # far from cms, which it would kick when precharge ends
     "prechb": [(column(20), ["switch", "pbias"])],
-    "p2": [(column(21), ["switch"])],
+    # Slots from 21 out lie too close to the vdd trunk to enter the PMOS
+    # well, so they take nets that stay below it.
+    "pm": [(column(21), ["precharge", "caps"])],
+    "pn": [(column(22), ["precharge", "caps"])],
+    "vcmo": [(column(23), ["switch"])],
 
     # near the axis
     "tail": [(0.0, PAIRS + ["tail"])],

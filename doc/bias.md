@@ -41,7 +41,7 @@ pd and pdb act directly. The PMOS gate nodes (vbp, vcpb, vcpb2, vcp, ptp) are cl
 
 ## vcmo
 
-vcmo is the midpoint of two rppd resistors of about 22 kOhm each, which draw 27 uA at tt. XRV1 is one square shorter than XRV2 to make up for the drop across XMV. XCV (0.45 pF) holds the level while the CMFB samples it.
+vcmo is the midpoint of two rppd resistors of about 3.5 kOhm each, which draw about 170 uA at tt. XRV1 is half a square shorter than XRV2 to make up for the drop across XMV. XCV (0.45 pF) holds the level while the CMFB samples it. Each hold, the OTA's two refresh capacitors (590 fF each) are put on vcmo, and the low resistance brings vcmo back within a few time constants of 3 ns, before the end of hold. With 22 kOhm resistors (27 uA) vcmo was still 1 to 2 mV high when the capacitors left it, and the output common mode after the precharge took some ten periods to settle (the OTA notes, section Common mode after the precharge at 1.08 V). The divider is therefore over the 60 uA that the architecture's section Bias and trim gives it, and the block's own current over its 150 uA budget. The supply row holds (supply bench at tt).
 
 ## Ports
 
@@ -65,12 +65,12 @@ Sinks at vdd - 0.55 V, sources at 0.5 V, currents in uA.
 
 | corner | reference | ibn0 code 0 | ibn0 code 1 | ibn0 code 7 | ibp0 code 0 | ibp0 code 1 | ibp0 code 7 | own current, code 1 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15.73 | 53.60 | 80.40 | 241.2 | 53.79 | 80.69 | 242.1 | 139.5 |
-| ss_hot | 15.32 | 50.78 | 76.17 | 228.5 | 51.89 | 77.83 | 233.5 | 129.4 |
-| ss_cold | 11.17 | 37.02 | 55.53 | 166.6 | 37.87 | 56.81 | 170.4 | 101.4 |
-| ff_hot | 20.73 | 73.76 | 110.6 | 331.9 | 71.77 | 107.7 | 323.1 | 182.8 |
+| tt | 15.73 | 53.60 | 80.40 | 241.2 | 53.79 | 80.69 | 242.1 | 282.7 |
+| ss_hot | 15.32 | 50.78 | 76.17 | 228.5 | 51.89 | 77.83 | 233.5 | 244.9 |
+| ss_cold | 11.17 | 37.02 | 55.53 | 166.6 | 37.87 | 56.81 | 170.4 | 219.4 |
+| ff_hot | 20.73 | 73.76 | 110.6 | 331.9 | 71.77 | 107.7 | 323.1 | 356.3 |
 
-The bench prints law_error_pct, the deviation of codes 0, 2 and 7 from (code + 2)/3 of code 1. It stays within 0.03% everywhere (the largest, 0.026%, is ibp0 at code 7 at ff_hot). At ss_cold the outputs give 0.69 of their tt value, so code 7 reaches 2.07 times the tt code 1 current there. The own current is everything the block draws from vdd except the five outputs, the vcmo divider included. It meets the 150 uA budget at tt and is 8 uA lower than with the 48 uA PMOS feed. The whole macro draws 2.345 mA at tt with this block (supply bench, tt, code 1).
+The bench prints law_error_pct, the deviation of codes 0, 2 and 7 from (code + 2)/3 of code 1. It stays within 0.03% everywhere (the largest, 0.026%, is ibp0 at code 7 at ff_hot). At ss_cold the outputs give 0.69 of their tt value, so code 7 reaches 2.07 times the tt code 1 current there. The own current is everything the block draws from vdd except the five outputs, the vcmo divider included. Without the divider it would meet the 150 uA budget at tt, and the divider's 170 uA takes it to 282.7 uA (see vcmo above). The whole macro draws 2.495 mA at tt with this block (supply bench, tt, code 1, schematic).
 
 ### Output compliance (bias_currents)
 
@@ -104,10 +104,10 @@ vcmo_ratio is vcmo over vdd at the corner's supply (bias_release, code 1). The s
 
 | corner | vcmo_ratio | ratio over 1.08 to 1.32 V | time constant | within 1% after release |
 |---|---|---|---|---|
-| tt | 0.50062 | 0.5003 to 0.5008 | 7.3 ns | 34 ns |
-| ss_hot | 0.49998 | 0.5000 to 0.5006 | 9.0 ns | 41 ns |
-| ss_cold | 0.50028 | 0.5003 to 0.5009 | 8.8 ns | 41 ns |
-| ff_hot | 0.50098 | 0.5005 to 0.5010 | 6.0 ns | 28 ns |
+| tt | 0.50011 | 0.4991 to 0.5008 | 1.1 ns | 5.1 ns |
+| ss_hot | 0.49806 | 0.4981 to 0.5002 | 1.4 ns | 6.4 ns |
+| ss_cold | 0.49900 | 0.4990 to 0.5011 | 1.4 ns | 6.2 ns |
+| ff_hot | 0.50126 | 0.4998 to 0.5013 | 0.9 ns | 4.3 ns |
 
 vcmo stays within 0.5 vdd +- 1% everywhere. In power-down it sits below 1 mV (bias_powerdown).
 
@@ -137,7 +137,7 @@ Scratch runs of the same release and loads at the six crossings of benches/cross
 
 ### The OTA's bias lines after a release (wakeup)
 
-bias_lines_mv is how far the OTA's bias lines stand from their level at edge 12 when precharge ends, for each release phase. The table also gives the bench's wakeup_ns and ready_error_pct, and for comparison the same bench's figures with the former design of this block, whose release times are in the table above.
+The tables of this section come from an earlier form of the wakeup bench, with a constant 0.4 V input and the late level taken at edge 12, and from the design before the OTA's refresh and the vcmo divider changed. The datasheet gives the present bench's figures. bias_lines_mv is how far the OTA's bias lines stand from their level at edge 12 when precharge ends, for each release phase. The table also gives the bench's wakeup_ns and ready_error_pct, and for comparison the same bench's figures with the former design of this block, whose release times are in the table above.
 
 | corner | phase | bias_lines_mv, former / now | furthest line | wakeup_ns, former / now | ready_error_pct, former / now |
 |---|---|---|---|---|---|
@@ -176,9 +176,9 @@ A 400 ns transient with pd high, trim at 7 and no clock. powerdown_ua is the mea
 | tt | 0.0024 | 1.0 nA | 1.3 nA |
 | ss_hot | 0.0063 | 4.2 nA | 1.5 nA |
 | ss_cold | 0.0001 | 0.04 nA | 0.02 nA |
-| ff_hot | 0.135 | 52 nA | 66 nA |
+| ff_hot | 0.168 | 52 nA | 66 nA |
 
-The budget of 0.2 uA at ff_hot is met. The boost switches add about 19 nA there (0.116 uA before). The whole macro draws 1.622 uA at ff_hot with this block (powerdown bench, ff_hot), against 2 uA.
+The budget of 0.2 uA at ff_hot is met. The boost switches add about 19 nA there, and the vcmo divider's 20 um switch XMV about 33 nA. The whole macro draws 1.719 uA at ff_hot with this block (powerdown bench, ff_hot, schematic), against 2 uA.
 
 ### Start-up (startup)
 

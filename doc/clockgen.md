@@ -16,7 +16,7 @@ When clk rises, p2 stays high for a while, because its request is the OR of hold
 
 p1b and p2b have one more inverter than p1 and p2 (p2b from its own copy of the p2 gate), so each complement is one stage behind its phase.
 
-Two more outputs serve the precharge after power-down. p1c and p2c drive the refresh switches of the OTA's CMFB. They follow p1 and p2 (one gate each from p1b and p2b, which leaves the load on p1_n and p2_n, and with it the sampler's timing, as it was), but while prech is high p2c stays high and p1c low, so the refresh capacitors sit on vcmo and vbp through the precharge. hold_off is high while run is low and holds the sampler's top plates at vss, so that the OTA's inputs sit where track puts them while its outputs are precharged (see the OTA's section Start-up).
+Two more outputs serve the precharge after power-down. p1c and p2c drive the refresh switches of the OTA's CMFB. They follow p1 and p2 (two gates in parallel each from p1b and p2b, which leaves the load on p1_n and p2_n, and with it the sampler's timing, as it was), but while prech is high p2c stays high and p1c low, so the refresh capacitors sit on vcmo and vbp through the precharge. hold_off is high while run is low and holds the sampler's top plates at vss, so that the OTA's inputs sit where track puts them while its outputs are precharged (see the OTA's section Start-up).
 
 run rises just after a clk rising edge (see the sequencer), so the first track phase after power-down starts a few hundred ps late. No runt pulse appears on any phase at that point.
 
@@ -33,8 +33,8 @@ run rises just after a clk rising edge (see the sequencer), so the first track p
 | p2 | out | hold | 100 fF |
 | p2b | out | complement of p2 | 100 fF |
 | prech | in | precharge from the sequencer | |
-| p1c | out | CMFB refresh, p1 and not prech | 50 fF |
-| p2c | out | CMFB refresh, p2 or prech | 50 fF |
+| p1c | out | CMFB refresh, p1 and not prech | 100 fF |
+| p2c | out | CMFB refresh, p2 or prech | 100 fF |
 | hold_off | out | not run, the sampler's top plates to vss | 10 fF |
 | vdd, vss | supply | | |
 
@@ -47,8 +47,10 @@ added. With them, the clocks bench (`signoff sim signoff/track_hold.toml
 clocks`, schematic) gives the p1 to p2 gaps 0.31, 0.44, 0.47 and 0.22 ns
 and clk fall to p2 at 85% 0.74, 1.10, 1.12 and 0.53 ns at tt, ss_hot,
 ss_cold and ff_hot, as before, and the gaps between p1c and p2c 0.20 to
-0.22, 0.27 to 0.30, 0.30 to 0.34 and 0.12 to 0.14 ns. While prech is high,
-p2c stays above 98.8% of vdd and p1c below 0.5%. The row refresh_nonoverlap of our own asks at least 0.05 ns for both gaps between p1c and p2c.
+0.22, 0.28 to 0.30, 0.32 to 0.34 and 0.13 to 0.15 ns with the refresh
+switches' 100 fF on each. While prech is high, p2c stays above 98.8% of vdd
+and p1c below 0.6%. A single gate for each of p1c and p2c left 0.04 ns of
+overlap at ff_hot under that load. The row refresh_nonoverlap of our own asks at least 0.05 ns for both gaps between p1c and p2c.
 
 
 All figures are from ngspice transient runs of the schematic netlist (kit cells, own devices with junction areas from the wrapper, and the `Ccw_*` wire loads), one run per corner, with the output loads in the table above. clk is 40 MHz from a source through 50 Ω with 100 ps edges. run, also through 50 Ω, is low for the first 105 ns and then rises 0.45 ns after a rising edge of clk. Timing is read over four periods from 155 ns and was the same in every period. The ff_cold run (ff, 1.32 V, −40 °C) is an extra crossing, added because the delay cells are fastest there.

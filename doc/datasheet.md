@@ -132,7 +132,7 @@ sampled noise is an estimate from this spectrum plus the kT/C of track.
 
 ![Drawn OTA](ota_layout.png)
 
-The drawn OTA, 129.0 x 217.8 um (`make layout-png`, doc/layout.md).
+The drawn OTA, 130.8 x 222.0 um (`make layout-png`, doc/layout.md).
 
 ## Settling model
 

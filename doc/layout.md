@@ -5,8 +5,9 @@ switched-capacitor CMFB, both gain boosters, the output load and the
 precharge divider. scripts/ota_layout.py reads the ota subcircuit of
 cells/ota.spice with its two booster instances opened, places the kit's
 PCells (library SG13_dev) one at a time and routes them by hand into
-build/gds/ota.gds. The cell measures 129.0 x 217.8 um (28101 um² by the LVS
-run). The sampler, bias and clockgen blocks stay schematic.
+build/gds/ota.gds. The cell measures 130.8 x 222.0 um (29047 um² by the LVS
+check of `signoff run signoff/ota.toml`). The sampler, bias and clockgen
+blocks stay schematic.
 
 ![ota layout](ota_layout.png)
 
@@ -36,13 +37,13 @@ Rows from the bottom up:
 | pair1, pair2 | M1, M2 (14 each per row) | as the sinks, pair2 starting with M2; own NWell on tail |
 | nbias, left column | MNC1, MNC2, MQ, MQCN, MBGN, Mpd9 to Mpd11 | |
 | boosterp, left column | ML1, ML2, MA1, MA2, MAT of XBp | each pair in a b b a order |
-| switch, right column | Sr1 to Sr8, Pc3, Ipn | the refresh switches of each side grouped |
+| switch, right column | Ipn, Ir1n, Ir2n, Sr1 to Sr8, Pc3, Pc3d | the three inverters at the left end, the refresh switches of each side grouped, Pc3 and its dummy at the right end |
 | precharge, right column | Pc1, Pc2, Spn (2 each) | Spn between Pc1 and Pc2 |
 | boostern, right column | the same of XBn | mirror image of boosterp |
 | cascode | M7, M8 (12 each); MC1, MC2, MS1, MS2 of XBp at the left end, their XBn mirror at the right | a dummy between each booster and the cascodes |
 | load | M9, M10 (5 units each), M9c, M10c (15 each), MBP, MBPX (5 each) | one fixed unit to three under CMFB, spread evenly, each pair alternating; MBP and MBPX alternating in the middle |
 | tail | M0 (25), MBNT (12), MBT (4) | each device spread evenly over both halves, the odd M0 unit on the axis |
-| pbias | MBB, MQP, MQC, MBG, Spp, Ipp, Pc4, Mpd1 to Mpd3, Mpd6 | |
+| pbias | MBB, MQP, MQC, MBG, Spp, Ipp, Ir1p, Ir2p, Sr2p, Sr4p, Sr6p, Sr8p, Pc4, Pc4d, Mpd1 to Mpd3, Mpd6 | single units in the middle, the inverters beside Ipp and the refresh PMOS beside Pc4 |
 | top of the PMOS well | Rrp, Rrn | on their side, each from its booster's reference trunk inwards |
 
 Each row ends in a dummy unit at both sides, with drain, gate and source on
@@ -78,18 +79,23 @@ and cap channels that it serves. Trunk positions follow the geometry: the
 columns' trunks are counted outwards from the pair's well on a 1.2 um
 pitch, the supply trunks sit inside the rings, and the output trunks run
 down the gap between Cr and Cc, so a resize does not move a trunk onto
-another net. The MIMs bring both plates up to Metal3 stubs (the top plate
+another net. On the right, the three outermost slots lie too close to the
+vdd trunk to enter the PMOS well, so they carry nets that stay below it (pm,
+pn and vcmo). The MIMs bring both plates up to Metal3 stubs (the top plate
 through TopMetal1, TopVia1 and a Metal5 island, the bottom plate through a
 Metal5 tab), and the resistors bring both ends up to Metal3. Metal4 lines in
 a channel above the caps join these stubs to the trunks. Mirrored nets share
 a channel line where their spans do not overlap, so outp and outn (and clp
 and cln) see the same neighbours.
 
-The CMFB sense node cms is kept away from lines that switch. Its trunk has
-still neighbours, the prech and prechb trunks run far from it, the
-inverter that makes prechb sits at the other end of the switch and bias
-rows from Pc3 and Pc4, and its channel line lies between the precharge
-divider's lines.
+The CMFB sense node cms is kept away from lines that switch. Its trunk runs
+between vbq and ros, with ros2 two slots further out. The plates ros and
+ros2 sit at cms in track and at vbp in hold, so they hardly move, and their
+tracks are also the nearest to cms in the switch and bias rows. The clock
+trunks (p1, p2 and their local inverses p1l and p2l) start five slots out
+from cms, the prech and prechb trunks run far from it, the inverters sit at
+the other end of the switch and bias rows from Pc3 and Pc4, and its channel
+line lies between the precharge divider's lines.
 
 The script stops, and writes no GDS, when a device's fingers do not split
 into its units, when a device is missing from the rows, when a trunk or a
@@ -107,7 +113,9 @@ series resistors Rzp and Rzn lie over Cc and the precharge divider (Rpa,
 Rpb) over Cr, each between the stubs of the plates below it. These four
 resistors are over the substrate, which is their schematic bulk (vss). The
 divider's top (pt) runs up a trunk of its own to its switch Spp, a PMOS in
-the bias row.
+the bias row. The vss trunks come down to the channel over the outer edge of
+CL, clear of its top-plate stub, so the outer ring is placed 2.6 um beyond
+that edge when the caps are wider than the rows.
 
 ## Guard rings and ties
 
@@ -127,16 +135,16 @@ the top cell. Positions in um from build/gds/ota.gds:
 
 | port | x | y | port | x | y |
 |---|---|---|---|---|---|
-| inp | -2.50 | 135.37 | vbp | 40.89 | 206.81 |
-| inn | 2.50 | 135.97 | vbt | -12.50 | 207.81 |
-| outp | -16.60 | 162.13 | vbb | -10.50 | 200.81 |
-| outn | 16.60 | 168.13 | vbn | -48.09 | 190.46 |
-| cms | 45.69 | 209.81 | vbnc | -46.89 | 133.22 |
-| cmg | 10.50 | 208.81 | p1 | 46.89 | 119.11 |
-| vcmo | 55.29 | 123.01 | p2 | 57.69 | 119.71 |
-| pdb | 12.50 | 195.72 | prech | 37.29 | 197.52 |
-| pd | -45.69 | 128.72 | vdd | -58.47 | 211.22 |
-| vss | -61.59 | 152.78 | | | |
+| inp | -2.50 | 135.37 | vbp | 40.89 | 210.56 |
+| inn | 2.50 | 135.97 | vbt | -12.50 | 211.25 |
+| outp | -22.60 | 163.94 | vbb | -10.50 | 205.02 |
+| outn | 22.60 | 169.94 | vbn | -48.09 | 192.25 |
+| cms | 45.69 | 214.02 | vbnc | -46.89 | 135.02 |
+| cmg | 10.50 | 211.94 | p1 | 51.69 | 201.72 |
+| vcmo | 60.09 | 124.81 | p2 | 54.09 | 201.12 |
+| pdb | 12.50 | 198.72 | prech | 37.29 | 200.52 |
+| pd | -45.69 | 130.52 | vdd | -58.47 | 215.41 |
+| vss | -62.50 | 154.58 | | | |
 
 ## Running it
 
@@ -167,8 +175,8 @@ draws cases on both sides of each limit.
 
 signoff/track_hold.toml gives the ota cell its layout, so every bench of the
 macro simulates the extracted OTA. Extraction gives one transistor for each
-finger, under new names (739 transistors and 62 dummies for the schematic's
-69), so a bench cannot probe a device by its schematic name. The command
+finger, under new names (749 transistors and 61 dummies for the schematic's
+79), so a bench cannot probe a device by its schematic name. The command
 benches find the fingers of each schematic device with ota_devices()
 (benches/macro.py), which matches model, size, gate, bulk and the two channel
 ends in either order. The headroom bench probes the first finger and scales
@@ -179,27 +187,31 @@ are now printed by the headroom bench. `--schematic` still runs any bench on
 the schematic.
 
 A run on the extracted OTA takes longer, since ngspice sees ten times the
-transistors. One corner of the loop bench took 6 to 7 minutes against about
-1 minute on the schematic, one settling transient about 4.6 minutes against
-1.2, one corner of ota_loop 2 to 3 minutes against 10 s, and the noise bench
-56 s against 7 s (runs of Results, one thread each).
+transistors. In the runs of Results, one thread each on a shared machine,
+one corner of the loop bench took 10 to 12 minutes against about 2 minutes
+on the schematic, one settling transient about 5 minutes against 1.5, one
+corner of ota_loop 2.5 to 5.4 minutes against 11 to 15 s, and the noise
+bench 97 s against 13 s.
 
 ## Results
 
-All figures are from the layout of commit 2b91364, extracted with
-capacitance only, and the OTA of cells/ota.spice at that commit, unless a
-row says schematic. The schematic carries no wire loads. The load row was
-redrawn later for three quarters of the loads under CMFB; the CI run of
-commit 0bb1b39 on that layout gave the same DRC, LVS and wiring results
-(2393 fF, and the same figures on the nets below) and the ota_gain figures
-in the last column of the table of the OTA's gain.
+The tables below come from the layout that scripts/ota_layout.py draws,
+extracted with capacitance only, except where a row or column says
+schematic. The schematic carries no wire loads. Each table names the run
+that gave it. The checks of the first table and the cell's size are from the
+present layout. The gain, wiring, loop, settling and noise tables were run
+on the layout of commit 2523d41, whose four refresh PMOS (Sr2p to Sr8p) were
+then at L 0.5 um instead of 0.13 um. They sit off the outputs, on the plates
+of Cr and on cms, and the present layout gave 2534 fF of wiring against
+2535 fF and the same ota_gain to 0.01 dB. The datasheet's CI run gives every
+row on the present layout.
 
 | check | command | result |
 |---|---|---|
 | kit DRC | `make drc` | no violation |
 | DRC | `signoff run signoff/ota.toml` | no violation (density and antenna rules not run) |
-| LVS | `signoff run signoff/ota.toml` | 81 devices and 19 ports match |
-| extraction | `signoff run signoff/ota.toml` | 2393 fF of wiring capacitance (ota.wiring_fF) |
+| LVS | `signoff run signoff/ota.toml` | 91 devices and 19 ports match |
+| extraction | `signoff run signoff/ota.toml` | 2534 fF of wiring capacitance (ota.wiring_fF) |
 | LU.b | `make layout-rules` | lu_b_violations = 0 |
 | wide-metal space | `make layout-rules` | wide_metal_violations = 0 |
 | rule-script tests | `python3 -m pytest -q tests/test_layout_rules.py` | 28 passed |
@@ -208,17 +220,18 @@ in the last column of the table of the OTA's gain.
 ### OTA gain
 
 The ota_gain row runs the ota_loop bench (the OTA alone with bench bias
-currents over the eight trim codes, in hold with its load), here with
-`signoff sim signoff/ota.toml ota_loop --corner C --samples 0 --out
-build/layout_ota_loop_C` and the same with `--schematic`. Ranges are over
+currents over the eight trim codes, in hold with its load). The extracted
+figures are those of the row in `signoff run signoff/ota.toml -j 2`, and the
+schematic ones come from `signoff sim signoff/ota.toml ota_loop --corner C
+--samples 0 --schematic --out build/layout_ota_loop_C_sch`. Ranges are over
 the eight codes.
 
-| corner | extracted, dB | schematic, dB | extracted, loads a quarter fixed (CI run of 0bb1b39), dB |
-|---|---|---|---|
-| tt | 49.53 to 51.13 | 49.53 to 51.13 | 49.53 to 51.14 |
-| ss_hot | 46.70 to 48.55 | 46.70 to 48.55 | 46.70 to 48.56 |
-| ss_cold | 50.55 to 52.57 | 50.55 to 52.57 | 50.56 to 52.58 |
-| ff_hot | 48.13 to 50.19 | 48.13 to 50.19 | 48.14 to 50.21 |
+| corner | extracted, dB | schematic, dB |
+|---|---|---|
+| tt | 49.53 to 51.14 | 49.53 to 51.14 |
+| ss_hot | 46.70 to 48.56 | 46.70 to 48.56 |
+| ss_cold | 50.56 to 52.58 | 50.56 to 52.58 |
+| ff_hot | 48.14 to 50.21 | 48.14 to 50.21 |
 
 The two agree within 0.001 dB, as a capacitance-only extraction should at
 DC. The row's 46 dB is met at every corner, with 0.7 dB to spare at ss_hot.
@@ -230,17 +243,20 @@ largest couplings read from the same netlist:
 
 | net | wiring, fF | largest couplings, fF |
 |---|---|---|
-| fp, fn | 229.7, 229.3 | vss 62, tail 56, vbn 36, outp 28, the other folding node 17 |
-| outp, outn | 132.9, 130.4 | fp 28, dp 28, the other output 19, vss 17 |
-| dp, dn | 101.1, 98.7 | vdd 39, outp 28, the other side 11 |
-| tail | 221.9 | fp and fn 56 each, inp and inn 36 each, vdd 21 |
-| cms | 49.2 | vss 14, pm 5, vdd 4, pn 4, prechb 0.5 |
+| fp, fn | 229.1, 229.2 | vss 62, tail 56, vbn 36, outp 28, the other folding node 17 |
+| outp, outn | 132.7, 131.4 | fp 28, dp 28, the other output 19, vss 17 |
+| dp, dn | 101.2, 99.1 | vdd 39 and 35, outp 28, the other side 11 |
+| tail | 221.8 | fp and fn 56 each, inp and inn 36 each, vdd 21 |
+| cms | 63.3 | vss 13, ros 11, ros2 8, pm 6, vdd 4, pn 3 |
 
 Most of it sits inside the devices: each drain strip of the pair runs 10 um
 between two source strips on tail, each drain strip of a cascode beside its
 source strips, and the sinks' strips beside their 2.5 um gates. The Metal2
 tracks add the rest, since every net of an interdigitated row spans the
 whole row (the sink rows are 118 to 126 um long).
+
+Of the lines that switch, cms couples most to prechb (0.8 fF) and rop
+(0.7 fF), and less than 0.5 fF to each clock line (p1, p2, p1l and p2l).
 
 Two changes took wiring off the sensitive nodes. With the NMOS cascodes'
 sources on the outer strips (the OTA of the first drawing, layout of commit
@@ -264,60 +280,56 @@ hold, fu the unity-feedback crossover and fp2 the second pole.
 
 | corner | netlist | gain, dB | phase margin, deg | CM phase margin, deg | op CM error, mV | damping | fu, MHz | fp2, MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | schematic | 49.53 to 51.14 | 67.1 to 70.7 | 88.1 to 90.2 | -3.79 to -1.01 | 0.86 to 0.90 | 263 to 857 | 745 to 2008 |
-| tt | extracted | 49.53 to 51.14 | 65.9 to 68.2 | 89.5 to 91.1 | -3.79 to -1.01 | 0.82 to 0.84 | 237 to 759 | 588 to 1684 |
-| ss_hot | schematic | 46.83 to 48.54 | 70.7 to 73.1 | 88.7 to 90.6 | -3.35 to -1.64 | 0.94 to 0.97 | 199 to 651 | 646 to 1833 |
-| ss_hot | extracted | 46.83 to 48.54 | 69.1 to 70.6 | 89.9 to 91.4 | -3.35 to -1.64 | 0.88 to 0.89 | 180 to 581 | 504 to 1500 |
-| ss_cold | schematic | 50.52 to 52.53 | 72.1 to 73.8 | 87.5 to 89.0 | -4.58 to -4.26 | 0.99 to 1.00 | 219 to 724 | 749 to 2226 |
-| ss_cold | extracted | 50.52 to 52.53 | 70.4 to 71.2 | 88.6 to 89.9 | -4.58 to -4.26 | 0.91 to 0.92 | 199 to 645 | 577 to 1793 |
-| ff_hot | schematic | 48.12 to 50.23 | 61.4 to 66.9 | 89.1 to 92.2 | -4.06 to 2.65 | 0.75 to 0.81 | 318 to 1008 | 738 to 1833 |
-| ff_hot | extracted | 48.12 to 50.23 | 61.0 to 64.7 | 90.8 to 93.5 | -4.06 to 2.65 | 0.72 to 0.76 | 284 to 889 | 596 to 1586 |
+| tt | schematic | 49.53 to 51.15 | 67.1 to 70.8 | 88.6 to 90.6 | -2.67 to -0.89 | 0.86 to 0.90 | 263 to 855 | 745 to 2007 |
+| tt | extracted | 49.53 to 51.15 | 66.0 to 68.3 | 89.7 to 91.3 | -2.67 to -0.89 | 0.82 to 0.84 | 237 to 758 | 589 to 1685 |
+| ss_hot | schematic | 46.83 to 48.55 | 70.7 to 73.1 | 89.1 to 91.0 | -2.41 to -1.36 | 0.94 to 0.97 | 199 to 651 | 647 to 1833 |
+| ss_hot | extracted | 46.83 to 48.55 | 69.1 to 70.6 | 90.0 to 91.6 | -2.41 to -1.36 | 0.88 to 0.89 | 180 to 580 | 505 to 1502 |
+| ss_cold | schematic | 50.53 to 52.54 | 72.2 to 73.8 | 88.0 to 89.4 | -3.16 to -2.93 | 0.99 to 1.01 | 219 to 723 | 749 to 2226 |
+| ss_cold | extracted | 50.53 to 52.54 | 70.4 to 71.2 | 88.8 to 89.9 | -3.16 to -2.93 | 0.91 to 0.92 | 199 to 645 | 579 to 1794 |
+| ff_hot | schematic | 48.12 to 50.25 | 61.5 to 67.0 | 90.2 to 92.6 | -2.90 to 1.47 | 0.75 to 0.81 | 317 to 1007 | 740 to 1835 |
+| ff_hot | extracted | 48.12 to 50.25 | 61.0 to 64.8 | 91.3 to 93.4 | -2.90 to 1.47 | 0.72 to 0.76 | 284 to 889 | 598 to 1590 |
 
 The drawn OTA keeps the schematic's DC gain and operating point. The wiring
 lowers the second pole by 13 to 23% and the crossover by 9 to 12%, so the
-phase margin falls by 0.4 to 2.6 degrees and the damping in hold by 0.03 to
-0.08. Every row of the bench is met on the extracted OTA at every corner,
-the phase margin with 0.95 degrees to spare at ff_hot, code 7.
+phase margin falls by 0.4 to 2.7 degrees and the damping in hold by 0.02 to
+0.09. Every row of the bench is met on the extracted OTA at every corner,
+the phase margin with 1.0 degree to spare at ff_hot, code 7.
 
 ### Settling at tt
 
 `signoff sim signoff/track_hold.toml settling --corner tt --samples 0 --out
-build/layout_settling_tt` on the extracted OTA, and `--schematic` (out
-build/layout_settling_tt_sch). The bench checks that the recorded code (1 at
-tt, benches/trim_codes.csv) is the lowest one within its 7.0 ns target at
-tt. On the extracted OTA code 1 took 7.152 ns, so the bench tried codes 3
-(4.942 ns) and 2 (5.764 ns) and stopped with "the search picks code 2 at
-tt, but code 1 is recorded", printing no figure. The schematic gave
-6.811 ns at code 1 (tight repeat 6.811 ns, code 0 9.379 ns). Each
-history's figures below were measured from the runs' own waveforms
-(settle_codeN.txt) with the bench's functions:
+build/layout_settling_tt` on the extracted OTA, and the same with
+`--schematic` (out build/layout_settling_tt_sch). The bench runs the
+recorded code (1 at tt, benches/trim_codes.csv) together with a repeat at
+tolerances ten times tighter. The extracted OTA settles in 7.151 ns (tight
+repeat 7.150 ns) and the schematic in 6.795 ns (tight repeat 6.795 ns). The
+bench prints these figures for each history:
 
-| history | schematic, code 1 | extracted, code 1 | extracted, code 2 |
-|---|---|---|---|
-| 0 to +0.5 V | 6.309 ns | 6.642 ns | 5.382 ns |
-| +0.5 to 0 V | 4.677 ns | 5.009 ns | 4.183 ns |
-| 0 to -0.5 V | 6.323 ns | 6.621 ns | 5.356 ns |
-| -0.5 to +0.5 V | 6.802 ns | 7.152 ns | 5.764 ns |
-| +0.5 to -0.5 V | 6.811 ns | 7.130 ns | 5.740 ns |
-| slewing ends, worst history | 2.914 ns | 3.473 ns | 2.824 ns |
-| error 6 ns after clk falls, largest | 1.176 mV | 1.653 mV | 0.136 mV |
+| history | schematic, code 1 | extracted, code 1 |
+|---|---|---|
+| 0 to +0.5 V | 6.302 ns | 6.648 ns |
+| +0.5 to 0 V | 4.677 ns | 5.056 ns |
+| 0 to -0.5 V | 6.312 ns | 6.635 ns |
+| -0.5 to +0.5 V | 6.788 ns | 7.151 ns |
+| +0.5 to -0.5 V | 6.795 ns | 7.137 ns |
+| slewing ends, worst history | 2.905 ns | 3.481 ns |
+| error 6 ns after clk falls, largest | 1.173 mV | 1.660 mV |
 
-The extracted waveform at code 1 follows the schematic's with no added
-ringing. It settles 0.34 ns later because slewing ends 0.56 ns later: the
-wiring adds to the capacitance that the slewing currents charge at the
+The extracted OTA settles 0.36 ns later because slewing ends 0.58 ns later.
+The wiring adds to the capacitance that the slewing currents charge at the
 outputs, the folding nodes and the tail. Both netlists meet the
-specification's 9 ns at code 1, and the extracted OTA at code 2 meets the
-6 ns stretch row. Code 2 at tt draws about 3.1 mA, over the supply row, so
-the tt target of the search was raised to 7.5 ns and tt keeps code 1
-(doc/settling.md).
+specification's 9 ns at code 1, and neither meets the 6 ns stretch row at
+that code. The reason tt keeps code 1 is given in Hold settling and the trim
+code (section Trim code).
 
 ### Noise
 
-`signoff sim signoff/track_hold.toml noise --corner tt --samples 0` (85 C
-from the row): 200.59 uVrms on the extracted OTA against 200.62 uVrms on the
-schematic, with M1 and M2 at 10.5% of the hold noise each against 12.0%,
-and the reference resistors at 4.1% each against 2.7%. This run checks that
-the bench reads the drawn OTA, and no other corner was run.
+`signoff sim signoff/track_hold.toml noise --corner tt --samples 0 --out
+build/layout_noise_tt` (85 C from the row), and the same with `--schematic`:
+200.39 uVrms on the extracted OTA against 200.54 uVrms on the schematic,
+with M1 and M2 at 10.5% of the hold noise each against 12.0%, and the
+reference resistors at 4.1% each against 2.7%. This run checks that the
+bench reads the drawn OTA, and no other corner was run.
 
 ## Planted fault
 
@@ -327,12 +339,10 @@ the Via4 array) to the Metal3 stub above it. The top plates of Cr, Cc and CL
 then end on Metal4 and reach none of their nets, which is a slip that DRC
 does not see. The fault's build is `make layout`, and LVS must fail.
 
-In `signoff run signoff/ota.toml --only faults` at commit 867e591 the fault
-was caught by lvs: the layout had 58 nets against the schematic's 52, outp
-and outn each lacked one cap_cmim top plate, and clp, cln and rop were left
-unmatched. The same patch applied by hand to a clean copy, followed by
-`make layout` and `signoff run signoff/ota.toml --only lvs`, gave the same
-report.
+In `signoff run signoff/ota.toml -j 2` the fault was caught by lvs: the
+layout had 60 nets against the schematic's 54, outp and outn each lacked one
+cap_cmim top plate, and clp, cln, rop and one more net of the schematic were
+left unmatched.
 
 ## Design failures met
 

@@ -20,12 +20,24 @@ reference input, which keeps the kick of one booster off the other.
 The loads are split into a fixed quarter M9/M10 at vbp and three quarters
 M9c/M10c at cmg, all at the density of the load diode. Cc (290 fF) senses
 the outputs onto cms, which the top level joins to cmg. In hold each Cr
-(290 fF, equal to Cc) is charged to vcmo - vbp, and in track it is put
+(590 fF, twice Cc) is charged to vcmo - vbp, and in track it is put
 across Cc, so Cc converges to vcmo - vbp and the CMFB devices carry three
 times the fixed quarter's current when the outputs sit at vcmo. The output
 common mode then sits off vcmo by the loads' and sinks' current error over
 the gm of M9c and M10c, so the larger share under CMFB keeps it closer under
 mismatch (see the attempts below).
+
+Each track takes about two thirds of Cc's error off, which needs three
+things. Cr is twice Cc, and it is off the outputs in hold, so it costs no
+settling. The refresh switches on the vbp and cms plates are transmission
+gates, because those plates sit 0.55 to 0.75 V up, where neither an NMOS
+nor a PMOS alone conducts well at every corner. Their PMOS halves take p1
+and p2 through two local inverters (XIr1, XIr2). vcmo must also be stiff,
+since each hold dumps the charge of both Cr onto it. The bias block's
+divider therefore uses 3.5 kohm resistors, and its kicks have gone by the
+end of hold. With the 22 kohm divider of before, vcmo was still 1 to 2 mV
+high when Cr left it, and that alone held the convergence to 0.67 a
+period.
 
 Each output carries a 0.73 pF MIM behind 250 ohm. With Cc and the
 flip-around Cs it doubles the first cut's load, which brings the hold noise
@@ -51,7 +63,7 @@ uses.
 | cms, cmg | CMFB sense node and load gates, joined at the top level |
 | vcmo | output common-mode level from the bias block |
 | vbp, vbt, vbb, vbn, vbnc | bias diodes of the loads, tail, boosters, sinks and NMOS cascodes, each fed by an 80 uA line |
-| p1, p2 | refresh phases of the CMFB: the clock generator's p1c and p2c, which follow p1 and p2 and stay in the p1 position while prech is high |
+| p1, p2 | refresh phases of the CMFB: the clock generator's p1c and p2c, which follow p1 and p2 and stay in the p2 position while prech is high |
 | prech | precharge |
 | pd, pdb | power-down, clamps every bias node to its off rail |
 | vdd, vss | supply |
@@ -68,6 +80,17 @@ unregulated OTA drives some 10 uA into each output, which would pull the
 bias block's vcmo tens of mV off. The switch on cms is a transmission gate.
 The outputs rise at the release and lift cms above vdd through Cc, where
 only a PMOS conducts.
+
+The precharge cannot leave Cc at its running charge. It holds cms at vbp,
+while the running loop puts cms a millivolt or two off vbp, and the gate
+capacitance of M9c and M10c, several times 2Cc, turns that into some 10 mV
+of output common mode. The precharge switches on cms also leave their
+channel charge there when they open, which half-size dummies (XPc3d,
+XPc4d) take back. The refresh removes the rest in the first periods after
+the precharge. At ff, 1.08 V and 85 C, where the lower output of a
+full-scale sample sits near 0.29 V and the gain there follows the common
+mode, the held difference moves by about 0.007% per mV of common mode, so
+the refresh must have the error down to a few mV by edge 6.
 
 ## Results
 
@@ -193,6 +216,39 @@ and gets vbp within 1 mV, but the OTA's imbalance in track then pulls the
 precharged outputs 20 mV low at ss_hot, and the samples after the precharge
 follow the common mode back up for six periods. The design takes attempt 3.
 
+### Common mode after the precharge at 1.08 V
+
+With a full-scale input that alternates from sample to sample, the wakeup
+bench at ff, 1.08 V and 85 C (crossing ff_hot_1v08, code 0, OTA extracted,
+design of 4ea4526) put ready's sample 0.102% off its settled value, and the
+first sample within 0.05% came at edge 8, 181 ns after a release in clk low
+and 200.15 ns after a release that loses an edge. At ss_hot the same
+bench gave 0.059% for ready's sample. The attempts below were run on the
+schematic with the wakeup deck cut to edge 16 (release in clk low), which
+gives the error of the sample at edge 6 (ready's) at ff_hot_1v08 and, at
+ss_hot, how far vbp stands from its late level when the precharge ends
+(bias_lines_mv of the wakeup bench for that release, 1.829 mV before any
+change). The listed miss bias_lines_settled must not grow by more than a
+tenth, so no attempt may take it past about 2.0 mV.
+
+| attempt | change | ff_hot_1v08, edge 6 | ss_hot, vbp |
+|---|---|---|---|
+| 0 | none | 0.069% | 1.829 mV |
+| 1 | precharge switches on cms 2 um at L 0.13 um | 0.044% | |
+| 2 | precharge ended at the start of hold, through a latch on clk | 0.128% | |
+| 3 | PMOS refresh switches on vbp and cms, Cr twice Cc, vcmo divider 3.5 kohm, attempt 1 (whole wakeup bench) | ready's sample 0.019% | ready's sample 0.40%, and at ss_cold the outputs stayed near 0.3 V |
+| 4 | transmission gates (PMOS at L 0.5 um) on vbp and cms, Cr twice Cc, refresh switches on vcmo and the outputs 4 um, vcmo divider 3.5 kohm, dummies on cms | 0.017% | 2.082 mV |
+| 5 | attempt 4 with Cr three times Cc | 0.020% | 3.181 mV, 0.078% at edge 6 |
+| 6 | attempt 4 with the PMOS halves at L 0.13 um (present design) | 0.019% | 1.918 mV |
+| 7 | attempt 6 with the vcmo divider at 7, 11 and 22 kohm | 0.022, 0.028 and 0.066% | 2.244, 2.742 and 4.265 mV |
+
+A run of attempt 4 with vcmo from an ideal source (diagnosis only) took the
+error off by two thirds a period, against a half with Cr equal to Cc and
+0.67 with the design of before, which showed that vcmo's recovery in hold
+set the convergence. Small precharge switches on cms (attempts 1 and 3)
+cannot hold it at vbp at the ss corners, where it sits at mid-supply. The
+present design takes attempt 6.
+
 ### Operating point under mismatch
 
 Our own row loop_operating_point_mismatch asks the hold operating point to
@@ -227,6 +283,18 @@ is 147 mV under the PSP model's Vdsat and the booster's output falls to
 tries the top code first for that reason.
 
 ## Design failures
+
+- With Cr equal to Cc, NMOS refresh switches on vbp and cms and a 22 kohm
+  vcmo divider, the CMFB took the output common-mode error left by the
+  precharge (some 17 mV at ff, 1.08 V, 85 C) off by only 0.67 a period.
+  vcmo was still kicked when Cr left it, and the switches on vbp and cms
+  barely conducted. At 1.08 V a full-scale sample's lower output sits near
+  0.29 V, where the gain follows the common mode, so ready's sample was
+  0.102% off and the wake-up took 200.15 ns after a release 0.15 ns before
+  an edge, which loses that edge (wakeup bench, OTA extracted). The refresh is now twice as large, through
+  transmission gates on vbp and cms, from a stiff vcmo, and dummies take back
+  the precharge switches' charge (see the attempts on the common mode after
+  the precharge).
 
 - The loop bench loads the sense node with two dummies in place of the CMFB
   devices, which the open common-mode loop takes off it. They had stayed at
