@@ -78,8 +78,9 @@ foreach code 1 0 2 7
     let outside = abs(v(vcmo) / v(vdd) / ratio - 1) gt 1e-2
     let vcmo_ns = (vecmax(outside * time) - release) * 1e9
     let level = mean(v(vcmo) * tail) / mean(tail)
-    let below = v(vcmo) lt 0.632 * level
-    let vcmo_tau = (vecmax(below * time) - release) * 1e9
+    let start = v(vcmo)[0]
+    let far = abs(v(vcmo) - level) gt 0.368 * abs(start - level)
+    let vcmo_tau = (vecmax(far * time) - release) * 1e9
     echo "vcmo_ratio = $&ratio"
     echo "# vcmo within 1% of its level $&vcmo_ns ns after the release, 63% after $&vcmo_tau ns"
   end

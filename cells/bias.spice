@@ -210,9 +210,14 @@ XQ7 vcp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XQ8 ptp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
 * vcmo divider
-XMV vtop pd vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ; drops about 20 mV at 170 uA, wider leaks more in power-down
-XRV1 vtop vcmo vss rppd w=2u l=26.2u ; 0.4 square shorter than XRV2 to make up for XMV
-XRV2 vcmo vss vss rppd w=2u l=27u ; 3.5 kOhm, so the refresh capacitors' kicks have gone by the end of hold
+* A switch at each end, of about equal resistance, keeps vcmo at vdd/2
+* while 170 uA flows through them. In power-down both are off, which leaks
+* less than one alone, and vcmo rests at vdd.
+XMV vtop pd vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ; drops about 10 mV at 170 uA
+XRV1 vtop vcmo vss rppd w=2u l=27u
+XRV2 vcmo vbot vss rppd w=2u l=27u ; 3.5 kOhm, so the refresh capacitors' kicks have gone by the end of hold
+XMVn vbot pdb vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ; matches XMV's drop
+XMVc vcmo pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XCV vcmo vss cap_cmim w=17u l=17u ; 0.45 pF against the CMFB kicks
 
 * wire loads
@@ -227,6 +232,7 @@ Ccw_nt nt vss 30f
 Ccw_vcp vcp vss 30f
 Ccw_ptp ptp vss 30f
 Ccw_vcmo vcmo vss 20f
+Ccw_vbot vbot vss 5f
 Ccw_ibn0 ibn0 vss 20f
 Ccw_ibn1 ibn1 vss 20f
 Ccw_ibn2 ibn2 vss 20f

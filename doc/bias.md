@@ -37,11 +37,11 @@ Note that the boost costs no steady current. Its two switches see vdd in power-d
 
 ## Power-down
 
-pd and pdb act directly. The PMOS gate nodes (vbp, vcpb, vcpb2, vcp, ptp) are clamped to vdd and the NMOS gate nodes (q2, n2, vcn, nt) to vss, and every branch has its own footer or header. The detector has a footer too, because s sits at vdd in power-down. boost is low in power-down because pdb is. The vcmo divider is cut at the top by XMV, and vcmo then discharges to vss through XRV2.
+pd and pdb act directly. The PMOS gate nodes (vbp, vcpb, vcpb2, vcp, ptp) are clamped to vdd and the NMOS gate nodes (q2, n2, vcn, nt) to vss, and every branch has its own footer or header. The detector has a footer too, because s sits at vdd in power-down. boost is low in power-down because pdb is. The vcmo divider is cut at both ends, by XMV and XMVn, and XMVc holds vcmo at vdd.
 
 ## vcmo
 
-vcmo is the midpoint of two rppd resistors of about 3.5 kOhm each, which draw about 170 uA at tt. XRV1 is half a square shorter than XRV2 to make up for the drop across XMV. XCV (0.45 pF) holds the level while the CMFB samples it. Each hold, the OTA's two refresh capacitors (590 fF each) are put on vcmo, and the low resistance brings vcmo back within a few time constants of 3 ns, before the end of hold. With 22 kOhm resistors (27 uA) vcmo was still 1 to 2 mV high when the capacitors left it, and the output common mode after the precharge took some ten periods to settle (the OTA notes, section Common mode after the precharge at 1.08 V). The divider is therefore over the 60 uA that the architecture's section Bias and trim gives it, and the block's own current over its 150 uA budget. The supply row holds (supply bench at tt).
+vcmo is the midpoint of two rppd resistors of about 3.5 kOhm each, which draw about 170 uA at tt. A switch at each end (XMV, XMVn) cuts it in power-down, and the two drop about the same, so vcmo stays within 0.1% of vdd/2 over supply and corner. XCV (0.45 pF) holds the level while the CMFB samples it. Each hold, the OTA's two refresh capacitors (590 fF each) are put on vcmo, and the low resistance brings vcmo back within a few time constants of 3 ns, before the end of hold. With 22 kOhm resistors (27 uA) vcmo was still 1 to 2 mV high when the capacitors left it, and the output common mode after the precharge took some ten periods to settle (the OTA notes, section Common mode after the precharge at 1.08 V). The divider is therefore over the 60 uA that the architecture's section Bias and trim gives it, and the block's own current over its 150 uA budget. The supply row holds (supply bench at tt).
 
 ## Ports
 
@@ -65,12 +65,12 @@ Sinks at vdd - 0.55 V, sources at 0.5 V, currents in uA.
 
 | corner | reference | ibn0 code 0 | ibn0 code 1 | ibn0 code 7 | ibp0 code 0 | ibp0 code 1 | ibp0 code 7 | own current, code 1 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15.73 | 53.60 | 80.40 | 241.2 | 53.79 | 80.69 | 242.1 | 282.7 |
-| ss_hot | 15.32 | 50.78 | 76.17 | 228.5 | 51.89 | 77.83 | 233.5 | 244.9 |
-| ss_cold | 11.17 | 37.02 | 55.53 | 166.6 | 37.87 | 56.81 | 170.4 | 219.4 |
-| ff_hot | 20.73 | 73.76 | 110.6 | 331.9 | 71.77 | 107.7 | 323.1 | 356.3 |
+| tt | 15.73 | 53.60 | 80.40 | 241.2 | 53.79 | 80.69 | 242.1 | 280.4 |
+| ss_hot | 15.32 | 50.78 | 76.17 | 228.5 | 51.89 | 77.83 | 233.5 | 243.2 |
+| ss_cold | 11.17 | 37.02 | 55.53 | 166.6 | 37.87 | 56.81 | 170.4 | 217.6 |
+| ff_hot | 20.73 | 73.76 | 110.6 | 331.9 | 71.77 | 107.7 | 323.1 | 353.1 |
 
-The bench prints law_error_pct, the deviation of codes 0, 2 and 7 from (code + 2)/3 of code 1. It stays within 0.03% everywhere (the largest, 0.026%, is ibp0 at code 7 at ff_hot). At ss_cold the outputs give 0.69 of their tt value, so code 7 reaches 2.07 times the tt code 1 current there. The own current is everything the block draws from vdd except the five outputs, the vcmo divider included. Without the divider it would meet the 150 uA budget at tt, and the divider's 170 uA takes it to 282.7 uA (see vcmo above). The whole macro draws 2.495 mA at tt with this block (supply bench, tt, code 1, schematic).
+The bench prints law_error_pct, the deviation of codes 0, 2 and 7 from (code + 2)/3 of code 1. It stays within 0.03% everywhere (the largest, 0.026%, is ibp0 at code 7 at ff_hot). At ss_cold the outputs give 0.69 of their tt value, so code 7 reaches 2.07 times the tt code 1 current there. The own current is everything the block draws from vdd except the five outputs, the vcmo divider included. Without the divider it would meet the 150 uA budget at tt, and the divider's 170 uA takes it to 280.4 uA (see vcmo above). The whole macro draws 2.495 mA at tt with this block (supply bench, tt, code 1, schematic).
 
 ### Output compliance (bias_currents)
 
@@ -100,16 +100,16 @@ ibp0 moved by at most 0.11% against the 48 uA feed (3.06%, 3.91%, 2.73% and 3.28
 
 ### vcmo (bias_currents, bias_release)
 
-vcmo_ratio is vcmo over vdd at the corner's supply (bias_release, code 1). The supply range is from bias_currents, the time constant is the time from the release to 63% of the level with the CMFB's 0.2 pF on vcmo (bias_release, comment line).
+vcmo_ratio is vcmo over vdd at the corner's supply (bias_release, code 1). The supply range is from bias_currents, the time constant is the time from the release to 63% of the way to the level with the CMFB's 0.2 pF on vcmo (bias_release, comment line).
 
 | corner | vcmo_ratio | ratio over 1.08 to 1.32 V | time constant | within 1% after release |
 |---|---|---|---|---|
-| tt | 0.50011 | 0.4991 to 0.5008 | 1.1 ns | 5.1 ns |
-| ss_hot | 0.49806 | 0.4981 to 0.5002 | 1.4 ns | 6.4 ns |
-| ss_cold | 0.49900 | 0.4990 to 0.5011 | 1.4 ns | 6.2 ns |
-| ff_hot | 0.50126 | 0.4998 to 0.5013 | 0.9 ns | 4.3 ns |
+| tt | 0.49951 | 0.4995 to 0.4995 | 1.1 ns | 5.4 ns |
+| ss_hot | 0.49926 | 0.4993 to 0.4993 | 1.3 ns | 6.5 ns |
+| ss_cold | 0.49913 | 0.4991 to 0.4992 | 1.3 ns | 6.4 ns |
+| ff_hot | 0.50048 | 0.5005 to 0.5006 | 0.9 ns | 4.4 ns |
 
-vcmo stays within 0.5 vdd +- 1% everywhere. In power-down it sits below 1 mV (bias_powerdown).
+vcmo stays within 0.5 vdd +- 0.2% everywhere. In power-down it rests at vdd (bias_powerdown), so the time constant is read on its fall from vdd.
 
 ### Release from power-down (bias_release)
 
@@ -176,9 +176,9 @@ A 400 ns transient with pd high, trim at 7 and no clock. powerdown_ua is the mea
 | tt | 0.0024 | 1.0 nA | 1.3 nA |
 | ss_hot | 0.0063 | 4.2 nA | 1.5 nA |
 | ss_cold | 0.0001 | 0.04 nA | 0.02 nA |
-| ff_hot | 0.168 | 52 nA | 66 nA |
+| ff_hot | 0.146 | 52 nA | 66 nA |
 
-The budget of 0.2 uA at ff_hot is met. The boost switches add about 19 nA there, and the vcmo divider's 20 um switch XMV about 33 nA. The whole macro draws 1.719 uA at ff_hot with this block (powerdown bench, ff_hot, schematic), against 2 uA.
+The budget of 0.2 uA at ff_hot is met. The boost switches add about 19 nA there, and the vcmo divider's two switches about 10 nA. The whole macro draws 1.719 uA at ff_hot with this block (powerdown bench, ff_hot, schematic), against 2 uA.
 
 ### Start-up (startup)
 
