@@ -28,6 +28,11 @@ XMSD s n2 sd vss sg13_lv_nmos w=3u l=0.5u ; detector, half of XMN2 at its length
 XMSDF sd pdb vss vss sg13_lv_nmos w=1u l=0.13u ; stops the detector leaking from the preset in power-down
 XMSI vcpb2 s si vss sg13_lv_nmos w=0.5u l=0.5u ; injector, weak enough not to drive the core past its level by itself
 XMSF si pdb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* The conducting core leaves s low. The DC solution starts there, since
+* from every node at 0 V Newton's steps may not leave the zero-current state
+* (seen at code 0 at ss_cold). The solution itself stays: with pd high, s
+* goes to vdd.
+.nodeset v(s)=0
 
 * start-up boost
 * While s is still high after the release, nt is pulled up and ptp down

@@ -29,6 +29,8 @@ The trim enables are en = trim and pdb, made by a NAND and an inverter per bit. 
 
 The start-up node s is preset high by XMSP while pd is high. At the release the injector XMSI pulls the PMOS cascode gates down at once, and the detector XMSD, a half copy of XMN2 at its length, pulls s to ground a few nanoseconds later. After that the injector is off, and the weak pull-up XMSU (under 1.2 uA) only matters if the core ever collapses.
 
+A `.nodeset` of s at 0 V in the cell starts every DC solution from the conducting state. It sets no level: the solution is the circuit's own, and with pd high s still goes to vdd.
+
 ### Start-up boost
 
 boost = s and pdb is high from the release until the detector clears s, 4 ns at ff_hot and up to 8.5 ns at ss_cold. While it is high, XBN and XRBN pull nt up from vdd and XBP and XRBP pull ptp down to ground, each through an rppd resistor that limits the current to a few hundred microamperes. The lines leave the rails within about 2 ns instead of slewing on their 40 uA feeds for 20 to 35 ns. The line diodes stop them past their levels (ptp by 0.2 to 0.4 V, nt by up to 0.3 V), and all four line nodes are within 0.1 V of their levels 5 to 11 ns after the release (scratch runs of the bias_release deck at code 1). The segment outputs meanwhile drive the OTA's diodes with up to 8 times their final current, which brings the OTA's lines off their power-down clamps as well.
@@ -255,6 +257,7 @@ The sg13_lv NMOS has an Early voltage of only 0.6 to 1.5 V at Vds 0.2 V for ever
 | Sources 113 ns to 0.05% at ss_cold with the boost | the segment gates on ptp reached the line through a 4 um PMOS of about 12 kOhm at 0.55 V | the pass device that is reverse-biased when off scales with its segment |
 | Trim law 0.31% off at ff_hot, code 7 | scaled NMOS pass devices at L 0.5 um on the NMOS side have Vgs = 0 when off and leak up to 100 nA each, which drains the lines only at low codes | only the reverse-biased device of each gate grows, 0.026% now |
 | Power-down current 0.143 uA at ff_hot | the boost switches hold vdd in power-down, and 4 um and 2 um devices leaked 27 nA | 2 um and 1 um switches with shorter resistors, 0.135 uA |
+| The DC operating point at ss_cold, code 0, not found (oppoint and loop benches, CI run of e42402f), after the vcmo divider took a switch at each end | from every node at 0 V, gmin and source stepping did not leave the zero-current state, and which netlists converged turned on small changes | `.nodeset v(s)=0` in the cell, the start-up flag's level with the core on; oppoint and loop at ss_cold then converge at every code with the same figures (signoff sim, OTA extracted) |
 
 ## Planted fault
 
