@@ -239,8 +239,8 @@ with the other blocks on the schematic.
      - The crossing ff_cold_1v08 takes code 1.
      - Settling search, schematic: 8.353 ns at code 0, 5.988 ns at code 1.
    * - A3
-     - At ff, 1.08 V, 85 C with a full-scale alternating input, the CMFB
-       left ready's sample 0.10% off and wake-up at 200.15 ns.
+     - At ff, 1.08 V, 85 C, full-scale alternating input: ready's sample
+       0.10% off, wake-up 200.15 ns.
      - blocks wakeup and ready_valid there
-     - Cr twice Cc through transmission gates, a stiff vcmo, dummies on cms.
-     - Wakeup bench, OTA extracted: 0.0215% and 150.15 ns.
+     - Cr twice Cc through transmission gates, stiff vcmo, cms dummies.
+     - Wakeup, extracted: 0.0215%, 150.15 ns; vbnc 1.28 mV at ff_hot.

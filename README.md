@@ -39,35 +39,34 @@ the OTA was extracted, and the run that made it, and the main curves. The
 figures below come from `signoff run signoff/track_hold.toml` as CI runs it,
 with the OTA drawn and extracted (capacitance only) and the other blocks on
 their schematics, at the trim code recorded for each corner in
-benches/trim_codes.csv (CI run of a6685c9 on a clean clone with an empty HOME,
-33.1 minutes in all). The CI runs of 684a109 and 36038ab, whose benches and
-circuits are the same, gave the same figures in 59.3 and 57.5 minutes. On
-their host one loop deck took 102 s alone and 156 s beside seven others.
+benches/trim_codes.csv (CI run of 82fd6e6 on a clean clone with an empty
+HOME, 50.3 minutes in all, for 31 of them beside `make crossings` at the
+lowest priority).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | from | bench |
 |---|---|---|---|---|---|---|---|
 | trim code (recorded, `make trim` on the schematic) |  | 1 | 2 | 2 | 0 | schematic | settling |
-| hold settling, worst history | 9 ns | 7.13 ns | 7.34 ns | 7.43 ns | 7.56 ns | OTA extracted | settling |
-| settling with mismatch, 8 samples | 9 ns | 6.66 to 7.97 ns |  |  |  | OTA extracted | settling |
-| settling model against the transistors (worst history) | 10% | -3.2% | -2.0% | +3.6% | -5.7% | model against the OTA extracted | model |
-| settling model's own time, worst history | 9 ns | 6.89 ns | 7.21 ns | 7.71 ns | 7.09 ns | model, parameters from runs with the OTA extracted | prediction |
+| hold settling, worst history | 9 ns | 7.15 ns | 7.38 ns | 7.46 ns | 7.50 ns | OTA extracted | settling |
+| settling with mismatch, 8 samples | 9 ns | 7.06 to 8.14 ns |  |  |  | OTA extracted | settling |
+| settling model against the transistors (worst history) | 10% | -3.6% | -2.4% | +3.4% | -5.0% | model against the OTA extracted | model |
+| settling model's own time, worst history | 9 ns | 6.89 ns | 7.22 ns | 7.71 ns | 7.10 ns | model, parameters from runs with the OTA extracted | prediction |
 | OTA DC gain, worst code | 46 dB | 49.5 dB | 46.8 dB | 50.5 dB | 48.1 dB | OTA extracted | loop |
 | phase margin, unity feedback, worst code | 60 deg | 66.0 deg | 69.1 deg | 70.4 deg | 61.0 deg | OTA extracted | loop |
-| common-mode phase margin, worst code | 60 deg | 89.5 deg | 90.0 deg | 88.8 deg | 90.9 deg | OTA extracted | loop |
-| sampled output noise at 85 C (estimate) | 250 uVrms | 200.6 uVrms | 190.5 uVrms | 190.5 uVrms | 214.5 uVrms | OTA extracted | noise |
-| wake-up to the first sample within 0.05%, worst release phase | 200 ns | 125.1 ns | 125.1 ns | 125.1 ns | 131.0 ns | OTA extracted | wakeup |
-| worst sample from ready on, against the settled value | 0.05% | 0.017% | 0.030% | 0.004% | 0.034% | OTA extracted | wakeup |
-| OTA bias lines when precharge ends (our own row) | 1 mV | 0.56 mV | 1.44 mV | 1.47 mV | 0.78 mV | OTA extracted | wakeup |
-| outputs' common mode against vcmo in hold, every code | 10 mV | -2.7 to -0.9 mV | -2.4 to -1.4 mV | -3.2 to -2.9 mV | -2.9 to 1.5 mV | OTA extracted | oppoint |
-| the same, 8 mismatch samples | 10 mV | -6.4 to 7.4 mV |  |  |  | OTA extracted | oppoint |
-| held output against input, worst of eight levels | 1% FS | 0.49% FS | 0.85% FS | 0.41% FS | 0.55% FS | OTA extracted | function |
-| supply current at 40 MS/s | 3 mA | 2.35 mA |  |  |  | OTA extracted | supply |
-| power-down current, clock running | 2 uA |  |  |  | 1.64 uA | OTA extracted | powerdown |
+| common-mode phase margin, worst code | 60 deg | 89.7 deg | 90.0 deg | 88.8 deg | 91.3 deg | OTA extracted | loop |
+| sampled output noise at 85 C (estimate) | 250 uVrms | 200.4 uVrms | 190.4 uVrms | 190.4 uVrms | 214.4 uVrms | OTA extracted | noise |
+| wake-up to the first sample within 0.05%, full-scale input alternating, worst release phase | 200 ns | 125.2 ns | 125.2 ns | 125.2 ns | 125.2 ns | OTA extracted | wakeup |
+| worst sample from ready on, against the settled value | 0.05% | 0.006% | 0.018% | 0.001% | 0.010% | OTA extracted | wakeup |
+| OTA bias lines when precharge ends (our own row) | 1 mV | 0.49 mV | 1.83 mV | 1.46 mV | 1.28 mV | OTA extracted | wakeup |
+| outputs' common mode against vcmo in hold, every code | 10 mV | -2.7 to -0.9 mV | -2.4 to -1.3 mV | -3.1 to -2.9 mV | -2.9 to 1.5 mV | OTA extracted | oppoint |
+| the same, 8 mismatch samples | 10 mV | -6.9 to 5.1 mV |  |  |  | OTA extracted | oppoint |
+| held output against input, worst of eight levels | 1% FS | 0.48% FS | 0.80% FS | 0.41% FS | 0.53% FS | OTA extracted | function |
+| supply current at 40 MS/s | 3 mA | 2.50 mA |  |  |  | OTA extracted | supply |
+| power-down current, clock running | 2 uA |  |  |  | 1.72 uA | OTA extracted | powerdown |
 | reference current after each start event | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | schematic (bias) | startup |
 | p1 to p2 non-overlap | 0.2 to 0.6 ns | 0.31 ns | 0.44 ns | 0.47 ns | 0.22 ns | schematic (clock generator) | clocks |
 | output hold after clk rises | 0.7 ns | 1.11 ns | 1.70 ns | 1.55 ns | 0.89 ns | schematic (clock generator) | clocks |
 | clk falling to p2 at 85% | 1.2 ns | 0.74 ns | 1.10 ns | 1.12 ns | 0.53 ns | schematic (clock generator) | clocks |
-| CMFB refresh phases p1c to p2c non-overlap (our own row) | at least 0.05 ns | 0.20 ns | 0.27 ns | 0.30 ns | 0.12 ns | schematic (clock generator) | clocks |
+| CMFB refresh phases p1c to p2c non-overlap (our own row) | at least 0.05 ns | 0.20 ns | 0.28 ns | 0.32 ns | 0.13 ns | schematic (clock generator) | clocks |
 | OTA alone, DC gain over every code (signoff/ota.toml) | 46 dB | 49.5 dB | 46.7 dB | 50.6 dB | 48.1 dB | OTA extracted | ota_loop |
 | sequencer testbench failures (Icarus) | 0 | 0 |  |  |  | RTL | logic |
 | sequencer place and route: setup, hold slack; violations | 0 ns; 0 | 4.72 ns, 0.196 ns; 0 |  |  |  | routed netlist | flow |
@@ -76,13 +75,13 @@ The drawn OTA passes DRC and LVS (`signoff run signoff/ota.toml`, SIGNOFF
 PASS in the same CI run). The sequencer's logic bench and its place and
 route meet their rows, and the four planted faults are caught (doc/bias.md,
 doc/clockgen.md, doc/layout.md and doc/sequencer.md). The stretch row
-(settling within 6 ns at tt) reads 7.13 ns. The one row that misses its
-limit at the sign-off corners, our own row on the bias lines at the ss
-corners, stands in signoff/pending with its best figure, and doc/ota.md and
-doc/bias.md record what was tried. doc/settling.md has the mismatch runs at
-every corner, and doc/crossings.md the crossings of the operating range,
-where the gain at the top two codes and the function at ss with fast
-resistors miss (both in signoff/pending).
+(settling within 6 ns at tt) reads 7.15 ns. The one row that misses its
+limit at the sign-off corners, our own row on the bias lines at ss_hot,
+ss_cold and ff_hot, stands in signoff/pending with its best figure, and
+doc/ota.md and doc/bias.md record what was tried. doc/settling.md has the
+mismatch runs at every corner, and doc/crossings.md the crossings of the
+operating range, where the gain at the top two codes misses (in
+signoff/pending).
 
 ## Ports
 

@@ -274,8 +274,7 @@ signoff/track_hold.toml).
 
 ## Not run and open points
 
-- bias_lines_settled is missed at ss_hot (2.24 to 2.27 mV) and ss_cold (1.95 to 2.02 mV). vbb, driven like vbp, is within 0.02 mV at edge 4, and the offset is the OTA's under precharge with the clock running. The OTA's vbp line (and vbnc at ss_cold) would have to hold its level during precharge, and that is outside this block. Neither the precharge path from cms to vbp nor Cr's switch to vbp is the cause (see the attempts).
-- The OTA's precharge does not hold the outputs once the OTA is biased, and at ss_hot they sit about 200 mV below the precharge level until run starts. With the fast bias this made the wake-up at ss_hot one period longer (150.1 ns) and ready_error_pct 0.043%, both within their limits. A vcmo divider at half its resistance gets back to 125.1 ns and 0.028% at ss_hot for 27 uA (see the attempts), if the OTA's precharge stays as it is.
+- bias_lines_settled is missed at ss_hot (vbp, up to 1.83 mV), ss_cold (vbp, 1.46 mV) and ff_hot (vbnc, 1.28 mV) in the CI run of 82fd6e6 (wakeup bench, OTA extracted). The bias block's own lines are back within 0.05% long before the precharge ends (section Release from power-down), and what is left is the OTA's, under precharge with the clock running (the OTA notes, section Bias lines when precharge ends). Neither the precharge path from cms to vbp nor Cr's switch to vbp is the cause (see the attempts).
 - At code 7 the reference takes 51.9 ns at ss, 1.32 V, -40 C (a crossing), against 50 ns.
 - Sink compliance (2.6 to 3.4% spread) and supply dependence (reference up to 2.5%, ibn0 up to 6.5%) are worse than the first cut.
 - No mismatch run and no .noise run were made for this block.

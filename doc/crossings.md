@@ -3,9 +3,11 @@
 The four sign-off corners pair slow transistors with the low supply and
 fast ones with the high supply. The specification's ranges also allow the
 crossings below, and `make crossings` runs each block's shortest bench once
-at each of them: switches, clocks, startup, loop, oppoint, powerdown, the
-settling bench and the whole macro's function bench. The corners are in
-benches/crossings.toml.
+at each of them: switches, clocks, startup, loop, oppoint, powerdown, and
+the whole macro's settling, function and wakeup benches. As in the sign-off
+configuration, every bench that holds the OTA simulates its extracted
+netlist (capacitance only) and the other blocks from their schematics. The
+corners are in benches/crossings.toml.
 
 | crossing | process | vdd | temp | resistors, capacitors | trim code |
 |---|---|---|---|---|---|
@@ -53,38 +55,46 @@ temperature range.
 
 ## Results
 
-Schematic figures from `make crossings` (build/crossings/spec/table.md),
-run on the design of commit 8c0a72d with the codes above. The operating
-point comes from the oppoint bench. ff_cold_1v08 was added after that run,
-so only its settling search above has run there.
+Figures from `make crossings` (build/crossings/spec/table.md), run on the
+design of commit 82fd6e6 with the codes above, the OTA extracted and the
+other blocks from their schematics. The operating point comes from the
+oppoint bench, and the wake-up rows take the worst of the wakeup bench's
+three release phases.
 
 | row | limit | worst | where | range over the crossings |
 |---|---|---|---|---|
 | input_switch | 400 ohm | 281.8 ohm | ss_cold_passives_bcs | 59.5 to 281.8 ohm |
 | flip_switch | 300 ohm | 188.4 ohm | ss_hot_passives_bcs | 92.1 to 188.4 ohm |
 | nonoverlap | 0.2 to 0.6 ns | 0.221 ns | ff_cold_1v32 | 0.221 to 0.399 ns |
-| refresh_nonoverlap | 0.05 ns | 0.137 ns | ff_hot_1v08 | 0.137 to 0.259 ns |
+| refresh_nonoverlap | 0.05 ns | 0.146 ns | ff_cold_1v32 | 0.146 to 0.263 ns |
 | output_hold | 0.7 ns | 0.750 ns | ff_cold_1v32 | 0.750 to 1.703 ns |
 | hold_start | 1.2 ns | 1.046 ns | ss_cold_passives_bcs | 0.515 to 1.046 ns |
 | startup | 0.95 to 1.05 | 1.00 | every crossing | 1.00 |
-| gain, every code | 46 dB | 45.36 dB | ff_hot_1v08 | 45.36 to 54.39 dB |
-| phase_margin, every code | 60 deg | 63.4 deg | ff_cold_1v32 | 63.4 to 72.7 deg |
-| cm_phase_margin, every code | 60 deg | 87.2 deg | ff_cold_1v32 | 87.2 to 92.9 deg |
+| gain, every code | 46 dB | 45.36 dB | ff_hot_1v08 | 45.36 to 54.37 dB |
+| phase_margin, every code | 60 deg | 62.6 deg | ff_cold_1v32 | 62.6 to 69.9 deg |
+| cm_phase_margin, every code | 60 deg | 88.7 deg | ss_cold_passives_bcs | 88.7 to 93.8 deg |
 | loop_operating_point, every code | 10 mV | -3.7 mV | ss_cold_passives_bcs | -3.7 to 1.3 mV |
-| powerdown_current | 2 uA | 1.65 uA | ff_hot_passives_wcs | 0.003 to 1.65 uA |
-| settle | 9 ns | 8.069 ns | ff_hot_1v08 | 5.184 to 8.069 ns |
-| function | 1% FS | 0.931% FS | ss_hot_passives_bcs | 0.346 to 0.931% FS |
+| powerdown_current | 2 uA | 1.72 uA | ff_hot_passives_wcs | 0.001 to 1.72 uA |
+| settle | 9 ns | 8.204 ns | ff_hot_1v08 | 5.688 to 8.204 ns |
+| function | 1% FS | 0.896% FS | ss_hot_passives_bcs | 0.346 to 0.896% FS |
+| wakeup | 200 ns | 150.15 ns | ff_hot_1v08 | 106 to 150.15 ns |
+| ready_valid | 0.05% | 0.0215% | ff_hot_1v08 | 0.0022 to 0.0215% |
 
-Every block works at every crossing, and the settling waveforms of the
-worst history were plotted from the bench's own output at ff_hot_1v08,
-ss_hot_passives_bcs, ff_cold_1v32 and ff_hot_passives_wcs. Each slews and
-then settles monotonically into the band, except ff_cold_1v32, which
-undershoots by about 0.01% once near 6.7 ns and stays inside the band.
+Every block works at every crossing. At ff_hot_1v08 the first sample within
+0.05% comes 131 ns after a release in clk low and 150.15 ns after one that
+loses an edge, and ready's sample is 0.021% off its settled value. The
+wakeup bench also printed the OTA's bias lines when the precharge ends
+(our own row bias_lines_settled, not a row of this configuration): 0.40 to
+0.75 mV at every crossing but ss_hot_passives_bcs (1.21 to 1.39 mV) and
+ss_cold_passives_bcs (1.74 to 1.82 mV). The settling waveforms of the worst
+history were plotted from the bench's own output in the run before this one
+(design of 8c0a72d) at ff_hot_1v08, ss_hot_passives_bcs, ff_cold_1v32 and
+ff_hot_passives_wcs; not in this run.
 
 One row is missed. The gain falls under 46 dB at the hot crossings with
-1.08 V, only at the top codes: at ff_hot_1v08 45.98 dB at code 6 and
-45.36 dB at code 7, at ss_hot_passives_bcs 45.42 dB at code 7. No crossing
-uses those codes, and the codes used there keep 48.5 and 48.2 dB. The NMOS
+1.08 V, only at the top codes: at ff_hot_1v08 45.99 dB at code 6 and
+45.36 dB at code 7, at ss_hot_passives_bcs 45.41 dB at code 7. No crossing
+uses those codes, and the codes used there keep 48.46 and 48.16 dB. The NMOS
 half limits the gain, as at ss_hot. At ff_hot_1v08, code 7, with the
 outputs at vcmo, the sinks M3/M4 and the cascodes M5/M6 each stand only 44
 to 48 mV above Vdsat, and the cascodes' gm·ro is 16 there against 20 at

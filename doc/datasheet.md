@@ -63,37 +63,37 @@ phases or levels that the row takes. "OTA extracted" means the OTA is the
 netlist extracted from its layout (capacitance only) and the other blocks are
 schematics. "no SPICE" rows run in Icarus and OpenROAD.
 
-The table is typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of a6685c9 on a clean clone (33.1 minutes in all).
+The table is typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of 82fd6e6 on a clean clone with an empty HOME (50.3 minutes in all).
 
 | row | limit | tt | ss_hot | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|---|
-| settle | ≤ 9 ns | 7.126 | 7.336 | 7.43 | 7.56 | OTA extracted |
-| settle_mismatch | ≤ 9 ns | 6.663 to 7.975 (8 samples) |  |  |  | OTA extracted |
-| settle_fast (stretch) | ≤ 6 ns | 7.126 |  |  |  | OTA extracted |
-| gain | ≥ 46 dB | 49.53 | 46.82 | 50.53 | 48.11 | OTA extracted |
+| settle | ≤ 9 ns | 7.153 | 7.382 | 7.459 | 7.501 | OTA extracted |
+| settle_mismatch | ≤ 9 ns | 7.062 to 8.136 (8 samples) |  |  |  | OTA extracted |
+| settle_fast (stretch) | ≤ 6 ns | 7.153 |  |  |  | OTA extracted |
+| gain | ≥ 46 dB | 49.51 | 46.81 | 50.52 | 48.1 | OTA extracted |
 | phase_margin | ≥ 60 deg | 65.96 | 69.14 | 70.39 | 61.03 | OTA extracted |
-| cm_phase_margin | ≥ 60 deg | 89.55 | 90 | 88.82 | 90.93 | OTA extracted |
-| noise | ≤ 250 uVrms | 200.6 | 190.5 | 190.5 | 214.5 | OTA extracted |
-| wakeup | ≤ 200 ns | 125.1 | 125.1 | 125.1 | 131 | OTA extracted |
-| powerdown_current | ≤ 2 uA |  |  |  | 1.643 | OTA extracted |
-| supply_current | ≤ 3 mA | 2.347 |  |  |  | OTA extracted |
+| cm_phase_margin | ≥ 60 deg | 89.67 | 90.04 | 88.84 | 91.27 | OTA extracted |
+| noise | ≤ 250 uVrms | 200.4 | 190.4 | 190.4 | 214.4 | OTA extracted |
+| wakeup | ≤ 200 ns | 125.2 | 125.2 | 125.2 | 125.2 | OTA extracted |
+| powerdown_current | ≤ 2 uA |  |  |  | 1.72 | OTA extracted |
+| supply_current | ≤ 3 mA | 2.5 |  |  |  | OTA extracted |
 | startup | 0.95 to 1.05 | 1 | 1 | 1 | 1 | schematic |
-| function_tt | ≤ 1 %FS | 0.4869 |  |  |  | OTA extracted |
-| function | ≤ 1 %FS | 0.4869 | 0.8484 | 0.4115 | 0.5496 | OTA extracted |
-| model_agreement | ≤ 10 % | -3.2 | -1.98 | 3.58 | -5.67 | OTA extracted |
+| function_tt | ≤ 1 %FS | 0.4778 |  |  |  | OTA extracted |
+| function | ≤ 1 %FS | 0.4778 | 0.7961 | 0.4091 | 0.5256 | OTA extracted |
+| model_agreement | ≤ 10 % | -3.58 | -2.35 | 3.37 | -4.95 | OTA extracted |
 | logic_bench | ≤ 0 | 0 |  |  |  | no SPICE |
 | flow_setup_slack | ≥ 0 ns | 4.724 |  |  |  | no SPICE |
 | flow_hold_slack | ≥ 0 ns | 0.1963 |  |  |  | no SPICE |
 | flow_violations | ≤ 0 | 0 |  |  |  | no SPICE |
-| ready_valid | ≤ 0.05 % | 0.0171 | 0.0298 | 0.004 | 0.0337 | OTA extracted |
-| bias_lines_settled | ≤ 1 mV | 0.56 | 1.436 | 1.469 | 0.775 | OTA extracted |
-| model_settle | ≤ 9 ns | 6.887 | 7.21 | 7.706 | 7.093 | OTA extracted |
-| loop_operating_point | -10 to 10 mV | -2.671 | -2.414 | -3.157 | -2.896 | OTA extracted |
-| loop_operating_point_mismatch | -10 to 10 mV | -6.382 to 7.362 (8 samples) |  |  |  | OTA extracted |
-| nonoverlap | 0.2 to 0.6 ns | 0.3053 | 0.4407 | 0.4727 | 0.2158 | schematic |
-| refresh_nonoverlap | ≥ 0.05 ns | 0.1957 | 0.2667 | 0.3049 | 0.1191 | schematic |
-| output_hold | ≥ 0.7 ns | 1.109 | 1.703 | 1.549 | 0.8923 | schematic |
-| hold_start | ≤ 1.2 ns | 0.7383 | 1.102 | 1.122 | 0.5345 | schematic |
+| ready_valid | ≤ 0.05 % | 0.0058 | 0.0183 | 0.0007 | 0.0101 | OTA extracted |
+| bias_lines_settled | ≤ 1 mV | 0.488 | 1.829 | 1.462 | 1.283 | OTA extracted |
+| model_settle | ≤ 9 ns | 6.894 | 7.216 | 7.71 | 7.101 | OTA extracted |
+| loop_operating_point | -10 to 10 mV | -2.658 | -2.405 | -3.132 | -2.891 | OTA extracted |
+| loop_operating_point_mismatch | -10 to 10 mV | -6.92 to 5.124 (8 samples) |  |  |  | OTA extracted |
+| nonoverlap | 0.2 to 0.6 ns | 0.3054 | 0.4406 | 0.4727 | 0.2156 | schematic |
+| refresh_nonoverlap | ≥ 0.05 ns | 0.204 | 0.2803 | 0.3178 | 0.1265 | schematic |
+| output_hold | ≥ 0.7 ns | 1.109 | 1.703 | 1.549 | 0.8922 | schematic |
+| hold_start | ≤ 1.2 ns | 0.7383 | 1.102 | 1.122 | 0.5344 | schematic |
 | input_switch | ≤ 400 ohm | 115.6 | 275 | 281.8 | 89.5 | schematic |
 | top_plate_switch | ≤ 200 ohm | 130.1 | 181.4 | 153.2 | 131.7 | schematic |
 | flip_switch | ≤ 300 ohm | 124 | 188.4 | 182.6 | 107.5 | schematic |
@@ -101,9 +101,9 @@ The table is typed out by scripts/datasheet_table.py from spec/values.csv of the
 
 ## Curves
 
-The plots are made by `make plots` (scripts/datasheet_plots.py) from the
-benches' own output, on the code of c26f4b9. The model, wakeup and noise
-benches that they use have not changed in what they simulate since.
+The plots are drawn by scripts/datasheet_plots.py (which `make plots` runs
+after its own bench runs) from the benches' own output in the CI run of
+82fd6e6, the same run as the table.
 
 ![Settling](plots/settling.png)
 
@@ -121,8 +121,11 @@ stops there.
 
 ![Wake-up](plots/wakeup.png)
 
-Wake-up at tt with pd released while clk is high (wakeup bench): the
-differential output at the ADC's capacitor, prech and ready.
+Wake-up at tt with pd released while clk is low (wakeup bench, full-scale
+input alternating from sample to sample): each sample's error against its
+settled value, with the 0.05% line, and prech and ready. The first sample
+within 0.05% is the one ending at edge 5, and ready rises with the one
+ending at edge 6.
 
 ![Noise](plots/noise.png)
 
@@ -138,17 +141,17 @@ The drawn OTA, 130.8 x 222.0 um (`make layout-png`, doc/layout.md).
 
 The behavioural model is the Python package walltrack (doc/model.md). Its
 parameters at each corner come from block runs at the recorded code, with
-the OTA extracted (model bench at each corner, run by `make plots` on the
-code of c26f4b9; the CI run of the table above gives the same times):
+the OTA extracted (model bench at each corner, in the CI run of the table
+above):
 
 | corner | code | I0 (uA) | I1 (uA) | beta1 (mA/V²) | VDsat1 (mV) | beta5 (mA/V²) | VDsat5 (mV) | C2 (fF) | CL (fF) | beta | A0 (dB) | delta | omega_n (Grad/s) | clk to S3 (ns) | model (ns) | transistors (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 251.6 | 333.5 | 51.9 | 104.4 | 59.8 | 119.3 | 1540 | 2814 | 0.646 | 50.8 | 2.53 | 7.68 | 0.896 | 6.887 | 7.115 |
-| ss_hot | 2 | 311.3 | 415.6 | 45.3 | 124.3 | 51.9 | 141.9 | 1635 | 3036 | 0.670 | 48.2 | 2.89 | 8.65 | 1.335 | 7.210 | 7.356 |
-| ss_cold | 2 | 221.5 | 308.9 | 76.7 | 80.6 | 88.0 | 94.3 | 1571 | 3025 | 0.667 | 51.8 | 4.62 | 15.17 | 1.375 | 7.706 | 7.439 |
-| ff_hot | 0 | 238.4 | 308.1 | 35.8 | 122.1 | 41.2 | 139.1 | 1525 | 2615 | 0.624 | 50.2 | 1.82 | 4.69 | 0.663 | 7.093 | 7.519 |
+| tt | 1 | 251.6 | 333.4 | 51.8 | 104.4 | 59.8 | 119.3 | 1540 | 2817 | 0.646 | 50.8 | 2.52 | 7.66 | 0.897 | 6.894 | 7.150 |
+| ss_hot | 2 | 311.3 | 415.6 | 45.2 | 124.3 | 51.9 | 141.9 | 1635 | 3039 | 0.670 | 48.1 | 2.88 | 8.62 | 1.334 | 7.216 | 7.389 |
+| ss_cold | 2 | 221.6 | 308.8 | 76.7 | 80.6 | 88.0 | 94.3 | 1571 | 3028 | 0.667 | 51.8 | 4.58 | 15.02 | 1.374 | 7.710 | 7.458 |
+| ff_hot | 0 | 238.4 | 308.1 | 35.8 | 122.1 | 41.2 | 139.1 | 1525 | 2617 | 0.624 | 50.2 | 1.82 | 4.68 | 0.664 | 7.101 | 7.471 |
 
-The model's time is within -5.7% to +3.6% of the transistors' at every
+The model's time is within -5.0% to +3.4% of the transistors' at every
 corner (row model_agreement), and its own worst-history time stays under
 9 ns (row model_settle). It is early where the input pair, which runs near
 weak inversion, leaves full steering more slowly than the velocity-saturation
@@ -158,29 +161,35 @@ law of the model assumes (doc/model.md).
 
 | corner | code | model, worst of 64 levels (%FS) | transistors, function bench, worst of 8 levels (%FS) |
 |---|---|---|---|
-| tt | 1 | 0.216 | 0.487 |
-| ss_hot | 2 | 0.287 | 0.848 |
-| ss_cold | 2 | 0.190 | 0.411 |
-| ff_hot | 0 | 0.237 | 0.550 |
+| tt | 1 | 0.216 | 0.478 |
+| ss_hot | 2 | 0.287 | 0.796 |
+| ss_cold | 2 | 0.190 | 0.409 |
+| ff_hot | 0 | 0.237 | 0.526 |
 
 The model's error is the loop's gain error at full scale. The transistors
 add the switches' charge injection and the gain drop at the window's edges,
-which the model does not describe (make linearity on the code of c26f4b9).
+which the model does not describe. The model column is from make linearity
+on the code of c26f4b9, whose model parameters differ from those above by
+at most 1%; the transistor column is from the function bench in the CI run of
+the table above.
 
 ## Not run, and open
 
-- Our own row bias_lines_settled misses at the ss corners: vbp stands 1.44 mV
-  (ss_hot) and 1.47 mV (ss_cold) from its settled level when the precharge
-  ends, against 1 mV. Four attempts are recorded in doc/ota.md and
-  doc/bias.md. Every sample from ready on is still within 0.05% (row
-  ready_valid).
-- The stretch row settle_fast (6 ns at tt) reads 7.13 ns.
-- At the crossings of the operating range (make crossings on 8c0a72d,
-  schematic) every row is met except the gain at codes 6 and 7 at 1.08 V
-  and 85 C, which falls to 45.36 dB. No corner or crossing uses those
-  codes. Three attempts are recorded in doc/crossings.md, the best at
-  45.67 dB. Three crossings use code 1 rather than their nearest corner's
-  code, which misses settling or the function there.
+- Our own row bias_lines_settled misses at ss_hot, ss_cold and ff_hot:
+  when the precharge ends, vbp stands up to 1.83 mV (ss_hot) and 1.46 mV
+  (ss_cold) from its settled level, and vbnc 1.28 mV (ff_hot), against
+  1 mV. At ff_hot it held (0.86 mV) before the CMFB refresh was doubled.
+  Five attempts are recorded in doc/ota.md and more in doc/bias.md. Every
+  sample from ready on is still within 0.05% (row ready_valid).
+- The stretch row settle_fast (6 ns at tt) reads 7.15 ns.
+- At the crossings of the operating range (make crossings on 82fd6e6, OTA
+  extracted) every row is met, the wake-up included, except the gain at
+  codes 6 and 7 at 1.08 V and 85 C, which falls to 45.36 dB. No corner or
+  crossing uses those codes. Three attempts are recorded in
+  doc/crossings.md, the best at 45.67 dB. Four crossings use code 1 rather
+  than their nearest corner's code, which there misses settling or the
+  function or leaves settling little margin. ss transistors at 1.32 V and 85 C, and tt transistors at the ends
+  of the ranges, were not run.
 - Only the OTA is drawn. The sampler, bias, clock generator and sequencer
   are simulated from their schematics with estimated wire loads, and the
   sequencer from its synthesised netlist, not the routed one.

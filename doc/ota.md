@@ -216,6 +216,25 @@ and gets vbp within 1 mV, but the OTA's imbalance in track then pulls the
 precharged outputs 20 mV low at ss_hot, and the samples after the precharge
 follow the common mode back up for six periods. The design takes attempt 3.
 
+With the full-scale input alternating from sample to sample and the CMFB
+refresh of the present design, the wakeup bench (CI run of 82fd6e6, OTA
+extracted, worst of the three release phases) gives vbp 1.83 mV at ss_hot
+and 1.46 mV at ss_cold, and vbnc 1.28 mV at ff_hot, where it stood 0.86 mV
+with the refresh of before (design of 0ef9e01, same bench). At ff_hot the
+refresh at twice Cc steps the outputs' common mode more at each phase
+change once run starts than under the precharge, and the Cgd of M5 and M6
+passes the steps to vbnc. The row misses at ff_hot now too.
+
+| attempt | change | ff_hot | ss_hot |
+|---|---|---|---|
+| 5 | an NMOS capacitor of 3.7 pF (80 um, L 4 um) from vbnc to vss, drawn at the ends of the NMOS cascode rows (signoff sim of the wakeup bench, OTA extracted) | 0.65 mV, vbnc | 2.19 mV, vbnc |
+
+Attempt 5 holds vbnc against the steps (3 pF in a scratch copy of the run at
+ff_hot gave 0.74 mV), but at ss_hot vbnc is then 2.19 mV from its level
+when the precharge ends, more than a tenth above the row's 1.83 mV there,
+so it was left out. The likely cause is the line's 80 uA bringing the larger
+load back from power-down more slowly; that waveform was not examined.
+
 ### Common mode after the precharge at 1.08 V
 
 With a full-scale input that alternates from sample to sample, the wakeup
@@ -295,6 +314,15 @@ tries the top code first for that reason.
   transmission gates on vbp and cms, from a stiff vcmo, and dummies take back
   the precharge switches' charge (see the attempts on the common mode after
   the precharge).
+
+- With the refresh of twice the size, the outputs' common mode steps more
+  at each phase change once run starts than under the precharge, and the
+  steps reach vbnc through the Cgd of M5 and M6. At the end of the last hold
+  under precharge vbnc stands 1.28 mV from its level in run at ff_hot, where
+  it stood 0.86 mV with the refresh of before, so the row
+  bias_lines_settled now misses there too. Open: a capacitor on vbnc mends
+  ff_hot but leaves vbnc 2.19 mV off at ss_hot (attempt 5 on the bias
+  lines).
 
 - The loop bench loads the sense node with two dummies in place of the CMFB
   devices, which the open common-mode loop takes off it. They had stayed at
