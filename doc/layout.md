@@ -200,10 +200,10 @@ extracted with capacitance only, except where a row or column says
 schematic. The schematic carries no wire loads. Each table names the run
 that gave it. The checks of the first table and the cell's size are from the
 present layout. The gain, wiring, loop, settling and noise tables were run
-on the layout of commit 2523d41, whose four refresh PMOS (Sr2p to Sr8p) were
-then at L 0.5 um instead of 0.13 um. They sit off the outputs, on the plates
-of Cr and on cms, and the present layout gave 2534 fF of wiring against
-2535 fF and the same ota_gain to 0.01 dB. The datasheet's CI run gives every
+on a first drawing of the present refresh, not kept in the history, whose
+four refresh PMOS (Sr2p to Sr8p) were at L 0.5 um instead of 0.13 um. They
+sit off the outputs, on the plates of Cr and on cms, and the present layout
+gave 2534 fF of wiring against 2535 fF and the same ota_gain to 0.01 dB. The datasheet's CI run gives every
 row on the present layout.
 
 | check | command | result |
