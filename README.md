@@ -41,7 +41,8 @@ with the OTA drawn and extracted (capacitance only) and the other blocks on
 their schematics, at the trim code recorded for each corner in
 benches/trim_codes.csv (CI run of 82fd6e6 on a clean clone with an empty
 HOME, 50.3 minutes in all, for 31 of them beside `make crossings` at the
-lowest priority).
+lowest priority). The CI run of 1d8bd1a, whose circuits and benches are the
+same, gave the same spec/values.csv in 49.0 minutes alone.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | from | bench |
 |---|---|---|---|---|---|---|---|
