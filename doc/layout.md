@@ -203,14 +203,14 @@ present layout. The gain, wiring, loop, settling and noise tables were run
 on a first drawing of the present refresh, not kept in the history, whose
 four refresh PMOS (Sr2p to Sr8p) were at L 0.5 um instead of 0.13 um. They
 sit off the outputs, on the plates of Cr and on cms, and the present layout
-gave 2534 fF of wiring against 2535 fF and the same ota_gain to 0.01 dB. The datasheet's CI run gives every
-row on the present layout.
+gave 2534 fF of wiring against 2535 fF and the same ota_gain to 0.01 dB.
+The datasheet's CI run gives every row on the present layout.
 
 | check | command | result |
 |---|---|---|
 | kit DRC | `make drc` | no violation |
 | DRC | `signoff run signoff/ota.toml` | no violation (density and antenna rules not run) |
-| LVS | `signoff run signoff/ota.toml` | 91 devices and 19 ports match |
+| LVS | `signoff run signoff/ota.toml` | 110 devices and 54 nets match uniquely |
 | extraction | `signoff run signoff/ota.toml` | 2534 fF of wiring capacitance (ota.wiring_fF) |
 | LU.b | `make layout-rules` | lu_b_violations = 0 |
 | wide-metal space | `make layout-rules` | wide_metal_violations = 0 |
